@@ -1,0 +1,74 @@
+# ==============================================================================
+# Makefile               environment, cells, views and tests of jigdelay
+# ==============================================================================
+
+SHELL        := /bin/bash
+.SHELLFLAGS  := -eo pipefail -c
+PDK_ROOT     ?= /opt/pdk
+export PDK_ROOT
+
+PYTHON312    ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
+UV_VERSION   := 0.13.15
+BOOT         := build/uv
+UV           := $(BOOT)/bin/uv
+VENV         := .venv
+PYTHON       := $(VENV)/bin/python
+TIMED        := scripts/timed
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout:$(CURDIR)/klayout
+CELLS        := $(basename $(notdir $(wildcard cells/*.cdl)))
+
+.PHONY: all venv lock cells views install-views test unit test-klayout signoff pending clean
+
+# ------------------------------------------------------------------------------
+# Main job
+# ------------------------------------------------------------------------------
+
+all: views
+
+$(UV):
+	@test -n "$(PYTHON312)" || { echo "make: no Python 3.12 found; set PYTHON312"; exit 1; }
+	$(PYTHON312) -m venv $(BOOT)
+	$(BOOT)/bin/pip install --quiet --disable-pip-version-check uv==$(UV_VERSION)
+
+$(VENV)/.done: requirements.txt $(UV)
+	$(TIMED) venv -- bash -c '$(UV) venv --quiet --allow-existing --python $(PYTHON312) $(VENV) \
+	  && VIRTUAL_ENV=$(VENV) $(UV) pip install --quiet -r requirements.txt \
+	  && VIRTUAL_ENV=$(VENV) $(UV) pip install --quiet --no-deps ihp-gdsfactory==2.0.1'
+	touch $@
+
+venv: $(VENV)/.done
+
+cells views: $(VENV)/.done
+	$(TIMED) cells -- $(PYTHON) -m jigdelay.build --gds build/gds --lef build/lef
+
+# Pinned set of every package, from requirements.in
+lock: $(UV)
+	$(UV) pip compile --quiet requirements.in --python-version 3.12 -o requirements.txt
+
+# Committed LEF follows the build; run after a change to a cell.
+install-views: views
+	cp build/lef/*.lef lef/
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: views
+	$(TIMED) unit -- $(PYTHON) -m pytest -q -p no:cacheprovider tests
+	$(TIMED) signoff -- signoff run signoff/jigdelay.toml
+	@scripts/timed --report
+
+unit: $(VENV)/.done
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+test-klayout:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r tests/klayout/place_primitives.py
+
+signoff: views
+	signoff run signoff/jigdelay.toml
+
+pending:
+	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending || echo "(empty)"
+
+clean:
+	rm -rf build

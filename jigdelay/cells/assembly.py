@@ -1,0 +1,65 @@
+# ==============================================================================
+# assembly.py            primitives abutted in one row and wired
+# ==============================================================================
+
+from dataclasses import dataclass, field
+
+from ..draw import primitives
+from ..draw.canvas import Canvas
+from ..draw.row import outline
+
+
+@dataclass
+class Cell:
+    """A finished cell: its width in nm and the pin metal of each port."""
+    name: str
+    width: int
+    pins: dict = field(default_factory=dict)
+    directions: dict = field(default_factory=dict)
+
+
+class Row:
+    """Primitives placed left to right in one cell, drawn flat without their own labels."""
+
+    def __init__(self, cell, layers):
+        self.canvas = Canvas(cell, layers, labels=True)
+        self.width = 0
+        self.placed = []
+
+    def add(self, primitive, **params):
+        drawn = getattr(primitives, primitive)(self.canvas.moved(self.width), standalone=False, **params)
+        self.placed.append(drawn)
+        self.width += drawn.width
+        return drawn
+
+    def wire(self, left, right, bottom, top):
+        """Metal1 inside the cell, on no pin."""
+        self.canvas.box("metal1", left, bottom, right, top)
+
+    def chain_input(self, source, target):
+        """Y of one jd_invstk to A of the next, across the input pad band."""
+        strip, pad = source.pins["Y"][0], target.pins["A"][0]
+        self.wire(strip.left, pad.right, pad.bottom, pad.top)
+
+    def finish(self, name, ports):
+        """Outline, pin shapes and labels. ports: {port: (shapes, label point, direction)}."""
+        canvas = self.canvas
+        outline(canvas, self.width)
+        directions = {}
+        for port, (shapes, point, direction) in ports.items():
+            for shape in shapes:
+                canvas.box("metal1_pin", shape.left, shape.bottom, shape.right, shape.top)
+            canvas.pins[port] = list(shapes)
+            canvas.label(port, *point)
+            directions[port] = direction
+        directions.update(VDD="INOUT", VSS="INOUT")
+        return Cell(name, self.width, canvas.pins, directions)
+
+
+def label_point(shapes, pitch_x=480, pitch_y=420):
+    """A pin-grid point inside the first shape that holds one."""
+    for shape in shapes:
+        for x in range(-(-(shape.left + 1) // pitch_x) * pitch_x, shape.right, pitch_x):
+            for y in range(-(-(shape.bottom + 1) // pitch_y) * pitch_y, shape.top, pitch_y):
+                return x, y
+    raise ValueError("no pin-grid point lies inside the pin")

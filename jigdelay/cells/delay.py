@@ -1,0 +1,36 @@
+# ==============================================================================
+# delay.py               fixed delay gates built from jd_invstk chains
+# ==============================================================================
+
+from .. import units
+from .assembly import Row, label_point
+
+# ------------------------------------------------------------------------------
+# Stage sizes, um
+# ------------------------------------------------------------------------------
+
+STAGES = {
+    "jd_dly2_1": [
+        {"stack": 2, "wn": 0.15, "wp": 0.50, "l": 0.13, "nf": 1},
+        {"stack": 1, "wn": 0.36, "wp": 0.60, "l": 0.13, "nf": 1},
+    ],
+}
+
+
+def chain(cell, layers, name):
+    """An even chain of jd_invstk stages: X = A."""
+    stages = [units.invstk(**stage) for stage in STAGES[name]]
+    if len(stages) % 2:
+        raise ValueError(f"{name}: an odd chain inverts")
+    row = Row(cell, layers)
+    drawn = [row.add("invstk", **stage) for stage in stages]
+    for source, target in zip(drawn, drawn[1:]):
+        row.chain_input(source, target)
+    first, last = drawn[0].pins["A"], drawn[-1].pins["Y"]
+    return row.finish(name, {
+        "A": (first, label_point(first), "INPUT"),
+        "X": (last, label_point(last), "OUTPUT"),
+    })
+
+
+CELLS = {name: chain for name in STAGES}

@@ -1,0 +1,96 @@
+# ==============================================================================
+# rowcheck.py            row-template checks of a drawn cell
+# ==============================================================================
+
+import klayout.db as db
+
+HEIGHT = 3780
+SITE = 480
+PITCH_X, PITCH_Y = 480, 420
+RAILS = {"VSS": (-220, 220), "VDD": (3560, 4000)}
+GRID = 5
+
+
+def _region(cell, layers, key):
+    return db.Region(cell.begin_shapes_rec(cell.layout().layer(*layers[key]))).merged()
+
+
+def labels(cell, layers):
+    """{text: [point]} of Metal1 labels in the top cell."""
+    found = {}
+    for shape in cell.shapes(cell.layout().layer(*layers["metal1_label"])).each():
+        if shape.is_text():
+            found.setdefault(shape.text.string, []).append(shape.text.trans.disp)
+    return found
+
+
+def access_points(pin, width):
+    """Pin-grid points strictly inside a pin region and inside the cell."""
+    box = pin.bbox()
+    points = []
+    for x in range(max(PITCH_X, -(-(box.left + 1) // PITCH_X) * PITCH_X), min(box.right, width), PITCH_X):
+        for y in range(max(PITCH_Y, -(-(box.bottom + 1) // PITCH_Y) * PITCH_Y), min(box.top, HEIGHT), PITCH_Y):
+            probe = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+            if (probe - pin).is_empty():
+                points.append((x, y))
+    return points
+
+
+def row_problems(cell, layers, pins):
+    """Every way the cell breaks the row template; an empty list when it keeps it."""
+    problems = []
+    boundary = _region(cell, layers, "boundary").bbox()
+    if boundary.empty():
+        return ["no prBoundary"]
+    if boundary.bottom != 0 or boundary.left != 0 or boundary.height() != HEIGHT:
+        problems.append(f"outline {boundary} is not 3.78 um high from the origin")
+    width = boundary.width()
+    if width <= 0 or width % SITE:
+        problems.append(f"width {width} nm is not a whole number of 0.48 um sites")
+
+    layout = cell.layout()
+    for index in layout.layer_indexes():
+        for shape in cell.shapes(index).each():
+            box = shape.bbox()
+            if any(value % GRID for value in (box.left, box.bottom, box.right, box.top)):
+                problems.append(f"shape {box} on {layout.get_info(index)} is off the 5 nm grid")
+                break
+
+    metal = _region(cell, layers, "metal1")
+    pin_shapes = _region(cell, layers, "metal1_pin")
+    for rail, (bottom, top) in RAILS.items():
+        if not (db.Region(db.Box(0, bottom, width, top)) - metal).is_empty():
+            problems.append(f"rail {rail} does not cover the cell width on Metal1")
+
+    found = labels(cell, layers)
+    for pin in pins:
+        points = found.get(pin)
+        if not points:
+            problems.append(f"pin {pin} has no Metal1 label")
+            continue
+        shape = db.Region([polygon for polygon in pin_shapes.each() if any(polygon.inside(point) for point in points)])
+        if shape.is_empty():
+            problems.append(f"label {pin} lies on no Metal1 pin shape")
+            continue
+        if not (shape - metal).is_empty():
+            problems.append(f"pin shape of {pin} is not all on Metal1")
+        if pin in RAILS:
+            continue
+        reach = len(access_points(shape, width))
+        if reach < 2:
+            problems.append(f"pin {pin} has {reach} access points on the 0.48 by 0.42 um grid, fewer than two")
+    extra = set(found) - set(pins)
+    if extra:
+        problems.append(f"labels {sorted(extra)} name no pin")
+    return problems
+
+
+def gates(cell, layers):
+    """[(kind, length nm, width nm)] of every gate, kind 'n' or 'p' by the pSD over it."""
+    poly, activ, psd = (_region(cell, layers, key) for key in ("poly", "activ", "psd"))
+    found = []
+    for gate in (poly & activ).each():
+        box = gate.bbox()
+        kind = "p" if not (db.Region(gate) & psd).is_empty() else "n"
+        found.append((kind, box.width(), box.height()))
+    return sorted(found)

@@ -1,0 +1,56 @@
+# jigdelay
+
+jigdelay is a library of delay cells for IHP SG13G2 that abut sg13g2_stdcell. Every cell is assembled from three row-aware primitive PCells: jd_invstk (a series-stacked inverter), jd_tgate (a transmission gate) and jd_tap (a strip of well ties). The primitives share one geometry kernel written against klayout.db alone, so they are placed from gdsfactory and from KLayout with the same result. The library holds delay gates, hold-fix buffers, tap-select programmable delays, a clock delay and jd_ph4gen_1, a generator of four overlapping 50% phases after Jung and Sobelman's paper on time borrowing.
+
+## 1. Set-up
+
+Two commands are needed, from the project's root:
+
+    make        # Python environment, cells and views
+    make test   # unit tests and signoff run
+
+The tools below must be on the machine. `.ci/run` installs the rest and then calls `make test`.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the library's sign-off; only a last line of SIGNOFF PASS is signed off |
+| Python 3.12 | the environment .venv, made with uv from requirements.txt |
+| KLayout 0.30 | the KLayout host and the kit's DRC deck |
+| Magic, Netgen, ngspice | extraction, LVS and simulation inside `signoff run` |
+| ihp-sg13g2 under PDK_ROOT | layers, rules, models and the standard cells |
+
+The environment holds gdsfactory 9.51.0 and ihp-gdsfactory 2.0.1, installed with --no-deps after the packages it imports (sax, scikit-rf, pdk-schema). All versions are pinned in requirements.txt, which `make lock` writes from requirements.in.
+
+`signoff run signoff/jigdelay.toml` ends in SIGNOFF OPEN while signoff/pending holds rows. The release bar is SIGNOFF PASS with an empty list.
+
+## 2. Primitives
+
+The table below lists the primitives and their parameters. Lengths are in um, and the KLayout host takes them as strings with the suffix `u` or `n`.
+
+| PCell | Parameters | Pins |
+|---|---|---|
+| jd_invstk | stack 1 to 4, wn 0.15 to 0.93, wp 0.15 to 1.24, l from 0.13, nf from 1 | A, Y, VDD, VSS |
+| jd_tgate | wn, wp, l | A, Y, EN, EN_N, VDD, VSS |
+| jd_tap | sites from 1 | VDD, VSS |
+
+From gdsfactory, in the environment:
+
+    .venv/bin/python -c "from jigdelay import pcells; pcells.jd_invstk(stack=2, l=0.13).write_gds('inv.gds')"
+
+From KLayout, with the kit's klayout folder and the project's klayout folder on KLAYOUT_PATH:
+
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout:$PWD/klayout klayout -zz -r place.py
+
+where place.py holds
+
+    import pya
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    cell = layout.create_cell("jd_invstk", "jigdelay", {"stack": "2", "l": "500n", "wn": "0.15u", "wp": "0.5u"})
+    layout.write("inv.gds")
+
+A jd_tap of one site is, like sg13g2_fill_1, too narrow for the pSD area rule (pSD.k) on its own and is meant to sit in a row.
+
+## 3. Cells
+
+The cells and their state are listed in signoff/pending and in the design review (doc/design_review.rst). Layouts are written to build/gds and are never committed. The CDL schematics in cells/ are written from the circuit, and the LEF in lef/ comes from the LEF writer (`make install-views` after a change to a cell).
