@@ -19,7 +19,7 @@ The tools below must be on the machine. `.ci/run` installs the rest and then cal
 | Magic, Netgen, ngspice | extraction, LVS and simulation inside `signoff run` |
 | ihp-sg13g2 under PDK_ROOT | layers, rules, models and the standard cells |
 
-The environment holds gdsfactory 9.51.0 and ihp-gdsfactory 2.0.1, installed with --no-deps after the packages it imports (sax, scikit-rf, pdk-schema). All versions are pinned in requirements.txt, which `make lock` writes from requirements.in.
+The environment holds gdsfactory 9.51.0 and ihp-gdsfactory 2.0.1. Every named package is served at its pinned version. ihp-gdsfactory is installed with --no-deps after the packages that it imports (sax, scikit-rf, pdk-schema), so gplugins and gdsfactoryplus, which it declares but never imports, are left out. All versions are pinned in requirements.txt.
 
 `signoff run signoff/jigdelay.toml` ends in SIGNOFF OPEN while signoff/pending holds rows. The release bar is SIGNOFF PASS with an empty list.
 
@@ -53,4 +53,14 @@ A jd_tap of one site is, like sg13g2_fill_1, too narrow for the pSD area rule (p
 
 ## 3. Cells
 
-The cells and their state are listed in signoff/pending and in the design review (doc/design_review.rst). Layouts are written to build/gds and are never committed. The CDL schematics in cells/ are written from the circuit, and the LEF in lef/ comes from the LEF writer (`make install-views` after a change to a cell).
+The cells and their state are listed in signoff/pending and in the design review (doc/design_review.rst). Layouts are written to build/gds and are never committed. The CDL schematics in cells/ are written from the circuit, and the LEF in lef/ comes from the LEF writer.
+
+The table below lists the cells that are built, with the kit's nearest cell. Delays are at the typical corner with a 0.1 ns input edge and 6 fF of load, from benches/delay_corners.sh on the netlists that `signoff extract` writes for both cells.
+
+| Cell | Function | Width | Area | Delay rise / fall | Kit cell |
+|---|---|---|---|---|---|
+| jd_dly2_1 | X = A | 8 sites | 14.515 um2 | 155 / 155 ps | sg13g2_dlygate4sd1_1: 8 sites, 14.515 um2, 163 / 184 ps |
+
+## 4. Upkeep
+
+Two more targets serve the maintainers. `make install-views` copies the rebuilt LEF into lef/ after a change to a cell, and `make lock` writes requirements.txt from requirements.in.
