@@ -4,7 +4,9 @@
 
 SHELL        := /bin/bash
 .SHELLFLAGS  := -eo pipefail -c
-PDK_ROOT     ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must hold ihp-sg13g2)
+endif
 export PDK_ROOT
 
 PYTHON312    ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
@@ -27,8 +29,9 @@ all: views
 
 $(UV):
 	@test -n "$(PYTHON312)" || { echo "make: no Python 3.12 found; set PYTHON312"; exit 1; }
-	$(PYTHON312) -m venv $(BOOT)
-	$(BOOT)/bin/pip install --quiet --disable-pip-version-check uv==$(UV_VERSION)
+	$(TIMED) uv -- bash -c '$(PYTHON312) -m venv $(BOOT) \
+	  && $(BOOT)/bin/pip install --quiet --disable-pip-version-check uv==$(UV_VERSION)'
+
 
 $(VENV)/.done: requirements.txt $(UV)
 	$(TIMED) venv -- bash -c '$(UV) venv --quiet --allow-existing --python $(PYTHON312) $(VENV) \

@@ -6,6 +6,10 @@
 # The subcircuit's ports are A X VDD VSS. The input edge is a ramp of 0.1 ns
 # from 20% to 80%, the load 6 fF, delays at 50%, one ngspice thread per run.
 set -euo pipefail
+if [ $# -lt 2 ] || [ ! -f "$1" ]; then
+    echo "delay_corners: give a netlist file and a subcircuit" >&2
+    exit 2
+fi
 netlist=$(realpath "$1")
 subckt=$2
 shift 2
@@ -17,7 +21,12 @@ run=$(mktemp -d build/delay_corners.XXXXXX 2>/dev/null || mktemp -d)
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$run/"
 printf '%-8s %6s %6s %10s %10s\n' process vdd temp rise_ps fall_ps
 for corner in "${corners[@]}"; do
-    IFS=: read -r process vdd temp <<< "$corner"
+    IFS=: read -r process vdd temp extra <<< "$corner"
+    number='^-?[0-9]+(\.[0-9]+)?$'
+    if [[ ! $process =~ ^(tt|ss|ff|sf|fs)$ || ! $vdd =~ $number || ! $temp =~ $number || -n $extra ]]; then
+        echo "delay_corners: cannot read the corner '$corner' as PROCESS:VDD:TEMP" >&2
+        exit 2
+    fi
     ramp=$(awk 'BEGIN {printf "%.6f", 0.1 / 0.6}')
     half=$(awk -v v="$vdd" 'BEGIN {printf "%.4f", v / 2}')
     cat > "$run/deck.sp" <<DECK
@@ -39,7 +48,7 @@ echo RESULT \$&rise \$&fall
 .endc
 .end
 DECK
-    result=$(cd "$run" && PDK=ihp-sg13g2 ngspice -b deck.sp 2>&1 | awk '/^RESULT/ {print $2, $3}')
+    result=$(cd "$run" && { PDK=ihp-sg13g2 ngspice -b deck.sp 2>&1 || true; } | awk '/^RESULT/ {print $2, $3}')
     read -r rise fall <<< "$result"
     if [ -z "${rise:-}" ] || [ -z "${fall:-}" ]; then
         echo "delay_corners: no delay measured for $subckt at $corner; see $run/deck.sp" >&2

@@ -26,24 +26,16 @@ def test_missing_properties_file(tmp_path):
         tech.lyp_layer_map(tmp_path / "absent.lyp")
 
 
-def test_garbled_properties_file(tmp_path):
-    path = tmp_path / "garbled.lyp"
-    path.write_text("<layer-properties><properties><name>Metal1.drawing</name>")
-    with pytest.raises(ValueError, match="cannot read layer properties"):
-        tech.lyp_layer_map(path)
-
-
-def test_garbled_source(tmp_path):
-    path = tmp_path / "source.lyp"
-    path.write_text("<layer-properties><properties><name>Metal1.drawing</name><source>eight/0</source></properties></layer-properties>")
-    with pytest.raises(ValueError, match="garbled source"):
-        tech.lyp_layer_map(path)
-
-
-def test_properties_lacking_a_drawn_layer(tmp_path):
-    path = tmp_path / "short.lyp"
-    path.write_text("<layer-properties><properties><name>Metal1.drawing</name><source>8/0</source></properties></layer-properties>")
-    with pytest.raises(ValueError, match="lack"):
+@pytest.mark.parametrize("text, words", [
+    ("<layer-properties><properties><name>Metal1.drawing</name>", "cannot read layer properties"),
+    ("<layer-properties><properties><name>Metal1.drawing</name><source>eight/0</source></properties></layer-properties>",
+     "garbled source"),
+    ("<layer-properties><properties><name>Metal1.drawing</name><source>8/0</source></properties></layer-properties>", "lack"),
+])
+def test_bad_properties_file(tmp_path, text, words):
+    path = tmp_path / "bad.lyp"
+    path.write_text(text)
+    with pytest.raises(ValueError, match=words):
         tech.lyp_layer_map(path)
 
 

@@ -6,15 +6,13 @@ from dataclasses import dataclass, field
 
 from ..draw import primitives
 from ..draw.canvas import Canvas
+from ..draw.primitives import Drawn
 from ..draw.row import outline
 
 
 @dataclass
-class Cell:
-    """A finished cell: its width in nm and the pin metal of each port."""
-    name: str
-    width: int
-    pins: dict = field(default_factory=dict)
+class Cell(Drawn):
+    """A finished cell, with the LEF direction of each port."""
     directions: dict = field(default_factory=dict)
 
 
@@ -53,7 +51,7 @@ class Row:
             canvas.label(port, *point)
             directions[port] = direction
         directions.update(VDD="INOUT", VSS="INOUT")
-        return Cell(name, self.width, canvas.pins, directions)
+        return Cell(name, self.width, canvas.pins, directions=directions)
 
 
 def label_point(shapes, pitch_x=480, pitch_y=420):
