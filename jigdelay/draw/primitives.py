@@ -53,7 +53,7 @@ def ceil_to(value, step):
 
 @dataclass
 class Drawn:
-    """What a primitive drew: its width and its pin metal, in nm from its own origin."""
+    """What a primitive drew: its width and its pin metal, in nm in the coordinates of the cell drawn into."""
     name: str
     width: int
     pins: dict = field(default_factory=dict)
