@@ -55,7 +55,7 @@ The architecture was reviewed for ordinary operation, limits and mode changes, a
 2. Second review of the plan
 ============================
 
-Three more cases were raised from the plan and the specification. The table below gives each one as it stands. The cells and studies they concern are not built yet, so each rule is recorded here and each case stands in signoff/pending.
+Three more cases were raised from the plan and the specification. A fresh review of the fixes then found the further cases R3-1 to R3-8, with rough schematic-only decks of a stand-in phase generator, the kit's flip-flop netlist and a toy Liberty in OpenSTA 3.1.0, which are not part of the project. The table below gives each case as it stands. The cells and studies they concern are not built yet, so each rule is recorded here and each case stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -69,18 +69,58 @@ Three more cases were raised from the plan and the specification. The table belo
    * - R2-1
      - The hold fix is judged only at the typical and slow corners. At the fast corner the flip-flop gains on the delay cells, so a fix with a small typical slack fails hold there while CI stays green.
      - high
-     - The hold fix is sized for a positive slack at all five corners, and a release needs ``make corners`` to run the hold study and every specification row at all five, each miss listed in signoff/pending.
-     - Pending (project:case:fast_corner_hold): the block and ``make corners``. The ratio of fast to typical delay was measured as 0.72 for jd_dly2_1 and read as 0.67 for the clock-to-output delay of sg13g2_dfrbpq_1 (section 3).
+     - The hold slack after the fix is zero or more at all five corners, and a release needs ``make corners`` to run the hold study and every specification row at all five, each miss listed in signoff/pending.
+     - Pending (project:case:fast_corner_hold): the block and ``make corners``. The ratio of fast to typical delay is 0.72 for jd_dly2_1 and 0.67 for the clock-to-output delay of sg13g2_dfrbpq_1 (section 3).
+   * - R3-1
+     - A slack of zero or more at all five corners, together with the cap of 35% of the fix delay at each corner (DR6), leaves a typical fix window of about 3 ps, or none.
+     - high
+     - The cap of DR6 applies at the typical corner, and the slack must not be negative at any corner. holdfix_halved halves every Liberty, so it still flips the verdict.
+     - Pending (project:case:fast_corner_hold): the hold study reports the slack per corner.
+   * - R3-2
+     - The kit has Liberty only at typ, slow and fast, so OpenSTA cannot run the hold study at sf and fs, which bound the fix window in the decks.
+     - high
+     - A transistor-level bench of one direct path, from a kit flip-flop through the fix to a kit flip-flop, runs at all five corners.
+     - Pending (project:case:fast_corner_hold): comes with the block.
+   * - R3-3
+     - The direct path of ``bare`` misses hold only while the launching Q is lightly loaded, because the kit flip-flop's clock-to-output delay less its hold time grows by about 60 ps from 5 fF to 23 fF of load.
+     - medium
+     - Each direct path starts at a flip-flop whose Q drives nothing else.
+     - Pending (project:block:ph4bank).
    * - R2-2
      - A select code of a tap-select delay that changes soon after an edge of A moves X from a settled tap to one that has not switched yet, so X gives an extra edge. No view forbids it.
      - high
      - The datasheet states that S may change only while A is steady and the line has settled, and the Liberty of each corner has non-sequential setup and hold checks of S against A.
-     - Pending (project:case:select_change): jd_pdly2b_1 and jd_pdly3b_1 bring the checks and a bench that changes S after an edge.
+     - Pending (project:case:select_change): jd_pdly2b_1 and jd_pdly3b_1.
+   * - R3-4
+     - OpenSTA times a non-sequential check only where A carries a clock. With A from a flip-flop, S is left unconstrained with no warning.
+     - high
+     - The datasheet asks for set_data_check from A to each select pin in the user's constraints.
+     - Pending (project:case:select_change).
+   * - R3-5
+     - The arcs check of signoff notes non-sequential checks but does not simulate them, and measuring them by bisection would cost hours a corner.
+     - high
+     - The checks are derived from the delay tables already measured, and a select_change bench passes at each Liberty value and fails when S changes 30% short of it.
+     - Pending (project:case:select_change).
    * - R2-3
      - A typical d of 280 ps gives 600 - 1.60 x 280 - 36 - 20 = 96 ps of overlap at the slow corner, under the 100 ps row, while the mismatch row runs only at the typical corner, where the margin is ample.
      - high
      - The typical d is held between 260 and 275 ps, and the project's configuration adds a mismatch row of the overlap at the slow corner with the same 100 ps limit.
-     - Pending (project:case:slow_overlap_mismatch): jd_ph4gen_1 brings the row.
+     - Pending (project:case:slow_overlap_mismatch): jd_ph4gen_1.
+   * - R3-6
+     - At the slow corner the overlap is least at -55 C, not at 125 C, so a slow mismatch row at 125 C alone misses the worst case.
+     - medium
+     - The slow mismatch row runs at -55 C and at 125 C, with capacitors in place of the flip-flop load to keep 30 samples within the CI budget.
+     - Pending (project:case:slow_overlap_mismatch).
+   * - R3-7
+     - The 20 ps that the overlap budget gives to skew and mismatch leaves out the mismatch of the d chain itself, which is of the same order at the slow corner.
+     - medium
+     - The band of d is derived again from the measured spread of the drawn chain, or the chain devices are enlarged.
+     - Pending (project:case:d_chain_mismatch): jd_ph4gen_1.
+   * - R3-8
+     - Rows of the project's own on signoff/pending do not gate ``signoff run --release``, so a hold miss listed there could ship.
+     - medium
+     - A release needs an empty signoff/pending, project rows included, and ``make corners`` gets a configuration of its own so that CI keeps two corners.
+     - Pending (project:case:release_gate).
 
 3. Runs
 =======
