@@ -147,7 +147,7 @@ The figures below were measured with benches/delay_corners.sh on the netlist tha
      - 227.4
      - 344.0
 
-The step times of ``.ci/run`` on two cores with an empty HOME, from a clean clone, are given below.
+The step times below come from ``.ci/run`` on a clean clone of commit 55e30d1 on 2026-12-19, under ``taskset -c 0,1`` with an empty HOME. The whole run took 110 s.
 
 .. list-table::
    :header-rows: 1
@@ -155,15 +155,15 @@ The step times of ``.ci/run`` on two cores with an empty HOME, from a clean clon
    * - Step
      - Time (s)
      - Budget
-   * - venv
-     - 9.3
+   * - uv and .venv
+     - 17.1
      - 2 min
    * - cells and views
-     - 31.3
+     - 24.7
      - 2 min
    * - unit tests
-     - 37.5
+     - 37.8
      - 3 min
    * - signoff run
-     - 38.5
+     - 29.9
      - 18 min
