@@ -15,6 +15,11 @@ def _region(cell, layers, key):
     return db.Region(cell.begin_shapes_rec(cell.layout().layer(*layers[key]))).merged()
 
 
+def outline(cell, layers):
+    """The prBoundary box, empty where there is none."""
+    return _region(cell, layers, "boundary").bbox()
+
+
 def labels(cell, layers):
     """{text: [point]} of Metal1 labels in the top cell."""
     found = {}
@@ -39,7 +44,7 @@ def access_points(pin, width):
 def row_problems(cell, layers, pins):
     """Every way the cell breaks the row template; an empty list when it keeps it."""
     problems = []
-    boundary = _region(cell, layers, "boundary").bbox()
+    boundary = outline(cell, layers)
     if boundary.empty():
         return ["no prBoundary"]
     if boundary.bottom != 0 or boundary.left != 0 or boundary.height() != HEIGHT:

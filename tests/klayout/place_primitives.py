@@ -62,7 +62,7 @@ def main():
                 problems.append(f"drawn gate length differs from l: {lengths} nm drawn, {asked[0][1]} nm asked")
             elif drawn != asked:
                 problems.append(f"drawn gates {drawn} differ from {asked}")
-        width = cell.bbox().width() - 480
+        width = rowcheck.outline(cell, layers).width()
         for problem in problems:
             print(f"FAIL {where}: {problem}")
         if not problems:
