@@ -32,7 +32,6 @@ $(UV):
 	$(TIMED) uv -- bash -c '$(PYTHON312) -m venv $(BOOT) \
 	  && $(BOOT)/bin/pip install --quiet --disable-pip-version-check uv==$(UV_VERSION)'
 
-
 $(VENV)/.done: requirements.txt $(UV)
 	$(TIMED) venv -- bash -c '$(UV) venv --quiet --allow-existing --python $(PYTHON312) $(VENV) \
 	  && VIRTUAL_ENV=$(VENV) $(UV) pip install --quiet -r requirements.txt \

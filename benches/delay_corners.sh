@@ -19,6 +19,7 @@ corners=("$@")
 
 run=$(mktemp -d build/delay_corners.XXXXXX 2>/dev/null || mktemp -d)
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$run/"
+ramp=$(awk 'BEGIN {printf "%.6f", 0.1 / 0.6}')
 printf '%-8s %6s %6s %10s %10s\n' process vdd temp rise_ps fall_ps
 for corner in "${corners[@]}"; do
     IFS=: read -r process vdd temp extra <<< "$corner"
@@ -27,7 +28,6 @@ for corner in "${corners[@]}"; do
         echo "delay_corners: cannot read the corner '$corner' as PROCESS:VDD:TEMP" >&2
         exit 2
     fi
-    ramp=$(awk 'BEGIN {printf "%.6f", 0.1 / 0.6}')
     half=$(awk -v v="$vdd" 'BEGIN {printf "%.4f", v / 2}')
     cat > "$run/deck.sp" <<DECK
 * delay of $subckt at $process $vdd V $temp C

@@ -54,7 +54,7 @@ class Row:
         return Cell(name, self.width, canvas.pins, directions=directions)
 
 
-def label_point(shapes, pitch_x=480, pitch_y=420):
+def label_point(shapes, pitch_x=primitives.PITCH_X, pitch_y=primitives.PITCH_Y):
     """A pin-grid point inside the first shape that holds one."""
     for shape in shapes:
         for x in range(-(-(shape.left + 1) // pitch_x) * pitch_x, shape.right, pitch_x):
