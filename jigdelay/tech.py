@@ -34,13 +34,23 @@ PMOS_PSD = (1.76, 3.60)
 # ------------------------------------------------------------------------------
 
 NMOS_BOTTOM = 0.48      # pSD.d and pSD.j from the substrate tie
-NMOS_TOP = 1.41         # leaves room for a Via1 on the input pad
+NMOS_TOP = 1.41         # widest NMOS, pSD.j below the PMOS implant
 PMOS_BOTTOM = 2.06      # NW.c inside the NWell edge
 PMOS_TOP = 3.30         # pSD.i below the top of the PMOS implant
 NMOS_CONTACT_TOP = 1.345
-PAD_BAND = (1.575, 1.835)
-PAD_CONTACT_Y = 1.60
-STRAP_BAND = (1.53, 1.83)
+INPUT_PAD = (1.52, 1.85)        # Metal1 of the jd_invstk input, between the source straps
+STRAP_BAND = (1.53, 1.83)       # GatPoly joining the gates, around the input contact
+INPUT_CONTACT_Y = 1.60
+JOIN_BAND = (1.575, 1.835)      # Metal1 joining the drains of several fingers
+
+# jd_tgate enables: EN below, EN_N above, each bar running from its gate to the
+# contact column right of Y, GatPoly space between them
+EN_BAR = (1.48, 1.63)
+EN_N_BAR = (1.81, 1.96)
+EN_CONTACT_Y = 1.26             # centre, on the 0.42 um pin grid
+EN_N_CONTACT_Y = 2.10
+EN_PIN = (1.05, 1.445)          # M1.d with the pin width
+EN_N_PIN = (1.915, 2.31)
 
 # ------------------------------------------------------------------------------
 # Design rules the kernel draws with (kit rule names), in um
@@ -63,6 +73,7 @@ RULES = {
     "M1.b": 0.18,       # Metal1 space
     "M1.c1": 0.05,      # Metal1 end cap over Cont
     "M1.d": 0.09,       # Metal1 area, um2
+    "M1.e": 0.22,       # Metal1 space beside a line over 0.3 um wide, run over 1 um
     "V1.a": 0.19,       # Via1 size
     "V1.b": 0.22,       # Via1 space
     "V1.c": 0.01,       # Metal1 enclosure of Via1

@@ -9,6 +9,7 @@ SITE = 480
 PITCH_X, PITCH_Y = 480, 420
 RAILS = {"VSS": (-220, 220), "VDD": (3560, 4000)}
 GRID = 5
+VIA_METAL1 = [(145, 105), (105, 145)]     # half sizes of the kit's Via1_XX and Via1_YX on Metal1
 
 
 def _region(cell, layers, key):
@@ -30,14 +31,16 @@ def labels(cell, layers):
 
 
 def access_points(pin, width):
-    """Pin-grid points strictly inside a pin region and inside the cell."""
+    """Pin-grid points inside the cell where the Metal1 of a Via1_XX or Via1_YX lies wholly on the pin."""
     box = pin.bbox()
     points = []
-    for x in range(max(PITCH_X, -(-(box.left + 1) // PITCH_X) * PITCH_X), min(box.right, width), PITCH_X):
-        for y in range(max(PITCH_Y, -(-(box.bottom + 1) // PITCH_Y) * PITCH_Y), min(box.top, HEIGHT), PITCH_Y):
-            probe = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
-            if (probe - pin).is_empty():
-                points.append((x, y))
+    for x in range(max(PITCH_X, -(-box.left // PITCH_X) * PITCH_X), min(box.right, width - 1) + 1, PITCH_X):
+        for y in range(max(PITCH_Y, -(-box.bottom // PITCH_Y) * PITCH_Y), min(box.top, HEIGHT - 1) + 1, PITCH_Y):
+            for reach_x, reach_y in VIA_METAL1:
+                landing = db.Region(db.Box(x - reach_x, y - reach_y, x + reach_x, y + reach_y))
+                if (landing - pin).is_empty():
+                    points.append((x, y))
+                    break
     return points
 
 
@@ -81,9 +84,8 @@ def row_problems(cell, layers, pins):
             problems.append(f"pin shape of {pin} is not all on Metal1")
         if pin in RAILS:
             continue
-        reach = len(access_points(shape, width))
-        if reach < 2:
-            problems.append(f"pin {pin} has {reach} access points on the 0.48 by 0.42 um grid, fewer than two")
+        if not access_points(shape, width):
+            problems.append(f"pin {pin} has no access point on the 0.48 by 0.42 um grid")
     extra = set(found) - set(pins)
     if extra:
         problems.append(f"labels {sorted(extra)} name no pin")

@@ -182,7 +182,7 @@ def test_contact_on_a_gate_fails(tmp_path):
 def test_contact_on_no_device_fails(tmp_path):
     drawing, cell, made = build.layout("jd_dly2_1", LAYERS)
     region = lambda key: db.Region(cell.begin_shapes_rec(drawing.layer(*LAYERS[key])))
-    free = db.Region(made.pins["A"][0]) - region("poly") - region("activ")
+    free = db.Region(made.pins["X"][0]) - region("poly") - region("activ")
     room = max(free.each(), key=lambda polygon: polygon.area()).bbox()
     centre = room.center()
     contact = db.Box(centre.x - 80, centre.y - 80, centre.x + 80, centre.y + 80)
@@ -190,7 +190,7 @@ def test_contact_on_no_device_fails(tmp_path):
     cell.shapes(drawing.layer(*LAYERS["cont"])).insert(contact)
     gds = tmp_path / "stray.gds"
     drawing.write(str(gds))
-    with pytest.raises(ValueError, match="pin A of jd_dly2_1: Cont at .* lands on neither GatPoly nor Activ"):
+    with pytest.raises(ValueError, match="pin X of jd_dly2_1: Cont at .* lands on neither GatPoly nor Activ"):
         lef.abstract(gds, "jd_dly2_1", made.directions, LAYERS)
 
 

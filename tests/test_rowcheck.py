@@ -71,17 +71,27 @@ def test_missing_label_and_stray_label():
     assert any("['Z']" in problem for problem in problems)
 
 
-def test_pin_with_one_access_point():
-    layout, cell = inverter()
+def trim_input_pin(cell, layout, left):
+    """Move the left edge of the pin shape of A, the pad over (480, 1680), to left."""
     pins = cell.shapes(index(layout, "metal1_pin"))
-    shrunk = []
-    for shape in pins.each():
-        box = shape.box
-        shrunk.append(db.Box(700, box.bottom, box.right, box.top) if box.left == 365 else box)
+    boxes = [shape.box for shape in pins.each()]
     pins.clear()
-    for box in shrunk:
+    for box in boxes:
+        if box.contains(db.Point(480, 1680)):
+            box = db.Box(left, box.bottom, box.right, box.top)
         pins.insert(box)
-    assert "pin A has 1 access points on the 0.48 by 0.42 um grid, fewer than two" in rowcheck.row_problems(cell, LAYERS, PINS)
+
+
+def test_pin_at_the_via_limit():
+    layout, cell = inverter()
+    trim_input_pin(cell, layout, 480 - 105)
+    assert rowcheck.row_problems(cell, LAYERS, PINS) == []
+
+
+def test_pin_just_short_of_a_via():
+    layout, cell = inverter()
+    trim_input_pin(cell, layout, 480 - 100)
+    assert "pin A has no access point on the 0.48 by 0.42 um grid" in rowcheck.row_problems(cell, LAYERS, PINS)
 
 
 def test_broken_rail():

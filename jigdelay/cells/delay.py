@@ -27,7 +27,8 @@ def chain(cell, layers, name):
     if len(stages) % 2:
         raise ValueError(f"{name}: an odd chain inverts")
     row = Row(cell, layers)
-    drawn = [row.add("invstk", **stage) for stage in stages]
+    ends = {0: ("A",), len(stages) - 1: ("Y",)}
+    drawn = [row.add("invstk", access=ends.get(index, ()), joined=index > 0, **stage) for index, stage in enumerate(stages)]
     for source, target in zip(drawn, drawn[1:]):
         row.chain_input(source, target)
     first, last = drawn[0].pins["A"], drawn[-1].pins["Y"]

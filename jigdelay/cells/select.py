@@ -2,10 +2,9 @@
 # select.py              tap-select programmable delays
 # ==============================================================================
 
-from .. import tech, units
+from .. import units
 from ..draw import primitives
-from ..draw.canvas import nm
-from .assembly import METAL2, METAL2_SPACE, VIA, Row, label_point
+from .assembly import METAL2, METAL2_SPACE, Row, label_point
 
 # ------------------------------------------------------------------------------
 # Stage sizes, um
@@ -26,24 +25,23 @@ LINE_STAGES = 8
 # Wiring, nm
 # ------------------------------------------------------------------------------
 
-# Metal2 tracks on the 0.41 um pitch from the pad row, so that the hops land on
-# the input pads. The pairs run below the hops and the static enables above
-# them, one track apart, which keeps most of each tap hop clear of other nets.
+# Seven Metal2 tracks at the Metal2 pitch, inside the reach of a via on a full
+# contact strip. Each select bit needs two tracks on the EN side and two on the
+# EN_N side, because its two nets reach EN on some legs and EN_N on the others.
 PITCH = METAL2 + METAL2_SPACE
+LOWEST = 645
 TRACKS = {
-    "first_pair":  primitives.PAD_GRID_Y - 2 * PITCH,
-    "second_pair": primitives.PAD_GRID_Y - PITCH,
-    "hop":         primitives.PAD_GRID_Y,
-    "inverted":    primitives.PAD_GRID_Y + 2 * PITCH,
-    "buffered":    primitives.PAD_GRID_Y + 3 * PITCH,
+    "enable_low":   LOWEST,
+    "enable":       LOWEST + PITCH,
+    "hop":          LOWEST + 2 * PITCH,
+    "first_pair":   LOWEST + 3 * PITCH,
+    "enable_n":     LOWEST + 4 * PITCH,
+    "enable_n_high": LOWEST + 5 * PITCH,
+    "second_pair":  LOWEST + 6 * PITCH,
 }
 
-# Metal1 that lands a Via1 past the end of a side pin reaches this far beyond the via
-LANDING = VIA // 2 + nm(tech.RULES["V1.c1"])
-
-# Metal1 from a tap to its leg's A, under the EN pin
-UNDER_SIDE_PIN = (primitives.SIDE_PIN[0] - primitives.METAL_SPACE - 2 * primitives.PIN_HALF,
-                  primitives.SIDE_PIN[0] - primitives.METAL_SPACE)
+# Metal1 that lands a Via1 past the end of a pin reaches this far beyond the via
+LANDING = primitives.VIA_LONG
 
 
 def centre(pin):
@@ -52,12 +50,18 @@ def centre(pin):
 
 
 def land(row, pin, y):
-    """x of a Via1 at y on a side pin, with Metal1 drawn on from the pin's end where the via lies past it."""
+    """x of a Via1 at y on a pin, with Metal1 drawn on from the pin's end where the via lies past it."""
     if y + LANDING > pin.top:
         row.wire(pin.left, pin.right, pin.top - primitives.PIN_HALF, y + LANDING)
     if y - LANDING < pin.bottom:
         row.wire(pin.left, pin.right, y - LANDING, pin.bottom + primitives.PIN_HALF)
     return centre(pin)
+
+
+def tap_wire(row, source, leg):
+    """Y of a line stage to A of the leg just right of it, across the input pad band."""
+    strip, pin = source.pins["Y"][0], leg.pins["A"][0]
+    row.wire(strip.left, pin.right, primitives.PAD_BOTTOM, primitives.PAD_TOP)
 
 
 def check_taps(taps, stages):
@@ -67,41 +71,69 @@ def check_taps(taps, stages):
         raise ValueError(f"taps {taps}: every tap must be the output of one of stages 1 to {stages}")
 
 
+def select_buffers(row):
+    """Two select inverters, the first with the cell pin: (inverted, buffered)."""
+    inverted = row.add("invstk", access=("A",), **units.invstk(**SELECT))
+    buffered = row.add("invstk", joined=True, **units.invstk(**SELECT))
+    row.chain_input(inverted, buffered)
+    return inverted, buffered
+
+
+def enables(row, buffers, legs):
+    """A leg for a select bit of 1 takes the buffered bit on EN, a leg for 0 the inverted one."""
+    inverted, buffered = (centre(drawn.pins["Y"][0]) for drawn in buffers)
+    points = {track: [] for track in ("enable_low", "enable", "enable_n", "enable_n_high")}
+    points["enable"].append(inverted)
+    points["enable_n_high"].append(inverted)
+    points["enable_low"].append(buffered)
+    points["enable_n"].append(buffered)
+    for code, drawn in enumerate(legs):
+        on_one = code % 2
+        low, high = ("enable_low", "enable_n_high") if on_one else ("enable", "enable_n")
+        points[low].append(land(row, drawn.pins["EN"][0], TRACKS[low]))
+        points[high].append(land(row, drawn.pins["EN_N"][0], TRACKS[high]))
+    for track, xs in points.items():
+        row.track(TRACKS[track], xs)
+
+
 def tap_select(cell, layers, name):
     """Delay line with four taps, a two-level jd_tgate tree on S0 then S1, and the output stage."""
     check_taps(TAPS, LINE_STAGES)
-    line_stage, select, output = units.invstk(**LINE), units.invstk(**SELECT), units.invstk(**OUTPUT)
-    leg = units.tgate(**LEG)
+    line_stage, output, leg = units.invstk(**LINE), units.invstk(**OUTPUT), units.tgate(**LEG)
     row = Row(cell, layers)
 
-    # S0 buffers
-    low = [row.add("invstk", **select) for _ in range(2)]
-    row.chain_input(*low)
-
-    # line, each first-level leg placed after its tap
+    # S0 buffers, line and first-level legs, each leg after its tap
+    low = select_buffers(row)
     line, legs = [], [None] * len(TAPS)
     for position in range(1, LINE_STAGES + 1):
-        line.append(row.add("invstk", **line_stage))
+        follows_tap = position - 1 in TAPS
+        after_line = position > 1 and not follows_tap
+        line.append(row.add("invstk", access=("A",) if position == 1 else (), joined=after_line, **line_stage))
         if position in TAPS:
             legs[TAPS.index(position)] = row.add("tgate", **leg)
 
-    # S1 buffers, second-level legs and output stage
-    high = [row.add("invstk", **select) for _ in range(2)]
-    row.chain_input(*high)
+    # S1 buffers, second-level legs and output stage. The pair tracks pass over
+    # the S1 pad at its own grid row, so the pad reaches down to a row below.
+    high = select_buffers(row)
+    pad = high[0].pins["A"][0]
+    below = primitives.PAD_GRID_Y - primitives.PITCH_Y
+    high[0].pins["A"].append(row.wire(pad.left, pad.right, below - LANDING, pad.bottom + primitives.PIN_HALF))
     upper = [row.add("tgate", **leg) for _ in range(2)]
-    last = row.add("invstk", **output)
-
-    # line stages joined in the pad band, or over a leg on Metal2
-    for position, (source, target) in enumerate(zip(line, line[1:]), start=1):
-        if position in TAPS:
-            row.track(TRACKS["hop"], [centre(source.pins["Y"][0]), centre(target.pins["A"][0])])
-        else:
-            row.chain_input(source, target)
+    last = row.add("invstk", access=("Y",), **output)
 
     # taps onto their legs
     for position, drawn in zip(TAPS, legs):
-        strip, pin = line[position - 1].pins["Y"][0], drawn.pins["A"][0]
-        row.wire(strip.left, pin.right, *UNDER_SIDE_PIN)
+        tap_wire(row, line[position - 1], drawn)
+
+    # line stages joined in the pad band, or over a leg on Metal2 from the
+    # leg's A, which keeps the hop clear of the via on the cell's input pad
+    hop = TRACKS["hop"]
+    for position, (source, target) in enumerate(zip(line, line[1:]), start=1):
+        if position in TAPS:
+            tap = legs[TAPS.index(position)].pins["A"][0]
+            row.track(hop, [centre(tap), land(row, target.pins["A"][0], hop)])
+        else:
+            row.chain_input(source, target)
 
     # first-level pairs to the second level
     for pair, track in enumerate(("first_pair", "second_pair")):
@@ -109,17 +141,11 @@ def tap_select(cell, layers, name):
         row.track(TRACKS[track], points + [centre(upper[pair].pins["A"][0])])
 
     # second level to the output stage
-    row.track(TRACKS["hop"], [centre(drawn.pins["Y"][0]) for drawn in upper] + [centre(last.pins["A"][0])])
+    row.track(hop, [centre(drawn.pins["Y"][0]) for drawn in upper] + [land(row, last.pins["A"][0], hop)])
 
-    # enables: a leg for a select bit of 1 takes the buffered bit on EN
-    for buffers, group in ((low, legs), (high, upper)):
-        inverted, buffered = [centre(buffers[0].pins["Y"][0])], [centre(buffers[1].pins["Y"][0])]
-        for code, drawn in enumerate(group):
-            on_one = code % 2
-            inverted.append(land(row, drawn.pins["EN_N" if on_one else "EN"][0], TRACKS["inverted"]))
-            buffered.append(land(row, drawn.pins["EN" if on_one else "EN_N"][0], TRACKS["buffered"]))
-        row.track(TRACKS["inverted"], inverted)
-        row.track(TRACKS["buffered"], buffered)
+    # enables of both levels
+    enables(row, low, legs)
+    enables(row, high, upper)
 
     ports = {"A": (line[0].pins["A"], "INPUT"), "S0": (low[0].pins["A"], "INPUT"),
              "S1": (high[0].pins["A"], "INPUT"), "X": (last.pins["Y"], "OUTPUT")}

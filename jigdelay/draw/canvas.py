@@ -19,7 +19,12 @@ class OffGrid(ValueError):
 
 
 class Canvas:
-    """A klayout.db cell drawn at an x offset, with coordinates in integer nanometres."""
+    """A klayout.db cell drawn at an x offset, with coordinates in integer nanometres.
+
+    Every box is also recorded in extents, {layer key: (left, right)} in the
+    cell's coordinates, so that a row can pack the next primitive against it.
+    A sketch canvas draws nothing and keeps its boxes in a list instead.
+    """
 
     def __init__(self, cell, layers, origin=0, labels=True):
         self.cell = cell
@@ -30,12 +35,22 @@ class Canvas:
         self.origin = origin
         self.labels = labels
         self.pins = {}
+        self.extents = {}
+
+    @classmethod
+    def sketch(cls, origin=0):
+        """A canvas that records pins and extents but draws nothing."""
+        other = cls.__new__(cls)
+        other.cell, other.layout, other.layers = None, None, None
+        other.origin, other.labels, other.pins, other.extents = origin, False, {}, {}
+        other.boxes = []
+        return other
 
     def moved(self, origin, labels=False):
-        """A canvas on the same cell, shifted right by origin nm."""
+        """A canvas on the same cell, shifted right by origin nm, with extents of its own."""
         other = Canvas.__new__(Canvas)
         other.cell, other.layout, other.layers = self.cell, self.layout, self.layers
-        other.origin, other.labels, other.pins = self.origin + origin, labels, {}
+        other.origin, other.labels, other.pins, other.extents = self.origin + origin, labels, {}, {}
         return other
 
     def box(self, key, left, bottom, right, top):
@@ -45,7 +60,12 @@ class Canvas:
         if right <= left or top <= bottom:
             raise ValueError(f"{key} box {values} nm is empty")
         shape = db.Box(*values)
-        self.cell.shapes(self.layers[key]).insert(shape)
+        low, high = self.extents.get(key, (values[0], values[2]))
+        self.extents[key] = (min(low, values[0]), max(high, values[2]))
+        if self.cell is None:
+            self.boxes.append((key, shape))
+        else:
+            self.cell.shapes(self.layers[key]).insert(shape)
         return shape
 
     def pin(self, name, left, bottom, right, top):
