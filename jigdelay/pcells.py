@@ -4,10 +4,11 @@
 
 import gdsfactory as gf
 import ihp
+import klayout.db as db
 
 from . import tech, units
 from .draw import primitives
-from .draw.canvas import Canvas
+from .draw.canvas import GRID_NM, Canvas
 
 _LAYERS = {}
 
@@ -22,14 +23,44 @@ def layers():
 ihp.PDK.activate()
 
 
+def _rectangles(shape):
+    """Boxes that make up a pin shape (box or Manhattan polygon), in nm."""
+    for polygon in db.Region(shape).each():
+        if polygon.is_box():
+            yield polygon.bbox()
+            continue
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            if piece.is_box():
+                yield piece.bbox()
+
+
+def _port(name, shapes):
+    """Centre and width in nm of a port inside the pin's widest box.
+
+    A box an odd number of grid steps wide has its centre off the grid, and
+    gdsfactory refuses a port of odd width in database units. The port is
+    centred on the grid point at or below the box centre, with a width of an
+    even number of grid steps.
+    """
+    best = None
+    for box in (box for shape in shapes for box in _rectangles(shape)):
+        x = (box.left + box.right) // (2 * GRID_NM) * GRID_NM
+        y = (box.bottom + box.top) // (2 * GRID_NM) * GRID_NM
+        half = min(x - box.left, box.right - x, box.height() // 2) // GRID_NM * GRID_NM
+        if best is None or (half, box.area()) > best[0]:
+            best = ((half, box.area()), (x, y), 2 * half)
+    if best is None or best[2] <= 0:
+        raise ValueError(f"pin {name}: no shape is wide enough for a port on the {GRID_NM} nm grid")
+    return best[1], best[2]
+
+
 def _component(draw, params):
     component = gf.Component()
     drawn = draw(Canvas(component.kdb_cell, layers()), **params)
     pin_layer = layers()["metal1_pin"]
     for name, shapes in drawn.pins.items():
-        box = shapes[0]
-        centre = ((box.left + box.right) / 2000, (box.bottom + box.top) / 2000)
-        component.add_port(name, center=centre, width=min(box.width(), box.height()) / 1000,
+        (x, y), width = _port(name, shapes)
+        component.add_port(name, center=(x / 1000, y / 1000), width=width / 1000,
                            orientation=90, layer=pin_layer, port_type="electrical")
     component.info["width_um"] = drawn.width / 1000
     component.info["sites"] = drawn.width // round(tech.SITE_WIDTH * 1000)
