@@ -52,11 +52,63 @@ class JdTap(_Primitive):
     draw = staticmethod(primitives.tap)
 
 
+DECLARATIONS = {declaration.title: declaration for declaration in (JdInvstk, JdTgate, JdTap)}
+
+
 def register():
     library = pya.Library()
     library.description = "jigdelay primitives for IHP SG13G2"
     library.technology = TECHNOLOGY
-    for declaration in (JdInvstk, JdTgate, JdTap):
+    for declaration in DECLARATIONS.values():
         library.layout().register_pcell(declaration.title, declaration())
     library.register(LIBRARY)
     return library
+
+
+# ------------------------------------------------------------------------------
+# Checked placement
+# ------------------------------------------------------------------------------
+
+def _drawn(layout, cell):
+    return any(not pya.Region(cell.begin_shapes_rec(index)).is_empty() for index in layout.layer_indexes())
+
+
+def place(layout, parent, name, params, trans=None):
+    """Instance of primitive name in parent, raising where KLayout would not.
+
+    KLayout ignores a parameter name that the PCell does not declare, and turns
+    a refused value into an empty cell with the error as text on its error
+    layer. Every name and value is therefore checked before the variant is made.
+    """
+    library = pya.Library.library_by_name(LIBRARY, TECHNOLOGY)
+    if library is None:
+        raise RuntimeError(f"library {LIBRARY} is not registered for {TECHNOLOGY}; "
+                           "put the project's klayout folder on KLAYOUT_PATH")
+    if layout.technology_name != TECHNOLOGY:
+        raise ValueError(f"layout technology is '{layout.technology_name}' and {LIBRARY} is registered "
+                         f"for {TECHNOLOGY}; set layout.technology_name = '{TECHNOLOGY}'")
+    declaration = library.layout().pcell_declaration(name)
+    if declaration is None or name not in DECLARATIONS:
+        raise ValueError(f"{name}: no such primitive in {LIBRARY}; the primitives are {', '.join(DECLARATIONS)}")
+
+    # names, then values
+    known = [parameter.name for parameter in declaration.get_parameters()]
+    unknown = [key for key in params if key not in known]
+    if unknown:
+        raise ValueError(f"{name}: unknown parameter {', '.join(map(repr, unknown))}; "
+                         f"the parameters are {', '.join(known)}")
+    values = {key: str(value) for key, value in params.items()}
+    DECLARATIONS[name].parse({**DECLARATIONS[name].defaults, **values})
+
+    # variant and instance
+    variant = layout.create_cell(name, LIBRARY, values)
+    if variant is None:
+        raise RuntimeError(f"{name}: KLayout made no variant of {LIBRARY}.{name}")
+    if not _drawn(layout, variant):
+        errors = [shape.text_string for shape in variant.shapes(layout.error_layer()).each() if shape.is_text()]
+        layout.delete_cell(variant.cell_index())
+        reason = errors[0].splitlines()[0] if errors else "no shapes"
+        raise RuntimeError(f"{name}: the variant for {values} is empty ({reason})")
+    if isinstance(trans, (pya.DTrans, pya.DCplxTrans)):
+        return parent.insert(pya.DCellInstArray(variant.cell_index(), trans))
+    return parent.insert(pya.CellInstArray(variant.cell_index(), trans or pya.Trans()))

@@ -4,6 +4,7 @@
 
 import json
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -113,3 +114,47 @@ def test_hosts_draw_the_same_cell(case, klayout_gds, tmp_path):
         assert our_labels == their_labels, f"labels on {layer[0]}/{layer[1]} differ"
     assert done.returncode == 0, done.stdout + done.stderr
 
+
+# ------------------------------------------------------------------------------
+# Checked placement in KLayout
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def placed(tmp_path_factory):
+    out = tmp_path_factory.mktemp("place") / "results.json"
+    done = klayout(ROOT / "tests" / "klayout" / "place_cases.py", CASES / "place.json", out)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert out.is_file(), done.stdout + done.stderr
+    return json.loads(out.read_text())
+
+
+@pytest.mark.parametrize("case, error, message", [
+    ("unknown_name", "ValueError", "^jd_invstk: unknown parameter 'depth'; the parameters are stack, wn, wp, l, nf$"),
+    ("misspelt_name", "ValueError", "^jd_invstk: unknown parameter 'lenght'; the parameters are stack, wn, wp, l, nf$"),
+    ("misspelt_tgate_name", "ValueError", "^jd_tgate: unknown parameter 'WP'; the parameters are wn, wp, l$"),
+    ("unknown_primitive", "ValueError", "^jd_buffer: no such primitive in jigdelay; the primitives are jd_invstk"),
+    ("short_length", "ValueError", "^l: 0.1 um is outside 0.13 to 10 um$"),
+    ("tall_stack", "ValueError", "^stack: 5 is outside 1 to 4$"),
+    ("garbled_width", "ValueError", "^wn: cannot read 'garbled'$"),
+    ("tgate_off_grid", "ValueError", "^l: 0.132 um is off the 0.005 um grid$"),
+    ("wide_tap", "ValueError", "^sites: 65 is outside 1 to 64$"),
+    ("blank_variant", "RuntimeError", r"^jd_tap: the variant for \{'sites': '4'\} is empty"),
+])
+def test_place_raises_and_places_nothing(placed, case, error, message):
+    result = placed[case]
+    assert result["raised"] == error, result
+    assert re.search(message, result["message"]), result["message"]
+    assert result["instances"] == 0
+
+
+@pytest.mark.parametrize("case, cell, params, x", [
+    ("invstk", "jd_invstk", {"stack": "2", "l": "500n", "wn": "0.15u", "wp": "0.5u", "nf": "1"}, 0),
+    ("tgate", "jd_tgate", {"wn": "300n", "wp": "0.5u", "l": "0.135u"}, 4800),
+    ("tap", "jd_tap", {"sites": "3"}, 960),
+])
+def test_place_puts_one_instance_in_the_parent(placed, case, cell, params, x):
+    result = placed[case]
+    assert result["raised"] is None, result
+    assert (result["instances"], result["cell"], result["params"], result["x"]) == (1, cell, params, x)
+    left, bottom, right, top = result["box"]
+    assert left < x < right and bottom < top

@@ -15,11 +15,12 @@
  <interpreter>python</interpreter>
  <dsl-interpreter-name/>
  <text>
-# The project root lies two folders above this macro.
+# The project root lies two folders above this macro. The path is resolved
+# first, so a klayout folder reached through a link still finds the project.
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.realpath(__file__)))))
 
 from jigdelay import klayout_library
 
