@@ -27,13 +27,13 @@ The environment holds gdsfactory 9.51.0 and ihp-gdsfactory 2.0.1. Every named pa
 
 ## 2. Primitives
 
-The table below lists the primitives and their parameters. Lengths are in um, and the KLayout host takes them as strings with the suffix `u` or `n`.
+The table below lists the primitives, the range of each parameter and the pins. Widths and lengths are in um on the 5 nm grid, and a bare number is read as um. The KLayout host takes every parameter as a string, with the suffix `u` or `n` on a width or length (`0.135u`, `135n`).
 
 | PCell | Parameters | Pins |
 |---|---|---|
-| jd_invstk | stack 1 to 4, wn 0.15 to 0.93, wp 0.15 to 1.24, l from 0.13, nf from 1 | A, Y, VDD, VSS |
-| jd_tgate | wn, wp, l | A, Y, EN, EN_N, VDD, VSS |
-| jd_tap | sites from 1 | VDD, VSS |
+| jd_invstk | stack 1 to 4, wn 0.15 to 0.93, wp 0.15 to 1.24, l 0.13 to 10, nf 1 to 16 | A, Y, VDD, VSS |
+| jd_tgate | wn 0.15 to 0.93, wp 0.15 to 1.24, l 0.13 to 10 | A, Y, EN, EN_N, VDD, VSS |
+| jd_tap | sites 1 to 64 | VDD, VSS |
 
 From gdsfactory, in the environment:
 
@@ -48,7 +48,23 @@ where place.py holds
     import pya
     layout = pya.Layout()
     layout.technology_name = "sg13g2"
-    cell = layout.create_cell("jd_invstk", "jigdelay", {"stack": "2", "l": "500n", "wn": "0.15u", "wp": "0.5u"})
+    top = layout.create_cell("top")
+    variant = layout.create_cell("jd_invstk", "jigdelay", {"stack": "2", "l": "500n", "wn": "0.15u", "wp": "0.5u"})
+    top.insert(pya.CellInstArray(variant.cell_index(), pya.Trans()))
+    layout.write("inv.gds")
+
+The variant must be placed in a cell of the layout, because KLayout writes no library cell that has no parent. A layout that holds only the variant is written as an empty file.
+
+KLayout does not stop a script on a bad parameter. A refused value is printed on standard error and left as text on the layout's error layer, the variant is empty, and the script goes on to exit with 0. A layout in which such a variant is placed is written with a cell of empty name, which KLayout cannot read back. A parameter name that the PCell does not declare, a misspelt one included, is ignored and its default used.
+
+A script that must stop on either places the primitive with `place(layout, parent, name, params, trans)` from jigdelay.klayout_library. It raises a ValueError that gives the known names for an unknown primitive or parameter name, the ValueError of jigdelay.units that names the parameter for a refused value, and a RuntimeError if the variant is empty. It returns the new instance, and on an error leaves the parent as it was. The project's autorun macro (klayout/pymacros/jigdelay.lym) puts the project's root on sys.path, so a script run with the project's klayout folder on KLAYOUT_PATH imports it directly. The same command runs place.py when it holds
+
+    import pya
+    from jigdelay.klayout_library import place
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    top = layout.create_cell("top")
+    place(layout, top, "jd_invstk", {"stack": "2", "l": "500n", "wn": "0.15u", "wp": "0.5u"}, pya.Trans(0, 0))
     layout.write("inv.gds")
 
 A jd_tap of one site is, like sg13g2_fill_1, too narrow for the pSD area rule (pSD.k) on its own and is meant to sit in a row.
