@@ -39,7 +39,7 @@ def _port(name, shapes):
 
     A box an odd number of grid steps wide has its centre off the grid, and
     gdsfactory refuses a port of odd width in database units. The port is
-    centred on the grid point at or below the box centre, with a width of an
+    centred on the box centre rounded down to the grid, with a width of an
     even number of grid steps.
     """
     best = None

@@ -57,7 +57,7 @@ The variant must be placed in a cell of the layout, because KLayout writes no li
 
 KLayout does not stop a script on a bad parameter. A refused value is printed on standard error and left as text on the layout's error layer, the variant is empty, and the script goes on to exit with 0. A layout in which such a variant is placed is written with a cell of empty name, which KLayout cannot read back. A parameter name that the PCell does not declare, a misspelt one included, is ignored and its default used.
 
-A script that must stop on either places the primitive with `place(layout, parent, name, params, trans)` from jigdelay.klayout_library. It raises a ValueError that gives the known names for an unknown primitive or parameter name, the ValueError of jigdelay.units that names the parameter for a refused value, and a RuntimeError if the variant is empty. It returns the new instance, and on an error leaves the parent as it was. The project's autorun macro (klayout/pymacros/jigdelay.lym) puts the project's root on sys.path, so a script run with the project's klayout folder on KLAYOUT_PATH imports it directly. The same command runs place.py when it holds
+A script that must stop on a refused value or an unknown name places the primitive with `place(layout, parent, name, params, trans)` from jigdelay.klayout_library. It raises a ValueError that gives the known names for an unknown primitive or parameter name, the ValueError of jigdelay.units that names the parameter for a refused value, and a RuntimeError if the variant is empty. It returns the new instance, and on an error leaves the parent as it was. The project's autorun macro (klayout/pymacros/jigdelay.lym) puts the project's root on sys.path, so a script run with the project's klayout folder on KLAYOUT_PATH imports it directly. The same command runs place.py when it holds
 
     import pya
     from jigdelay.klayout_library import place
