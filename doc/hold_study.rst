@@ -59,7 +59,7 @@ The study passes when ``bare`` has at least one violating endpoint and ``fixed``
 3. Last run
 ===========
 
-The figures below come from ``make test`` at commit 8bd743a on 2026-12-19 under ``taskset -c 0,1`` (build/block/hold_study.json), with OpenSTA 3.1.0, the kit's Liberty under PDK_ROOT and the committed lib/. Each variant has eight flip-flops in each group and four direct paths. The fix delay and the slack less half of it are those of the worst direct path.
+The figures below come from ``make`` and ``python3 block/hold_study.py`` at commit 01ca4f4 on 2026-12-20 (build/block/hold_study.json), with OpenSTA 3.1.0, the kit's Liberty under PDK_ROOT and the committed lib/, on the cells redrawn for density. Each variant has eight flip-flops in each group and four direct paths. The fix delay and the slack less half of it are those of the worst direct path.
 
 .. list-table::
    :header-rows: 1
@@ -73,34 +73,34 @@ The figures below come from ``make test`` at commit 8bd743a on 2026-12-19 under 
      - Slack less half the fix (ps)
    * - bare
      - typ_1p20V_25C
-     - -62.6
+     - -63.8
      - 4
-     - 243.1 to 247.3
+     - 254.1 to 254.4
      -
      -
    * - bare
      - slow_1p08V_125C
-     - -104.9
+     - -103.4
      - 4
-     - 383.9 to 390.0
+     - 398.9 to 399.1
      -
      -
    * - fixed
      - typ_1p20V_25C
-     - 12.6
+     - 13.9
      - 0
-     - 236.5 to 237.4
-     - 58.7
-     - -16.7
+     - 237.7 to 240.2
+     - 57.7
+     - -15.0
    * - fixed
      - slow_1p08V_125C
-     - 17.0
+     - 19.9
      - 0
-     - 373.9 to 375.0
-     - 94.4
-     - -30.2
+     - 375.0 to 378.2
+     - 92.7
+     - -26.5
 
-The study passes on these variants. The worst fixed slack is 21% of the fix delay at typ_1p20V_25C and 18% at slow_1p08V_125C. With holdfix_halved applied to a copy, ``fixed`` has four violating endpoints at each corner, worst -16.7 ps at typ_1p20V_25C and -30.1 ps at slow_1p08V_125C, and the study fails. The phase step is 28 to 39 ps short of the 275 ps that the sizing of the hold fix assumes (the design review, section 5).
+The study passes on these variants. The worst fixed slack is 24% of the fix delay at typ_1p20V_25C and 21% at slow_1p08V_125C, and the greatest share on any direct path is 33% at typ_1p20V_25C, under the 35% cap. With holdfix_halved applied to a copy of the committed Liberty, ``fixed`` has four violating endpoints at each corner, worst -14.9 ps at typ_1p20V_25C and -26.4 ps at slow_1p08V_125C, and the study fails (``python3 block/hold_study.py --liberty`` on the halved copy, same commit). The phase step is 35 to 37 ps short of the 275 ps that the sizing of the hold fix assumes (the design review, section 5).
 
 4. Hand check
 =============

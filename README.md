@@ -17,9 +17,8 @@ The tools below must be on the machine. `.ci/run` installs the rest and then cal
 | Python 3.12 | the environment .venv, made with uv from requirements.txt |
 | KLayout 0.30 | the KLayout host and the kit's DRC deck |
 | Magic, Netgen, ngspice | extraction, LVS and simulation inside `signoff run` |
-| OpenROAD-flow-scripts in FLOW_HOME, OpenSTA | the routed block and its hold study |
+| OpenROAD-flow-scripts in FLOW_HOME, with OpenROAD, Yosys and OpenSTA | the routed block and its hold study |
 | ihp-sg13g2 under PDK_ROOT | layers, rules, models and the standard cells |
-| OpenROAD-flow-scripts under FLOW_HOME, with OpenROAD and Yosys | the routed block |
 
 The environment holds gdsfactory 9.51.0 and ihp-gdsfactory 2.0.1. Every named package is served at its pinned version. ihp-gdsfactory is installed with --no-deps after the packages that it imports (sax, scikit-rf, pdk-schema), so gplugins and gdsfactoryplus, which it declares but never imports, are left out. All versions are pinned in requirements.txt.
 
@@ -69,51 +68,70 @@ A script that must stop on a refused value or an unknown name places the primiti
 
 A jd_tap of one site is, like sg13g2_fill_1, too narrow for the pSD area rule (pSD.k) on its own and is meant to sit in a row.
 
+Each primitive is drawn at the kit's spacing rules in the fewest whole sites that hold it. The input of jd_invstk is contacted over its first source column, between that column's straps to the rails, as on sg13g2_inv_1, and each drain column carries a strip of Y. jd_tgate has A and Y on its two contact columns and the contacts of EN and EN_N one above the other in one column right of Y. Every signal pin holds at least one point of the routing grid (x a multiple of 0.48 um, y a multiple of 0.42 um) where the kit's Via1_XX or Via1_YX lands wholly on the pin. A strip that holds no such point is widened in the input pad band alone, because that band holds no strap to a rail.
+
+In a cell the primitives are packed left to right at the kit's spaces between their outer shapes (Activ 0.21 um, GatPoly 0.18 um, GatPoly to Activ 0.07 um, Metal1 0.22 um), so neighbours share the side clearance that each keeps alone. The rails, ties and wells are drawn once over the cell, and only the cell's own pins are placed on the routing grid. A cell is therefore never wider than its primitives placed side by side, which tests/test_widths.py checks for every cell.
+
+The table below gives each width beside the kit cell or set of kit cells that does the same job, and the architecture's target. The primitive widths are those of the gdsfactory host and the cell widths those that `make cells` printed, both at commit 01ca4f4.
+
+| Primitive or cell | Parameters | Width | Kit reference | Kit width | Target |
+|---|---|---|---|---|---|
+| jd_invstk | stack 1, nmos 0.74 um, pmos 1.12 um | 3 sites, 1.44 um | sg13g2_inv_1 | 3 sites | 3 sites, at most 4 |
+| jd_invstk | stack 2, nmos 0.60 um, pmos 1.10 um | 3 sites, 1.44 um | | | |
+| jd_tgate | nmos 0.60 um, pmos 1.00 um | 4 sites, 1.92 um | half of sg13g2_mux2_1 | 5 sites | at most 4 sites |
+| jd_tgate | nmos 0.15 um, pmos 0.15 um | 4 sites, 1.92 um | | | |
+| jd_dly2_1 | two stages | 5 sites, 2.40 um | sg13g2_buf_1 | 4 sites | at most 6 sites |
+| jd_holdfix_1 | two stages | 5 sites, 2.40 um | sg13g2_buf_1 | 4 sites | at most 6 sites |
+| jd_pdly2b_1 | 19 primitives | 47 sites, 22.56 um | sg13g2_mux4_1 and three sg13g2_buf_1 | 33 sites | at most 50 sites |
+
+All primitives are l 0.13 um. The two-stage cells stay one site wider than sg13g2_buf_1, whose two inverters share a source column, because each jd stage is a primitive of its own.
+
 ## 3. Cells
 
 The cells and their state are listed in signoff/pending and in the design review (doc/design_review.rst). Layouts are written to build/gds and are never committed. The CDL schematics in cells/ are written from the circuit, and the LEF in lef/ comes from the LEF writer.
 
-The table below compares each built cell with the kit's nearest delay gate and its smallest buffer, as a timing tool sees them. Every figure is read from the typical Liberty of each library (lib/jigdelay_typ_1p20V_25C.lib and the kit's sg13g2_stdcell_typ_1p20V_25C.lib) at an input slew of 0.1 ns. Delay and energy (rise plus fall) are taken at a load of 6 fF, and the output slew at the inputs of four sg13g2_inv_1 (11.5 fF). The jigdelay figures come from the Liberty that `make` writes at commit 815a588.
+The table below compares each built cell with the kit's nearest delay gate and its smallest buffer, as a timing tool sees them. Every figure is read from the typical Liberty of each library (lib/jigdelay_typ_1p20V_25C.lib and the kit's sg13g2_stdcell_typ_1p20V_25C.lib) at an input slew of 0.1 ns. Delay and energy (rise plus fall) are taken at a load of 6 fF, and the output slew at the inputs of four sg13g2_inv_1 (11.5 fF). The jigdelay figures come from the Liberty that `make` writes at commit 01ca4f4, and the spreads from `signoff run` at commit f954324.
 
 | Figure | jd_dly2_1 | jd_holdfix_1 | sg13g2_dlygate4sd1_1 | sg13g2_buf_1 |
 |---|---|---|---|---|
-| Width, area | 8 sites, 14.515 um2 | 8 sites, 14.515 um2 | 8 sites, 14.515 um2 | 4 sites, 7.258 um2 |
+| Width, area | 5 sites, 9.072 um2 | 5 sites, 9.072 um2 | 8 sites, 14.515 um2 | 4 sites, 7.258 um2 |
 | Delay rise / fall | 120 / 119 ps | 102 / 103 ps | 165 / 188 ps | 99 / 99 ps |
-| Output slew rise / fall | 59 / 48 ps | 58 / 47 ps | 58 / 44 ps | 58 / 47 ps |
+| Output slew rise / fall | 59 / 48 ps | 58 / 47 ps | 58 / 44 ps | 59 / 47 ps |
 | Input capacitance | 4.6 fF | 1.8 fF | 1.5 fF | 2.3 fF |
-| Energy per cycle | 11.2 fJ | 9.7 fJ | 24.3 fJ | 11.0 fJ |
+| Energy per cycle | 11.3 fJ | 9.7 fJ | 24.3 fJ | 11.0 fJ |
 | Leakage, mean of states | 103 pW | 85 pW | 187 pW | 110 pW |
 | Delay spread, -40 C to 125 C | 1.3% | 2.8% | | |
 
 The drive suffix follows the kit, so the output stage of a cell named _1 has the devices of sg13g2_inv_1 (nmos 0.74 um, pmos 1.12 um). In jd_dly2_1 this stage is driven by a stack of two with nmos 0.60 um and pmos 1.10 um, all at l 0.13 um. A weaker first stage would slow the edge at the output stage's gate and take the output slew more than 10% past the kit gate's, so jd_dly2_1 is a buffer whose delay hardly moves with temperature, 20 ps slower than sg13g2_buf_1, rather than a long delay gate. Its delay is below the 150 ps target, and its input capacitance is three times the kit gate's. The LEF gives each signal pin the gate area (ANTENNAGATEAREA) and the diffusion area (ANTENNADIFFAREA) that its net reaches in the layout, as the kit's LEF does.
 
-benches/delay_corners.sh measures a cell on the netlist that `signoff extract` writes, hooked up by the port names of its subcircuit, so kit cells (ports X A VDD VSS) and jd cells (A X VDD VSS) need no wrapper. The input edge is a ramp of 0.1 ns from 20% to 80%, and the load is a capacitance or a number of sg13g2_inv_1 inputs (`--load 6f`, `--load 4inv`). It prints the delays at 50%, the output slews from 10% to 90% and the energy drawn from VDD over one rising and one falling edge, the load's C V2 included. The table below is one run of it at the typical corner (1.20 V, 25 C) on the netlists of commit 4cadcd6.
+benches/delay_corners.sh measures a cell on the netlist that `signoff extract` writes, hooked up by the port names of its subcircuit, so kit cells (ports X A VDD VSS) and jd cells (A X VDD VSS) need no wrapper. The input edge is a ramp of 0.1 ns from 20% to 80%, and the load is a capacitance or a number of sg13g2_inv_1 inputs (`--load 6f`, `--load 4inv`). It prints the delays at 50%, the output slews from 10% to 90% and the energy drawn from VDD over one rising and one falling edge, the load's C V2 included. The table below is one run of it at the typical corner (1.20 V, 25 C) on the netlists that `signoff extract` wrote at commit 01ca4f4.
 
 | Cell | Delay at 6 fF, rise / fall | Energy per cycle at 6 fF | Delay into four sg13g2_inv_1 | Output slew into four sg13g2_inv_1, 10% to 90% |
 |---|---|---|---|---|
-| jd_dly2_1 | 122.2 / 122.9 ps | 20.0 fJ | 136.5 / 134.5 ps | 113.6 / 91.0 ps |
-| jd_holdfix_1 | 103.9 / 105.7 ps | 18.5 fJ | 117.7 / 116.7 ps | 112.0 / 88.7 ps |
+| jd_dly2_1 | 122.5 / 123.2 ps | 20.1 fJ | 136.8 / 134.9 ps | 113.9 / 91.3 ps |
+| jd_holdfix_1 | 104.2 / 106.1 ps | 18.5 fJ | 118.0 / 117.1 ps | 111.9 / 88.7 ps |
 | sg13g2_dlygate4sd1_1 | 163.3 / 184.3 ps | 33.7 fJ | 177.2 / 194.7 ps | 112.4 / 85.0 ps |
+| sg13g2_buf_1 | 94.6 / 95.9 ps | 19.8 fJ | 108.2 / 106.5 ps | 111.1 / 86.7 ps |
 
 jd_holdfix_1 is the hold-fix buffer of the routed block. Its delay is set by the hold need of a path between flip-flops clocked a phase step apart (doc/design_review.rst, section 5): about 70 ps at the block's own input slew of 30 ps and load of 5 fF, under 2 fF of input capacitance. Its first stage is a single small inverter (nmos 0.35 um, pmos 0.55 um), not a stack, because no stacked first stage under 2 fF reaches that delay with the output slew of the _1 drive (finding H1).
 
-jd_pdly2b_1 passes A to X through one of four taps of a delay line, chosen by S1 and S0 (code = 2 S1 + S0), and the delay rises with the code. Eight inverters of nmos 0.93 um and pmos 1.24 um make the line, with tap k at the output of inverter 2k + 1 and the eighth loading tap 3 as the others are loaded. Two levels of jd_tgate select the tap, each select input is buffered by two small inverters that drive EN and EN_N, and the output stage has the devices of sg13g2_inv_1. The cell is 82 sites wide (148.78 um2) and uses Metal2 inside, which its LEF gives as an obstruction. S0 and S1 may change only while A is steady (project:case:select_change). The table below gives its figures from the typical Liberty at an input slew of 0.1 ns and a load of 6 fF. The input capacitance is 3.6 fF on A and 1.2 fF on each select input, and the leakage 711 pW.
+jd_pdly2b_1 passes A to X through one of four taps of a delay line, chosen by S1 and S0 (code = 2 S1 + S0), and the delay rises with the code. Eight inverters of nmos 0.93 um and pmos 1.24 um make the line, with tap k at the output of inverter 2k + 1 and the eighth loading tap 3 as the others are loaded. Two levels of jd_tgate select the tap, each select input is buffered by two small inverters that drive EN and EN_N, and the output stage has the devices of sg13g2_inv_1. Each first-level leg follows its tap, and the line hops over it on Metal2. Seven Metal2 tracks run along the cell, which its LEF gives as obstructions, and the pad of S1 reaches down to a grid row that the tracks above it leave clear. The cell is 47 sites wide (85.28 um2). S0 and S1 may change only while A is steady (project:case:select_change). The table below gives its figures from the typical Liberty that `make` writes at commit 01ca4f4, at an input slew of 0.1 ns and a load of 6 fF. The input capacitance is 3.6 fF on A, 1.2 fF on S0 and 1.4 fF on S1, and the leakage 711 pW.
 
 | Code | Delay rise / fall | Output slew into four sg13g2_inv_1, rise / fall |
 |---|---|---|
-| 0 | 217 / 242 ps | 65 / 59 ps |
-| 1 | 273 / 304 ps | 66 / 61 ps |
-| 2 | 336 / 370 ps | 74 / 71 ps |
-| 3 | 390 / 436 ps | 73 / 72 ps |
+| 0 | 212 / 239 ps | 71 / 66 ps |
+| 1 | 271 / 296 ps | 73 / 68 ps |
+| 2 | 337 / 367 ps | 74 / 70 ps |
+| 3 | 385 / 426 ps | 72 / 70 ps |
 
-The steps are about 60 ps rather than the 40 ps target, because one inverter stage loaded by the next takes about 30 ps at any size (finding P1). The least step that `signoff run` measures with the bench pdly2b is 51.6 ps over the corners and temperatures of the specification and 44.8 ps over 30 mismatch samples at the typical corner, against a limit of 5 ps.
+The steps are about 60 ps rather than the 40 ps target, because one inverter stage loaded by the next takes about 30 ps at any size (finding P1). The least step that `signoff run` measured with the bench pdly2b at commit f954324 is 46.2 ps over the corners and temperatures of the specification (typical, -55 C) and 42.1 ps over 30 mismatch samples at the typical corner, against a limit of 5 ps.
 
 The delay spread over temperature is measured by benches/spread.py, which `signoff run` calls as the bench spread_jd_dly2_1 on the extracted netlist. The figure is the delay at 125 C less the delay at -40 C, over the delay at 25 C, for the worse edge. The same script runs on any netlist, for example on the kit's delay gate:
 
     signoff extract signoff/jigdelay.toml sg13g2_dlygate4sd3_1
     python3 benches/spread.py --netlist build/extracted/sg13g2_dlygate4sd3_1.spice sg13g2_dlygate4sd3_1
 
-The ports are read from the .subckt line, and `--ports` gives their order where the names are not A, X, VDD and VSS. The spreads below were printed by that script at the typical corner (1.20 V) on the netlists that `signoff extract` wrote at commit 815a588, jd_dly2_1's through `signoff run`.
+The ports are read from the .subckt line, and `--ports` gives their order where the names are not A, X, VDD and VSS. The spreads below were printed by that script at the typical corner (1.20 V), for the jd cells through `signoff run` at commit f954324 and for the kit's gate on the netlist that `signoff extract` wrote at commit 5131fd4.
 
 | Cell | Rising edge | Falling edge | Figure (worse edge) |
 |---|---|---|---|
@@ -186,12 +204,12 @@ The settings below keep the resizer off the hold paths in both variants. tests/t
 | FASTROUTE_TCL | layer adjustment 0.3 |
 | IO_CONSTRAINTS | inputs on the left edge, outputs on the right |
 
-In the routed block the hold study (doc/hold_study.rst, `make test` at commit 8bd743a) gives a step of 236.5 to 237.4 ps in `fixed` and 243.1 to 247.3 ps in `bare` at typical, and 373.9 to 390.0 ps at slow. That is below the 275 ps of the sizing in the design review (section 5), because the leaf buffers give group A a faster clock edge than the sizing's 0.1 ns and the capture flip-flops hold with a slower one, so clock-to-Q less hold, the bare slack plus the step, is 185 to 192 ps on the direct paths at typical. A step of 275 ps would leave `fixed` short of hold at typical. The table below gives the study's worst hold slack of each variant.
+In the routed block the hold study (doc/hold_study.rst, `make` and `python3 block/hold_study.py` at commit 01ca4f4) gives a step of 237.7 to 240.2 ps in `fixed` and 254.1 to 254.4 ps in `bare` at typical, and 375.0 to 399.1 ps at slow. That is below the 275 ps of the sizing in the design review (section 5), because the leaf buffers give group A a faster clock edge than the sizing's 0.1 ns and the capture flip-flops hold with a slower one, so clock-to-Q less hold, the bare slack plus the step, is 190.5 to 194.5 ps on the direct paths at typical. A step of 275 ps would leave `fixed` short of hold at typical. The table below gives the study's worst hold slack of each variant.
 
 | Variant | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| `bare` | -62.6 ps, 4 endpoints violate | -104.9 ps, 4 endpoints violate |
-| `fixed` | +12.6 ps, 21% of the fix | +17.0 ps, 18% of the fix |
+| `bare` | -63.8 ps, 4 endpoints violate | -103.4 ps, 4 endpoints violate |
+| `fixed` | +13.9 ps, 24% of the fix | +19.9 ps, 21% of the fix |
 
 ## 6. Upkeep
 
