@@ -39,9 +39,11 @@ def section(number):
 
 
 def readme_ranges():
-    """{(primitive, parameter): (low, high)} from the primitives table of section 2."""
+    """{(primitive, parameter): (low, high)} from the primitives table of section 2, the one headed PCell."""
+    table = re.search(r"^\| PCell \| Parameters \| Pins \|\n(?:^\|.*\n)+", section(2), re.M)
+    assert table, "README section 2 has no table headed PCell, Parameters, Pins"
     found = {}
-    for row in re.findall(r"^\| (jd_\w+) \| ([^|]*) \|", section(2), re.M):
+    for row in re.findall(r"^\| (jd_\w+) \| ([^|]*) \|", table.group(0), re.M):
         primitive, parameters = row
         for entry in parameters.split(","):
             match = re.fullmatch(r"\s*(\w+) ([0-9.]+) to ([0-9.]+)\s*", entry)

@@ -1,5 +1,5 @@
 # ==============================================================================
-# assembly.py            primitives abutted in one row and wired
+# assembly.py            primitives packed in one row and wired
 # ==============================================================================
 
 from dataclasses import dataclass, field
