@@ -461,3 +461,80 @@ A fresh review of the first version of ph4bank and its hold study ran ``make``, 
      - The four-group block follows jd_ph4gen_1.
      - Pending (project:block:ph4bank_four_groups).
 
+
+8. Primitives at the kit's density
+==================================
+
+The second review found the primitives twice the width of the kit cells that do the same job (A1) and four faults of the two PCell hosts and the README (A2, A3). The kernel was redrawn and the hosts repaired. The table below gives each case with its fix and the test that covers it, and the cases that the redraw itself brought up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - A jd_invstk with sg13g2_inv_1's devices took 5 sites against the kit's 3, a jd_tgate 6 to 7, jd_dly2_1 and jd_holdfix_1 8 sites against sg13g2_buf_1's 4, and jd_pdly2b_1 82 sites against 33 for sg13g2_mux4_1 and three sg13g2_buf_1.
+     - high
+     - One access point per pin. The input of jd_invstk is contacted over its first source column, an output strip is widened for the grid only in the pad band, and jd_tgate has its enable contacts stacked in one column. In a cell the primitives are packed at the kit's spaces and share the rails, ties and wells. jd_invstk is 3 sites, jd_tgate 4, the two-stage cells 5 and jd_pdly2b_1 47.
+     - tests/test_widths.py holds each target and a case one site over it; tests/test_lef_access.py reads every committed LEF; ``signoff run`` passes drc, lvs, abutment, lef and routed on the redrawn cells (commit f954324).
+   * - A2
+     - The gdsfactory host refused jd_tgate at any l that is an odd multiple of 5 nm (l = 0.135 um) with a port-width error that did not name l.
+     - medium
+     - Each port is centred on the grid inside the pin's widest box, with a width of an even number of grid steps.
+     - tests/test_hosts.py places 35 parameter sets with odd-5 nm lengths through both hosts and compares them by XOR on every layer.
+   * - A3
+     - The README's KLayout example wrote an empty GDS with exit 0, because the variant stood alone at the top of the layout.
+     - medium
+     - The example places the variant in a top cell.
+     - tests/test_readme.py runs the example as written and finds two NMOS and two PMOS gates of 500 nm in the file.
+   * - A3-2
+     - KLayout answers a refused value with an empty variant and exit 0, and ignores a misspelt parameter name.
+     - medium
+     - The README says so, and jigdelay.klayout_library.place() raises on an unknown name, a refused value and an empty variant.
+     - tests/test_hosts.py runs 10 refusals and 3 good placements through ``klayout -zz -r``.
+   * - A3-3
+     - The README left out the ranges of nf, l and sites that the code enforces and gave none for jd_tgate.
+     - low
+     - README section 2 lists every range and says that a bare number is read as um.
+     - tests/test_readme.py holds the table equal to jigdelay/tech.py and to what jigdelay.units accepts and refuses.
+   * - D1
+     - With the Metal2 tracks of jd_pdly2b_1 running over its S1 pad at the pad's own grid row, detailed routing of the block stopped with "No access point for tap_delay/S1" (DRT-0073). The hop of tap 0 came within the Metal2 space of the via on the A pad in the same way.
+     - high
+     - The S1 pad reaches down to a grid row that the tracks leave clear, and each hop leaves from the leg's A strip instead of the tap stage's Y.
+     - tests/test_lef_access.py finds a via on the grid for every signal pin with its Metal2 at M2.b from every obstruction, and fails a pad with Metal2 5 nm nearer; ``make block`` routes both variants.
+
+A fresh review of the redrawn kernel then drew 60 primitive parameter sets (seed 4060) over the full ranges and 158 edge cases through the kit's DRC, alone, beside sg13g2_inv_1, sg13g2_buf_1 and sg13g2_fill_1, mirrored and in flipped rows, put 5 primitives beside each of the 84 kit core cells, and built 260 rows of its own with the row assembly. All were clean in DRC but K1, and 247 primitives and rows matched their CDL in the kit's LVS. The cells' LVS passed against the committed CDL. The reviewer did not compare the two hosts, route a block of its own or simulate. The cases below were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - K1
+     - A jd_tap of one site alone breaks pSD.k (0.2232 um2 against 0.25 um2), as sg13g2_fill_1 alone does; it is clean beside any cell.
+     - low
+     - None needed. README section 2 says that a one-site jd_tap is meant to sit in a row.
+     - The reviewer's DRC runs beside the 84 kit cells.
+   * - K2
+     - The placement search of jd_invstk grew with stack times l, so stack 4, l 10 um, nf 16 took 3 to 5 s to draw, and each edit in the KLayout host redrew it.
+     - low
+     - The search tries only the grid columns next to the input contact and the first drain, and stops once no later start can give a narrower cell. It examines 2 placements for that case.
+     - tests/test_widths.py counts the placements that each search examines, for l 10 um and nf 16, within six (jd_invstk) and twelve (jd_tgate) per start position.
+   * - K3
+     - The LEF pin X of jd_holdfix_1 held a rectangle 5 nm wide, where the output tab steps out 5 nm past the strip.
+     - low
+     - The LEF writer splits a pin into horizontal bands wherever KLayout's trapezoid split would leave a narrower rectangle.
+     - tests/test_lef_access.py refuses any pin rectangle under 0.16 um in every committed LEF and in a planted one 0.155 um wide; tests/test_cells.py holds the choice of split in both directions.
+   * - K4
+     - In the routed block the router reached A and X of jd_pdly2b_1 beside their designed access points, because the cell's Metal2 tracks leave the Metal2 column over A 0.61 um long, under the 0.72 um that M2.d needs at the least width. S0's column is 0.19 um from the ends of the enable tracks.
+     - low
+     - None in this issue. Every pin is reached and the block routes clean; the tap-select cells are laid out again with decoded enables, which moves the tracks.
+     - ``make block`` and ``signoff run`` (routed) at commit f954324.

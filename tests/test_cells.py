@@ -94,3 +94,18 @@ def test_tap_table_refused(taps):
 def test_tap_table_at_the_line_ends():
     select.check_taps([1, 3, 5, 8], 8)
     select.check_taps([8, 5, 3, 1], 8)
+
+
+def narrowest(boxes):
+    return min(min(box.width(), box.height()) for box in boxes)
+
+
+def test_lef_rectangles_take_the_tiling_without_a_sliver():
+    import klayout.db as db
+
+    tab = db.Region([db.Box(1820, 500, 2050, 3280), db.Box(1815, 1520, 2025, 1850)])
+    assert narrowest(lef._rects(tab)) == 230
+    offset = db.Region([db.Box(0, 0, 300, 1000), db.Box(200, 10, 500, 1000)])
+    assert narrowest(lef._rects(offset)) == 200
+    for region in (tab, offset):
+        assert (db.Region(lef._rects(region)) ^ region).is_empty()

@@ -13,6 +13,7 @@ LEFS = sorted((ROOT / "lef").glob("*.lef"))
 RECT = re.compile(r"^RECT\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s+(-?[0-9.]+)\s*;$")
 PITCH_X, PITCH_Y, HEIGHT = 480, 420, 3780
 METAL2_SPACE = 210
+METAL1_WIDTH = 160
 
 # Half sizes on Metal1 and on Metal2 of the kit's Via1_XX, _XY, _YX and _YY
 VIAS = [((145, 105), (145, 100)), ((145, 105), (100, 145)),
@@ -96,6 +97,23 @@ def moved(text, pin, dx):
     return "\n".join(lines)
 
 
+def narrow_rectangles(text):
+    """RECT lines of PIN blocks narrower than M1.a in either direction."""
+    found, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            inside = True
+        elif words[:1] == ["OBS"]:
+            inside = False
+        match = RECT.match(line.strip())
+        if inside and match:
+            left, bottom, right, top = (nanometres(value) for value in match.groups())
+            if min(right - left, top - bottom) < METAL1_WIDTH:
+                found.append(line.strip())
+    return found
+
+
 def test_every_library_lef_is_read():
     assert {path.stem for path in LEFS} >= {"jd_dly2_1", "jd_holdfix_1", "jd_pdly2b_1"}
 
@@ -141,3 +159,14 @@ def test_obstruction_at_the_metal2_space():
 
 def test_obstruction_just_inside_the_metal2_space():
     assert unreachable(pin_with_obstruction(-5)) == ["A"]
+
+
+@pytest.mark.parametrize("path", LEFS, ids=[path.stem for path in LEFS])
+def test_no_pin_rectangle_narrower_than_metal1(path):
+    assert narrow_rectangles(path.read_text()) == []
+
+
+def test_sliver_just_under_metal1_width_is_caught():
+    text = pin_with_obstruction(0).replace("RECT 0.34 1.52 0.62 1.85 ;", "RECT 0.34 1.52 0.62 1.85 ;\n        RECT 0.62 1.52 0.775 1.85 ;")
+    assert narrow_rectangles(text) == ["RECT 0.62 1.52 0.775 1.85 ;"]
+    assert narrow_rectangles(text.replace("0.775", "0.78")) == []

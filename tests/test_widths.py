@@ -60,3 +60,33 @@ def test_cell_no_wider_than_its_primitives(name):
 def test_one_site_over_the_target_fails(target):
     assert overshoot("jd_nokit", target + 1, target) == f"jd_nokit is {target + 1} sites wide, 1 over its target of {target}"
     assert overshoot("jd_nokit", target, target) is None
+
+
+# ------------------------------------------------------------------------------
+# Cost of the placement search
+# ------------------------------------------------------------------------------
+
+def examined(monkeypatch, plan, *args):
+    """Placements that a plan examines, counted as the pin tabs it sizes."""
+    count = [0]
+    sized = primitives.tab
+
+    def counting(*tab_args):
+        count[0] += 1
+        return sized(*tab_args)
+
+    monkeypatch.setattr(primitives, "tab", counting)
+    plan(*args)
+    return count[0]
+
+
+@pytest.mark.parametrize("stack, l, nf, origin", [(4, 10000, 16, 0), (4, 10000, 16, 235), (1, 130, 1, 235)])
+def test_invstk_search_is_bounded_whatever_the_length(monkeypatch, stack, l, nf, origin):
+    count = examined(monkeypatch, primitives.invstk_plan, stack, 300, 500, l, nf, origin, ("A", "Y"), primitives.clearances(None))
+    assert 0 < count <= 6 * len(primitives.SEARCH)
+
+
+@pytest.mark.parametrize("l, origin", [(10000, 0), (130, 235)])
+def test_tgate_search_is_bounded_whatever_the_length(monkeypatch, l, origin):
+    count = examined(monkeypatch, primitives.tgate_plan, 300, 500, l, origin, ("A", "Y", "EN", "EN_N"), primitives.clearances(None))
+    assert 0 < count <= 12 * len(primitives.SEARCH)

@@ -157,13 +157,6 @@ def diffusion(canvas, kind, columns, width):
     return min(bottoms), max(bottoms) + CONTACT
 
 
-def strap_reach(wn, wp):
-    """(bottom, top) of the Metal1 on a contact column, end caps included."""
-    n_low = min(contact_rows("n", wn))
-    p_high = max(contact_rows("p", wp)) + CONTACT
-    return n_low - METAL_END, p_high + METAL_END
-
-
 # ------------------------------------------------------------------------------
 # jd_invstk
 # ------------------------------------------------------------------------------
@@ -183,11 +176,13 @@ def invstk_plan(stack, wn, wp, l, nf, origin, access, room):
     for step in SEARCH:
         first = lowest + step
         columns = [first + finger * pitch for finger in range(nf + 1)]
+        if best is not None and columns[-1] + REACH + SIDE >= best[0]:
+            break
         drain = columns[1]
-        contacts = grid_columns(origin, nearest, drain) if "A" in access else [nearest]
+        contacts = grid_columns(origin, nearest, min(drain, nearest + PITCH_X)) if "A" in access else [nearest]
         for contact in contacts:
             pad_right = max(contact + PAD_HALF, contact + VIA_NARROW)
-            grids = grid_columns(origin, pad_right, drain + 2 * PITCH_X) if "Y" in access else [None]
+            grids = grid_columns(origin, drain - PITCH_X, drain + PITCH_X) if "Y" in access else [None]
             for grid in grids:
                 left, right = tab(drain, grid)
                 if left < pad_right + METAL_SPACE:
@@ -273,12 +268,14 @@ def tgate_plan(wn, wp, l, origin, access, room):
     for step in SEARCH:
         a_column = lowest + step
         y_column = a_column + pitch
-        a_grids = grid_columns(origin, room["metal1"] + VIA_NARROW, y_column) if "A" in access else [None]
+        if best is not None and y_column + REACH + POLY_TO_ACTIV + 2 * POLY_PAD + SIDE >= best[0]:
+            break
+        a_grids = grid_columns(origin, a_column - PITCH_X, a_column + PITCH_X) if "A" in access else [None]
         for a_grid in a_grids:
             a_tab = tab(a_column, a_grid)
             if a_tab[0] < room["metal1"]:
                 continue
-            y_grids = grid_columns(origin, a_tab[1], y_column + 2 * PITCH_X) if "Y" in access else [None]
+            y_grids = grid_columns(origin, y_column - PITCH_X, y_column + PITCH_X) if "Y" in access else [None]
             for y_grid in y_grids:
                 y_tab = tab(y_column, y_grid)
                 if min(y_column - PIN_HALF, y_tab[0]) < max(a_column + PIN_HALF, a_tab[1]) + METAL_SPACE:

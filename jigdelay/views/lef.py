@@ -23,14 +23,25 @@ def _um2(area):
     return f"{area / 1e6:.6f}".rstrip("0").rstrip(".")
 
 
-def _rects(region):
-    """Rectangles that tile a Manhattan region, in a fixed order."""
+def _tiling(region, mode):
     boxes = []
-    for polygon in region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+    for polygon in region.merged().decompose_trapezoids_to_region(mode).each():
         if not polygon.is_box():
             raise ValueError(f"shape {polygon} is not Manhattan")
         boxes.append(polygon.bbox())
     return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
+
+
+def _rects(region):
+    """Rectangles that tile a Manhattan region, in a fixed order.
+
+    KLayout's trapezoid split leaves a sliver where a tab steps out a few nm
+    past a strip, so the split into horizontal bands is taken instead wherever
+    its narrowest rectangle is wider.
+    """
+    tilings = [_tiling(region, db.Polygon.TD_htrapezoids), _tiling(region, db.Polygon.TD_simple)]
+    narrowest = [min((min(box.width(), box.height()) for box in boxes), default=0) for boxes in tilings]
+    return tilings[1] if narrowest[1] > narrowest[0] else tilings[0]
 
 
 def read(gds, name, layers=None):
