@@ -90,3 +90,9 @@ def test_invstk_search_is_bounded_whatever_the_length(monkeypatch, stack, l, nf,
 def test_tgate_search_is_bounded_whatever_the_length(monkeypatch, l, origin):
     count = examined(monkeypatch, primitives.tgate_plan, 300, 500, l, origin, ("A", "Y", "EN", "EN_N"), primitives.clearances(None))
     assert 0 < count <= 12 * len(primitives.SEARCH)
+
+
+@pytest.mark.parametrize("first, second, kept", [((1200, "a"), (1300, "b"), "a"), ((1300, "a"), (1200, "b"), "b"),
+                                                 ((1200, "a"), (1200, "b"), "a"), (None, (1200, "b"), "b")])
+def test_narrower_plan_kept_in_both_orders(first, second, kept):
+    assert primitives.narrower(first, second)[1] == kept

@@ -114,6 +114,11 @@ def clearances(room):
     return found
 
 
+def narrower(best, found):
+    """The plan of the two whose extent, its first item, is less; the earlier one on a tie."""
+    return found if best is None or found[0] < best[0] else best
+
+
 def check_access(drawn, pins, origin):
     for name in pins:
         if access_point(drawn.pins[name], origin) is None:
@@ -189,9 +194,7 @@ def invstk_plan(stack, wn, wp, l, nf, origin, access, room):
                     continue
                 rightmost = max([columns[-1] + REACH, right, contact + POLY_PAD]
                                 + [column + PIN_HALF for column in columns[1::2]])
-                found = (rightmost + SIDE, first, contact, grid)
-                if best is None or found[0] < best[0]:
-                    best = found
+                best = narrower(best, (rightmost + SIDE, first, contact, grid))
         if best is not None and not access:
             break
     if best is None:
@@ -286,9 +289,7 @@ def tgate_plan(wn, wp, l, origin, access, room):
                 else:
                     enables = [lowest_enable]
                 for enable in enables:
-                    found = (enable + POLY_PAD + SIDE, a_column, enable, a_grid, y_grid)
-                    if best is None or found[0] < best[0]:
-                        best = found
+                    best = narrower(best, (enable + POLY_PAD + SIDE, a_column, enable, a_grid, y_grid))
         if best is not None and not access:
             break
     if best is None:
