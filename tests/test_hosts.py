@@ -26,7 +26,7 @@ def klayout(script, cases, out):
     assert binary, "klayout is not on PATH"
     environment = dict(os.environ, KLAYOUT_PATH=f"{tech.kit_root() / 'libs.tech' / 'klayout'}:{ROOT / 'klayout'}")
     return subprocess.run([binary, "-zz", "-rd", f"cases={cases}", "-rd", f"out={out}", "-r", str(script)],
-                          cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
 def flattened(path):

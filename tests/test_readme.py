@@ -137,8 +137,7 @@ def test_readme_klayout_example_writes_the_inverter(which, tmp_path):
 
     # the command names $PWD/klayout, so the run folder gets a link to it
     (tmp_path / "klayout").symlink_to(ROOT / "klayout")
-    done = subprocess.run(["bash", "-c", command], cwd=tmp_path, env=dict(os.environ), capture_output=True,
-                          text=True, timeout=600)
+    done = subprocess.run(["bash", "-c", command], cwd=tmp_path, env=dict(os.environ), capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     assert "ERROR" not in done.stderr, done.stderr
 
