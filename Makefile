@@ -40,10 +40,12 @@ $(UV):
 	$(TIMED) uv -- bash -c '$(PYTHON312) -m venv $(BOOT) \
 	  && $(BOOT)/bin/pip install --quiet --disable-pip-version-check uv==$(UV_VERSION)'
 
+# Bytecode is compiled at install, because where PYTHONDONTWRITEBYTECODE is set
+# every process that imports gdsfactory would compile it again.
 $(VENV)/.done: requirements.txt $(UV)
 	$(TIMED) venv -- bash -c '$(UV) venv --quiet --allow-existing --python $(PYTHON312) $(VENV) \
-	  && VIRTUAL_ENV=$(VENV) $(UV) pip install --quiet -r requirements.txt \
-	  && VIRTUAL_ENV=$(VENV) $(UV) pip install --quiet --no-deps ihp-gdsfactory==2.0.1'
+	  && VIRTUAL_ENV=$(VENV) $(UV) pip install --quiet --compile-bytecode -r requirements.txt \
+	  && VIRTUAL_ENV=$(VENV) $(UV) pip install --quiet --compile-bytecode --no-deps ihp-gdsfactory==2.0.1'
 	touch $@
 
 venv: $(VENV)/.done
