@@ -48,7 +48,6 @@ class Row:
         self.right = 0
         self.floor = 0
         self.edges = {}
-        self.placed = []
         self.parts = []
         self.tracks = {}
 
@@ -75,7 +74,6 @@ class Row:
         self.right = max(self.right, origin + drawn.extent)
         if primitive == "tap":
             self.floor = self.right
-        self.placed.append(drawn)
         self.parts.append((primitive, dict(params)))
         return drawn
 
