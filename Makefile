@@ -2,32 +2,35 @@
 # Makefile               environment, cells, views and tests of jigdelay
 # ==============================================================================
 
-SHELL        := /bin/bash
+SHELL          := /bin/bash
 .SHELLFLAGS  := -eo pipefail -c
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set; it must hold ihp-sg13g2)
 endif
 export PDK_ROOT
 
-PYTHON312    ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
-UV_VERSION   := 0.13.15
-BOOT         := build/uv
-UV           := $(BOOT)/bin/uv
-VENV         := .venv
-PYTHON       := $(VENV)/bin/python
-TIMED        := scripts/timed
-KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout:$(CURDIR)/klayout
-CELLS        := $(basename $(notdir $(wildcard cells/*.cdl)))
-KIT_CELLS    := sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd3_1
-CORNERS      ?= typ_1p20V_25C slow_1p08V_125C
-ALL_CORNERS  := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C sf_1p20V_25C fs_1p20V_25C
-TYPICAL_LIB  := build/lib/jigdelay_typ_1p20V_25C.lib
-BLOCK_RESULT := results/ihp-sg13g2/ph4bank/base
-BLOCK_FINAL  := 6_final.odb 6_final.gds 6_final.v 6_final.spef 6_final.sdc
-FLOW_CORES   ?= 2
+PYTHON312      ?= $(firstword $(wildcard /root/.pyenv/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
+UV_VERSION     := 0.13.15
+BOOT           := build/uv
+UV             := $(BOOT)/bin/uv
+VENV           := .venv
+PYTHON         := $(VENV)/bin/python
+TIMED          := scripts/timed
+KLAYOUT_PATH   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout:$(CURDIR)/klayout
+CELLS          := $(basename $(notdir $(wildcard cells/*.cdl)))
+KIT_CELLS      := sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd3_1
+CORNERS        ?= typ_1p20V_25C slow_1p08V_125C
+ALL_CORNERS    := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C sf_1p20V_25C fs_1p20V_25C
+OTHER_CORNERS  := $(filter-out typ_1p20V_25C slow_1p08V_125C,$(ALL_CORNERS))
+CORNER_BENCHES := pdly2b
+TYPICAL_LIB    := build/lib/jigdelay_typ_1p20V_25C.lib
+BLOCK_RESULT   := results/ihp-sg13g2/ph4bank/base
+BLOCK_FINAL    := 6_final.odb 6_final.gds 6_final.v 6_final.spef 6_final.sdc
+USER_RESULT    := results/ihp-sg13g2/userblock/base
+FLOW_CORES     ?= 2
 
 .PHONY: all venv lock cells extract characterise corners verilog views install-views test unit test-klayout \
-        signoff pending clean block block-bare block-fixed study
+        signoff pending clean block block-bare block-fixed study userblock
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -66,8 +69,18 @@ verilog: characterise
 
 views: cells extract characterise verilog
 
+# Every corner of the specification: the Liberty of each, and the step benches
+# at the three corners that CI leaves out, into build/corners.
 corners:
 	$(MAKE) --no-print-directory characterise CORNERS="$(ALL_CORNERS)"
+	mkdir -p build/corners
+	for corner in $(OTHER_CORNERS); do \
+	  for bench in $(CORNER_BENCHES); do \
+	    signoff sim signoff/jigdelay-corners.toml $$bench --corner $$corner > build/corners/$$bench.$$corner.txt \
+	      || { cat build/corners/$$bench.$$corner.txt; exit 1; }; \
+	    grep '^row ' build/corners/$$bench.$$corner.txt; \
+	  done; \
+	done
 
 # ------------------------------------------------------------------------------
 # Routed block
@@ -87,6 +100,18 @@ block-bare block-fixed: block-%: cells
 	  || { tail -n 30 build/block/$*/flow.log; exit 1; }
 	for file in $(BLOCK_FINAL); do cp build/block/$*/$(BLOCK_RESULT)/$$file build/block/$*/; done
 
+# A user's small design, built through flow/jigdelay.mk with the flow's defaults
+# otherwise; tests/test_userblock.py reads its final database.
+userblock: cells
+	@test -n "$(FLOW_HOME)" || { echo "make: FLOW_HOME is not set; it must hold the flow of OpenROAD-flow-scripts"; exit 1; }
+	rm -rf build/userblock
+	mkdir -p build/userblock
+	$(TIMED) userblock -- $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+	  DESIGN_CONFIG=$(CURDIR)/tests/cases/userblock/config.mk WORK_HOME=$(CURDIR)/build/userblock \
+	  JIGDELAY_HOME=$(CURDIR) NUM_CORES=$(FLOW_CORES) > build/userblock/flow.log 2>&1 \
+	  || { tail -n 30 build/userblock/flow.log; exit 1; }
+	cp build/userblock/$(USER_RESULT)/6_final.odb build/userblock/
+
 # Pinned set of every package, from requirements.in
 lock: $(UV)
 	$(UV) pip compile --quiet requirements.in --python-version 3.12 -o requirements.txt
@@ -101,7 +126,7 @@ install-views: views
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: views study
+test: views study userblock
 	$(TIMED) unit -- $(PYTHON) -m pytest -q -p no:cacheprovider tests
 	$(TIMED) signoff -- signoff run signoff/jigdelay.toml
 	@scripts/timed --report

@@ -5,13 +5,9 @@
 
 BLOCK_DIR    := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 PROJECT_ROOT := $(abspath $(BLOCK_DIR)/..)
-JD_CELLS     := $(sort $(basename $(notdir $(wildcard $(PROJECT_ROOT)/lef/jd_*.lef))))
 
 ifeq ($(filter $(BLOCK_VARIANT),bare fixed),)
 $(error BLOCK_VARIANT must be bare or fixed, not '$(BLOCK_VARIANT)')
-endif
-ifeq ($(JD_CELLS),)
-$(error no jd cell LEF in $(PROJECT_ROOT)/lef)
 endif
 
 # ------------------------------------------------------------------------------
@@ -28,19 +24,17 @@ ifeq ($(BLOCK_VARIANT),fixed)
 export VERILOG_DEFINES  = -DPH4BANK_FIXED
 endif
 
-export ADDITIONAL_LEFS  = $(foreach cell,$(JD_CELLS),$(PROJECT_ROOT)/lef/$(cell).lef)
-export ADDITIONAL_LIBS  = $(PROJECT_ROOT)/lib/jigdelay_typ_1p20V_25C.lib
-export ADDITIONAL_GDS   = $(foreach cell,$(JD_CELLS),$(PROJECT_ROOT)/build/gds/$(cell).gds)
-
-# The ihp-sg13g2 platform builds LIB_FILES from its typical list alone.
-export ADDITIONAL_TYP_LIBS = $(ADDITIONAL_LIBS)
-
 # ------------------------------------------------------------------------------
-# Resizer kept off the jd cells and the hold paths
+# The library, as a user's design takes it
 # ------------------------------------------------------------------------------
 
-export DONT_USE_CELLS         += $(JD_CELLS)
-export PRE_FLOORPLAN_TCL       = $(BLOCK_DIR)/dont_touch.tcl
+JIGDELAY_HOME := $(PROJECT_ROOT)
+include $(JIGDELAY_HOME)/flow/jigdelay.mk
+
+# ------------------------------------------------------------------------------
+# Resizer kept off the hold paths, for the study
+# ------------------------------------------------------------------------------
+
 export GPL_TIMING_DRIVEN       = 0
 export SKIP_CTS_REPAIR_TIMING  = 1
 export SKIP_INCREMENTAL_REPAIR = 1

@@ -358,7 +358,7 @@ A fresh review of jd_holdfix_1 and its sizing (finding H1) found the cases below
    * - V2
      - Clock-tree synthesis with the flow's own call buffered one phase net of a two-output stand-in and not the other, which put about 200 ps on PH1 only and took ``bare`` from -64 ps to +107 ps of hold slack. With two separate phase drivers, latency balancing undid d as well.
      - high
-     - The tree is built on the net clk alone, without latency balancing, so the chain of d and the group B clock nets stay unbuffered (README section 5).
+     - The tree is built on the net clk alone, without latency balancing, so the chain of d and the group B clock nets stay unbuffered (README section 6).
      - tests/test_block.py checks that the clock pins of group B are driven by the chain, and the hold study reports the phase step at the flip-flop clock pins.
    * - V3
      - At the fast corner the flip-flop's clock-to-Q less hold scales by 0.654 and every jd chain by 0.68 to 0.76, so the fixed slack is +1.5 ps only if the chain of d scales as the fix does (0.686) and about -14 ps with jd_dly2_1's ratio.
@@ -428,8 +428,8 @@ A fresh review of the first version of ph4bank and its hold study ran ``make``, 
    * - B5
      - The resets are false paths. Without that, group B's removal check misses by 2 to 11 ps at typical and 191 ps at slow when rst_b_n follows clk by its input delay.
      - medium
-     - README section 5 says to release the resets only while clk is stopped.
-     - The port table of README section 5.
+     - README section 6 says to release the resets only while clk is stopped.
+     - The port table of README section 6.
    * - B6
      - Group A is clocked from tree buffers (33 ps edge) and group B from jd_dly2_1 driving four pins (69 ps), unlike the like phase outputs of jd_ph4gen_1. That gap, not the cells, brings clock-to-Q less hold down to 189 ps and d down to 237 to 247 ps.
      - medium

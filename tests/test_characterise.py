@@ -95,7 +95,7 @@ def test_tables_in_liberty_units():
     assert result["cell_fall"][4][4] == pytest.approx(0.11)
     assert result["rise_transition"][2][1] == pytest.approx(0.03)
     assert result["rise_capacitance"][0][0] == pytest.approx(2.5e-15 / 1.2 * 1e12)
-    load = conditions.LOADS[1] * 1e-12
+    load = conditions.loads(1)[1] * 1e-12
     assert result["rise_energy"][0][1] == pytest.approx((2e-14 * 1.2 - load * 1.2 ** 2) * 1e12)
     assert result["fall_energy"][0][1] == pytest.approx(5e-15 * 1.2 * 1e12)
 
@@ -161,6 +161,33 @@ def test_window_and_step_follow_the_point():
     assert light.second_edge == pytest.approx(deck.START_S + light.ramp + light.settle)
 
 
+def test_load_points_follow_the_drive_within_the_kits_span():
+    single, double = conditions.loads(1), conditions.loads(2)
+    assert len(single) == len(double) == conditions.TABLE_SIZE
+    assert (single[0], single[-1]) == (double[0], double[-1]) == conditions.LOAD_SPAN
+    assert double[1:-1] == pytest.approx([2 * point for point in single[1:-1]])
+    for points in (single, double):
+        assert all(later > earlier for earlier, later in zip(points, points[1:]))
+
+
+def test_load_points_of_the_largest_drive_that_fits():
+    largest = int(conditions.LOAD_SPAN[1] / conditions.LOADS_PER_DRIVE[-1] - 1e-9)
+    assert conditions.loads(largest)[-2] < conditions.LOAD_SPAN[1]
+    with pytest.raises(ValueError, match="past the kit's"):
+        conditions.loads(largest + 1)
+
+
+@pytest.mark.parametrize("drive", [0, -1, 1.5, "1", True, None])
+def test_drive_that_is_no_whole_number_of_stages_is_refused(drive):
+    with pytest.raises(ValueError, match="is not a whole number"):
+        conditions.loads(drive)
+
+
+def test_every_cell_is_tabled_at_its_own_loads():
+    for spec in arcs.CELLS.values():
+        assert {point.load for point in deck.points(spec)} == set(spec.loads)
+
+
 def test_unknown_corner_and_cell_are_refused():
     with pytest.raises(ValueError, match="unknown corner 'nokit_25C'"):
         conditions.corner("nokit_25C")
@@ -204,7 +231,7 @@ def test_ngspice_error_fails_the_job():
 # ------------------------------------------------------------------------------
 
 def flat(value):
-    return [[value] * len(conditions.LOADS) for _ in conditions.SLEWS]
+    return [[value] * conditions.TABLE_SIZE for _ in conditions.SLEWS]
 
 
 def result(leakage=(50.0, 20.0)):
@@ -225,6 +252,18 @@ def test_library_header_follows_the_corner():
     assert "capacitance : 0.0025;" in text
     slow = liberty.library(conditions.corner("slow_1p08V_125C"), [result()])
     assert "nom_voltage : 1.08;" in slow and "nom_temperature : 125;" in slow
+
+
+def test_each_table_carries_its_cells_load_points():
+    from dataclasses import replace
+    from jigdelay.views import liberty as reader
+    strong = replace(SPEC, name="jd_nokit_2", drive=2)
+    double = liberty.Result(strong, 14.5152, {replace(ARC): result().arcs[ARC]}, [50.0, 20.0])
+    library = reader.parse(liberty.library(TYP, [result(), double]), "drives.lib")
+    for name, drive in (("jd_dly2_1", 1), ("jd_nokit_2", 2)):
+        found = reader.timing_arcs(library, reader.cell(library, name), "X")
+        assert found and all(table.index_2 == pytest.approx(conditions.loads(drive))
+                             for arc in found for table in arc.tables.values())
 
 
 def test_library_refuses_missing_leakage_state():

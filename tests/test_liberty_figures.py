@@ -18,9 +18,9 @@ KIT_LIB = KIT / "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_CDL = KIT / "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 TYPICAL = ROOT / "lib/jigdelay_typ_1p20V_25C.lib"
 SLOW = ROOT / "lib/jigdelay_slow_1p08V_125C.lib"
-NETLIST = ROOT / "build/extracted/jd_dly2_1.spice"
 
-# A grid point where the two edges differ by more than the tolerance
+# A slew on the grid and a load between two load points, where the two edges
+# differ by more than the tolerance
 SLEW_NS, LOAD_PF = 0.0966, 0.18
 
 
@@ -60,21 +60,32 @@ def gate_area(cdl, cell, pin):
 # Second simulation
 # ------------------------------------------------------------------------------
 
-def second_simulation(folder):
-    """Delays and slews in ns from a plain deck with a PWL ramp and .meas."""
+# Cell, instance nodes in port order, the `when` of the arc compared, and the
+# length of each half of the input pulse in ns
+SECOND = {
+    "jd_dly2_1":   ("a x vdd vss", None, 11.0),
+    "jd_pdly2b_1": ("a vss vss x vdd vss", "!S1&!S0", 5.0),
+}
+
+
+def second_simulation(folder, cell, slew_ns, load_pf):
+    """Delays and slews in ns of one cell from a plain deck with a PWL ramp and .meas."""
+    nodes, _, half = SECOND[cell]
+    netlist = ROOT / f"build/extracted/{cell}.spice"
+    assert netlist.is_file(), f"run make first: no extracted netlist of {cell}"
     shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder)
-    ramp = SLEW_NS / 0.6
-    (folder / "second.sp").write_text(f"""* jd_dly2_1 at one table point, typical corner
+    ramp = slew_ns / 0.6
+    (folder / "second.sp").write_text(f"""* {cell} at {slew_ns} ns and {load_pf} pF, typical corner
 .lib cornerMOSlv.lib mos_tt
-.include {NETLIST}
+.include {netlist}
 .temp 25
 .options num_threads=1
 vsupply vdd 0 1.2
 vground vss 0 0
-vstep a 0 pwl(0 0 1n 0 {1 + ramp:.6f}n 1.2 12n 1.2 {12 + ramp:.6f}n 0)
-xgate a x vdd vss jd_dly2_1
-cx x 0 {LOAD_PF}p
-.tran 0.5p 24n
+vstep a 0 pwl(0 0 1n 0 {1 + ramp:.6f}n 1.2 {1 + half}n 1.2 {1 + half + ramp:.6f}n 0)
+xgate {nodes} {cell}
+cx x 0 {load_pf}p
+.tran 0.5p {2 + 2 * half}n
 .meas tran up trig v(a) val=0.6 rise=1 targ v(x) val=0.6 rise=1
 .meas tran down trig v(a) val=0.6 fall=1 targ v(x) val=0.6 fall=1
 .meas tran up20 when v(x)=0.24 rise=1
@@ -94,9 +105,15 @@ cx x 0 {LOAD_PF}p
             "fall_transition": found["down20"] - found["down80"]}
 
 
+def arc_tables(path, cell, when):
+    library = liberty.read(path)
+    arcs = [arc for arc in liberty.timing_arcs(library, liberty.cell(library, cell), "X") if arc.when == when]
+    assert len(arcs) == 1, f"{cell}: {len(arcs)} arcs to X when {when}"
+    return arcs[0].tables
+
+
 def test_typical_liberty_agrees_with_a_second_simulation(tmp_path):
-    assert NETLIST.is_file(), "run make first: no extracted netlist of jd_dly2_1"
-    measured = second_simulation(tmp_path)
+    measured = second_simulation(tmp_path, "jd_dly2_1", SLEW_NS, LOAD_PF)
     library = tables(TYPICAL, "jd_dly2_1")
     for kind, value in measured.items():
         table = liberty.interpolate(library[kind], SLEW_NS, LOAD_PF)
@@ -104,6 +121,18 @@ def test_typical_liberty_agrees_with_a_second_simulation(tmp_path):
     # The edges differ by more than the tolerance, so a swap would show.
     assert abs(measured["cell_rise"] - measured["cell_fall"]) > 0.05 * measured["cell_rise"]
     assert abs(measured["rise_transition"] - measured["fall_transition"]) > 0.05 * measured["rise_transition"]
+
+
+@pytest.mark.parametrize("load_pf", [0.006, 0.015])
+def test_liberty_interpolates_within_2_percent_between_its_load_points(load_pf, tmp_path):
+    """jd_pdly2b_1 at code 0, 0.1 ns and a load that falls between two of its table's points."""
+    cell = "jd_pdly2b_1"
+    library = arc_tables(TYPICAL, cell, SECOND[cell][1])
+    assert load_pf not in library["cell_rise"].index_2
+    measured = second_simulation(tmp_path, cell, 0.1, load_pf)
+    for kind, value in measured.items():
+        table = liberty.interpolate(library[kind], 0.1, load_pf)
+        assert table == pytest.approx(value, rel=0.02), kind
 
 
 # ------------------------------------------------------------------------------

@@ -11,7 +11,7 @@ module jd_dly2_1 (X, A);
 
 	// Timing
 	specify
-		(A => X) = (0.120, 0.119);
+		(A => X) = (0.122, 0.122);
 	endspecify
 
 endmodule

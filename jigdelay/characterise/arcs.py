@@ -4,6 +4,8 @@
 
 from dataclasses import dataclass
 
+from jigdelay.characterise import conditions
+
 
 @dataclass(frozen=True)
 class Arc:
@@ -32,6 +34,7 @@ class CellSpec:
     settle_ns: float = 1.0                      # window after each input edge, at no load
     settle_kohm: float = 30.0                   # and its growth with the load
     fastest_edge_ps: float = 10.0               # least output edge, which bounds the time step
+    drive: int = 1                              # output stage in sg13g2_inv_1 stages
 
     def __post_init__(self):
         for arc in self.arcs:
@@ -44,6 +47,11 @@ class CellSpec:
                 raise ValueError(f"{self.name}: arc {arc.name} holds {', '.join(strange)}, which it cannot")
             if arc.output not in self.functions:
                 raise ValueError(f"{self.name}: arc {arc.name} ends on {arc.output}, which is no output")
+
+    @property
+    def loads(self):
+        """Load points of the tables, in pF."""
+        return conditions.loads(self.drive)
 
     def states(self, pins=None):
         """Every state of `pins` (default: all inputs) as {pin: 0 or 1}."""

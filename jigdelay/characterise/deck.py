@@ -76,7 +76,7 @@ def point(slew, load, spec, fine=1.0, quiet=False):
 
 
 def points(spec, fine=1.0):
-    return [point(slew, load, spec, fine) for slew in conditions.SLEWS for load in conditions.LOADS]
+    return [point(slew, load, spec, fine) for slew in conditions.SLEWS for load in spec.loads]
 
 
 # ------------------------------------------------------------------------------
@@ -206,7 +206,7 @@ QUIET_MEASURES = SETTLING + QUIET_MEASURED
 def quiet_points(spec, pin):
     """(held state, Point) of every state of the other inputs at every table slew, at the least load."""
     others = [other for other in spec.inputs if other != pin]
-    return [(state, point(slew, conditions.LOADS[0], spec, quiet=True))
+    return [(state, point(slew, spec.loads[0], spec, quiet=True))
             for state in spec.states(others) for slew in conditions.SLEWS]
 
 
@@ -222,7 +222,7 @@ def quiet_deck(spec, pin, corner, netlist):
     lines = _header(spec, corner, netlist, f"{spec.name} input {pin} at {corner.name}")
     lines += [f"v{other.lower()} {other.lower()} 0 0" for other in held]
     lines += [f"vin {pin.lower()} 0 pulse(0 {vdd:g} 0.1n 0.1n 0.1n 1n 10n)"]
-    lines += [f"cload {output.lower()} 0 {conditions.LOADS[0]:g}p" for output in spec.functions]
+    lines += [f"cload {output.lower()} 0 {spec.loads[0]:g}p" for output in spec.functions]
     lines += [".control", f"set rndseed={SEED}"]
     lines += [_vector(f"level_{other.lower()}", [state[other] * vdd for state, _ in grid]) for other in held]
     lines += [

@@ -36,11 +36,11 @@ def _index(values):
     return ", ".join(f"{value:g}" for value in values)
 
 
-def _table(kind, template, rows, indent):
+def _table(kind, template, rows, indent, loads):
     pad = " " * indent
     lines = [f"{pad}{kind} ({template}) {{",
              f'{pad}  index_1 ("{_index(conditions.SLEWS)}");',
-             f'{pad}  index_2 ("{_index(conditions.LOADS)}");',
+             f'{pad}  index_2 ("{_index(loads)}");',
              f"{pad}  values ( \\"]
     body = [f'{pad}    "{_row(row)}"' for row in rows]
     lines += [line + ", \\" for line in body[:-1]] + [body[-1] + " \\"]
@@ -105,7 +105,7 @@ def cell_lines(result):
                 lines += [f'        when : "{arcs.when(state)}";', f'        sdf_cond : "{sdf_cond(state)}";']
             lines += [f"        timing_sense : {sense};", "        timing_type : combinational;"]
             for kind in TIMING_TABLES:
-                lines += _table(kind, DELAY_TEMPLATE, tables[kind], 8)
+                lines += _table(kind, DELAY_TEMPLATE, tables[kind], 8, spec.loads)
             lines.append("      }")
         for arc, tables in result.arcs.items():
             if arc.output != output:
@@ -113,8 +113,8 @@ def cell_lines(result):
             lines += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
             if arc.when:
                 lines.append(f'        when : "{arc.when}";')
-            lines += _table("rise_power", ENERGY_TEMPLATE, tables["rise_energy"], 8)
-            lines += _table("fall_power", ENERGY_TEMPLATE, tables["fall_energy"], 8)
+            lines += _table("rise_power", ENERGY_TEMPLATE, tables["rise_energy"], 8, spec.loads)
+            lines += _table("fall_power", ENERGY_TEMPLATE, tables["fall_energy"], 8, spec.loads)
             lines.append("      }")
         lines.append("    }")
 
@@ -177,13 +177,13 @@ def library(corner, results):
               "    variable_1 : input_net_transition;",
               "    variable_2 : total_output_net_capacitance;",
               f'    index_1 ("{_index(conditions.SLEWS)}");',
-              f'    index_2 ("{_index(conditions.LOADS)}");',
+              f'    index_2 ("{_index(conditions.loads(1))}");',
               "  }",
               f"  power_lut_template ({ENERGY_TEMPLATE}) {{",
               "    variable_1 : input_transition_time;",
               "    variable_2 : total_output_net_capacitance;",
               f'    index_1 ("{_index(conditions.SLEWS)}");',
-              f'    index_2 ("{_index(conditions.LOADS)}");',
+              f'    index_2 ("{_index(conditions.loads(1))}");',
               "  }",
               f"  power_lut_template ({PASSIVE_TEMPLATE}) {{",
               "    variable_1 : input_transition_time;",

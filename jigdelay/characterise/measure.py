@@ -115,7 +115,7 @@ def _value(measured, name, here):
 
 
 def _grid(flat):
-    size = len(conditions.LOADS)
+    size = conditions.TABLE_SIZE
     return [flat[start:start + size] for start in range(0, len(flat), size)]
 
 

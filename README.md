@@ -7,7 +7,7 @@ jigdelay is a library of delay cells for IHP SG13G2 that abut sg13g2_stdcell. Ev
 Two commands are needed, from the project's root:
 
     make        # Python environment, cells, views and the routed block
-    make test   # the same, then unit tests, the hold study and signoff run
+    make test   # the same, then a user's small block, unit tests, the hold study and signoff run
 
 The tools below must be on the machine. `.ci/run` installs the rest and then calls `make test`.
 
@@ -162,7 +162,30 @@ The Liberty keeps the kit's conventions: ns, pF, delay at 50%, slew from 20% to 
     make characterise CORNERS="fast_1p32V_m40C sf_1p20V_25C"
     make corners                # all five
 
-## 5. Routed block
+## 5. Using the cells in a block
+
+A design built by OpenROAD-flow-scripts on its ihp-sg13g2 platform takes the library with one line of its config.mk, after its own settings:
+
+    export JIGDELAY_HOME = /path/to/jigdelay
+    include $(JIGDELAY_HOME)/flow/jigdelay.mk
+
+Run `make cells` in the checkout first, because layouts are never committed and the include stops with the name of a missing layout. LEF and the typical and slow Liberty are committed. The fast corner's Liberty is written to build/lib by `make corners`, and the include adds it only once it is there. The table below lists what the include sets and why.
+
+| Setting | Value | Why |
+|---|---|---|
+| ADDITIONAL_LEFS, ADDITIONAL_GDS | lef/jd_*.lef, build/gds/jd_*.gds | the cells' abstracts and layouts |
+| ADDITIONAL_LIBS, ADDITIONAL_TYP_LIBS | lib/jigdelay_typ_1p20V_25C.lib in both | synthesis reads the first, while the platform builds LIB_FILES from the second alone, so with ADDITIONAL_LIBS alone synthesis stops (`Module \jd_dly2_1 ... is not part of the design`) |
+| ADDITIONAL_SLOW_LIBS, ADDITIONAL_FAST_LIBS | lib/jigdelay_slow_1p08V_125C.lib; build/lib/jigdelay_fast_1p32V_m40C.lib where it exists | the platform's lists of the other corners |
+| DONT_USE_CELLS | every jd cell, added to the platform's list | the resizer would otherwise take a jd cell as a buffer of its own |
+| PRE_FLOORPLAN_TCL | flow/dont_touch.tcl: VDD and VSS connected, then every jd instance dont_touch | floorplan and timing-driven global placement (GPL_TIMING_DRIVEN is 1 by default) remove buffers, and without dont_touch they delete every jd_dly2_1 and jd_holdfix_1 with no warning, which DONT_USE_CELLS does not prevent; the supplies come first because global_connect skips a dont_touch instance, so the flow would otherwise end with no router violation and the jd supplies on no net, which only LVS finds |
+
+A PRE_FLOORPLAN_TCL that the design sets before the include line still runs, after the hook. A variable set with = after the include line replaces what the include added, so set those before it or with +=.
+
+tests/cases/userblock is such a design: eight flip-flops written as behavioural code and one instance of every row cell, a fixed floorplan, the include, and the flow's defaults otherwise. `make userblock`, part of `make test`, runs the whole flow on it into build/userblock, and tests/test_userblock.py checks that every jd instance of its RTL is in the final database, dont_touch, with VDD on the net VDD and VSS on the net VSS.
+
+The block of section 6 reads the same include and adds settings that serve its hold study alone, which a design of one's own does not need: GPL_TIMING_DRIVEN = 0, SKIP_CTS_REPAIR_TIMING = 1 and SKIP_INCREMENTAL_REPAIR = 1 keep the resizer off the hold paths, DONT_BUFFER_PORTS = 1 keeps port buffers out of its master count, CTS_ARGS (with -clk_nets clk) and the scripts PRE_CTS_TCL and POST_CTS_TCL keep the phase step unbuffered, and MAKE_TRACKS and FASTROUTE_TCL set its routing grid and layer adjustment.
+
+## 6. Routed block
 
 ph4bank is a bank of 16 sg13g2_dfrbpq_1 flip-flops in two groups of eight, placed and routed by OpenROAD-flow-scripts on its ihp-sg13g2 platform with the jigdelay LEF, typical Liberty and GDS added. Group A is clocked by the port clk through the clock tree. Group B is clocked through three jd_dly2_1, step_head and then step_tail_0 or step_tail_1 for four flip-flops each, which stand for the phase step d of jd_ph4gen_1. Four direct paths run from group A to group B. The variant `bare` has a plain wire on each and `fixed` one jd_holdfix_1. Longer paths run through jd_pdly2b_1, whose select inputs come from group A, and through jd_dly2_1 between and within the groups, so `fixed` uses every row cell of the library. Both variants are built from block/ph4bank.v, where the macro PH4BANK_FIXED adds the hold fixes, and block/config.mk, which takes the variant in BLOCK_VARIANT.
 
@@ -195,7 +218,7 @@ The settings below keep the resizer off the hold paths in both variants. tests/t
 
 | Setting | Value |
 |---|---|
-| jd instances | dont_touch from floorplan on, after their supplies are connected (block/dont_touch.tcl) |
+| jd instances | dont_touch from floorplan on, after their supplies are connected (flow/jigdelay.mk, section 5) |
 | DONT_USE_CELLS | the platform's list and every jd cell |
 | GPL_TIMING_DRIVEN, SKIP_CTS_REPAIR_TIMING, SKIP_INCREMENTAL_REPAIR | 0, 1, 1 |
 | DONT_BUFFER_PORTS | 1 |
@@ -211,6 +234,6 @@ In the routed block the hold study (doc/hold_study.rst, `make` and `python3 bloc
 | `bare` | -63.8 ps, 4 endpoints violate | -103.4 ps, 4 endpoints violate |
 | `fixed` | +13.9 ps, 24% of the fix | +19.9 ps, 21% of the fix |
 
-## 6. Upkeep
+## 7. Upkeep
 
 Two more targets serve the maintainers. `make install-views` copies the rebuilt LEF, Liberty and Verilog into lef/, lib/ and verilog/ after a change to a cell, and `make lock` writes requirements.txt from requirements.in.
