@@ -538,3 +538,48 @@ A fresh review of the redrawn kernel then drew 60 primitive parameter sets (seed
      - low
      - None in this issue. Every pin is reached and the block routes clean; the tap-select cells are laid out again with decoded enables, which moves the tracks.
      - ``make block`` and ``signoff run`` (routed) at commit f954324.
+
+9. A block of one's own
+=======================
+
+A design of 274 instances placed and routed with the flow's defaults showed that the cells route and pass the kit's DRC and LVS, but that a user could not reach that from the README alone (U1 to U4). The Liberty of the same cells read low between its load points (A5), and the README gave the least step of jd_pdly2b_1 for corners that no run had covered (U5). flow/jigdelay.mk now carries the library into a design with one line, and the table below gives each case with its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - With ADDITIONAL_LIBS alone synthesis stops (``Module \jd_dly2_1 ... is not part of the design``), because the platform builds LIB_FILES from ADDITIONAL_TYP_LIBS.
+     - medium
+     - The include puts the typical Liberty in both, and the slow one in ADDITIONAL_SLOW_LIBS.
+     - ``make userblock`` synthesises tests/cases/userblock, whose config.mk sets no library variable of its own (tests/test_userblock.py holds that).
+   * - U2
+     - Floorplan and timing-driven global placement remove buffers, and without dont_touch delete every jd_dly2_1 and jd_holdfix_1 with no warning (``[INFO RSZ-0026] Removed 19 buffers.``). DONT_USE_CELLS does not prevent it.
+     - high
+     - The include's PRE_FLOORPLAN_TCL (flow/dont_touch.tcl) sets dont_touch on every jd instance before floorplan removes anything. ph4bank takes the same include.
+     - tests/test_userblock.py finds every jd instance of the RTL in the final database of userblock, built with GPL_TIMING_DRIVEN at its default of 1 (``Removed 0 buffers.`` at commit b7fea8c).
+   * - U3
+     - dont_touch set before global_connect leaves the jd supplies on no net (``[WARNING ODB-0383]``), the flow ends with no router violation, and only LVS finds it.
+     - high
+     - The hook connects VDD and VSS first and then sets dont_touch. A design's own PRE_FLOORPLAN_TCL, set before the include, runs after it.
+     - tests/test_userblock.py checks VDD and VSS of every jd instance on the nets VDD and VSS, and fails six made-up cases. A copy of the flow with the hook's two steps swapped gave nine ODB-0383 warnings at floorplan and six supply pins on no net in its final database, each named by the same check (commit b7fea8c).
+   * - U4
+     - Layouts are never committed, so a design fails late without ``make cells``, and lib/ holds no fast corner.
+     - low
+     - The include stops at once with the name of the first missing layout. It adds the fast Liberty only where ``make corners`` has written it. README section 5 says both.
+     - README section 5.
+   * - A5
+     - At 0.1 ns and 6 fF the Liberty read delays 1.8% to 3.1% low and one slew 5.3% low, from interpolation between the kit's load points 1 fF and 23.4 fF. On the Liberty of commit 2568742, jd_pdly2b_1 at code 0 read 2.8% low at 6 fF and 2.2% low at 15 fF.
+     - low
+     - The three load points between the kit's ends follow the drive of the output stage: 4, 12 and 40 fF for the devices of sg13g2_inv_1, and N times that for N such stages. Tables stay 5 by 5.
+     - tests/test_liberty_figures.py holds jd_pdly2b_1 at 6 fF and 15 fF within 2% of a second simulation of its extracted netlist (within 1.2% on every delay and slew at commit b7fea8c), and tests/test_characterise.py holds the points of each drive.
+   * - U5
+     - README section 3 gave the least step of jd_pdly2b_1 as holding over every corner of the specification, but ``signoff run`` measures it at typical and slow only. At the fast corner it is smaller.
+     - low
+     - README section 3 names the corners of each figure. ``make corners`` runs the bench pdly2b at ff, sf and fs through ``signoff sim`` (signoff/jigdelay-corners.toml) into build/corners.
+     - ``make corners`` at commit b7fea8c.

@@ -59,7 +59,7 @@ The study passes when ``bare`` has at least one violating endpoint and ``fixed``
 3. Last run
 ===========
 
-The figures below come from ``make`` and ``python3 block/hold_study.py`` at commit 01ca4f4 on 2026-12-20 (build/block/hold_study.json), with OpenSTA 3.1.0, the kit's Liberty under PDK_ROOT and the committed lib/, on the cells redrawn for density. Each variant has eight flip-flops in each group and four direct paths. The fix delay and the slack less half of it are those of the worst direct path.
+The figures below come from ``make`` and ``python3 block/hold_study.py`` at commit b7fea8c on 2026-12-20 (build/block/hold_study.json), with OpenSTA 3.1.0, the kit's Liberty under PDK_ROOT and the committed lib/, on the cells redrawn for density. Each variant has eight flip-flops in each group and four direct paths. The fix delay and the slack less half of it are those of the worst direct path.
 
 .. list-table::
    :header-rows: 1
@@ -73,34 +73,34 @@ The figures below come from ``make`` and ``python3 block/hold_study.py`` at comm
      - Slack less half the fix (ps)
    * - bare
      - typ_1p20V_25C
-     - -63.8
+     - -66.5
      - 4
-     - 254.1 to 254.4
+     - 257.1 to 257.3
      -
      -
    * - bare
      - slow_1p08V_125C
-     - -103.4
+     - -107.7
      - 4
-     - 398.9 to 399.1
+     - 403.7 to 403.9
      -
      -
    * - fixed
      - typ_1p20V_25C
-     - 13.9
+     - 11.3
      - 0
-     - 237.7 to 240.2
-     - 57.7
-     - -15.0
+     - 240.9 to 243.4
+     - 58.2
+     - -17.8
    * - fixed
      - slow_1p08V_125C
-     - 19.9
+     - 15.6
      - 0
-     - 375.0 to 378.2
-     - 92.7
-     - -26.5
+     - 380.2 to 383.4
+     - 93.3
+     - -31.0
 
-The study passes on these variants. The worst fixed slack is 24% of the fix delay at typ_1p20V_25C and 21% at slow_1p08V_125C, and the greatest share on any direct path is 33% at typ_1p20V_25C, under the 35% cap. With holdfix_halved applied to a copy of the committed Liberty, ``fixed`` has four violating endpoints at each corner, worst -14.9 ps at typ_1p20V_25C and -26.4 ps at slow_1p08V_125C, and the study fails (``python3 block/hold_study.py --liberty`` on the halved copy, same commit). The phase step is 35 to 37 ps short of the 275 ps that the sizing of the hold fix assumes (the design review, section 5).
+The study passes on these variants. The worst fixed slack is 19% of the fix delay at typ_1p20V_25C and 17% at slow_1p08V_125C, and the greatest share on any direct path is 29% at typ_1p20V_25C, under the 35% cap. With holdfix_halved applied to a copy of the committed Liberty, ``fixed`` has four violating endpoints at each corner, worst -17.7 ps at typ_1p20V_25C and -30.9 ps at slow_1p08V_125C, and the study fails (``python3 block/hold_study.py --liberty`` on the halved copy, same commit). The phase step is 32 to 34 ps short of the 275 ps that the sizing of the hold fix assumes (the design review, section 5).
 
 4. Hand check
 =============

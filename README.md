@@ -90,19 +90,19 @@ All primitives are l 0.13 um. The two-stage cells stay one site wider than sg13g
 
 The cells and their state are listed in signoff/pending and in the design review (doc/design_review.rst). Layouts are written to build/gds and are never committed. The CDL schematics in cells/ are written from the circuit, and the LEF in lef/ comes from the LEF writer.
 
-The table below compares each built cell with the kit's nearest delay gate and its smallest buffer, as a timing tool sees them. Every figure is read from the typical Liberty of each library (lib/jigdelay_typ_1p20V_25C.lib and the kit's sg13g2_stdcell_typ_1p20V_25C.lib) at an input slew of 0.1 ns. Delay and energy (rise plus fall) are taken at a load of 6 fF, and the output slew at the inputs of four sg13g2_inv_1 (11.5 fF). The jigdelay figures come from the Liberty that `make` writes at commit 01ca4f4, and the spreads from `signoff run` at commit f954324.
+The table below compares each built cell with the kit's nearest delay gate and its smallest buffer, as a timing tool sees them. Every figure is read from the typical Liberty of each library (lib/jigdelay_typ_1p20V_25C.lib and the kit's sg13g2_stdcell_typ_1p20V_25C.lib) at an input slew of 0.1 ns. Delay and energy (rise plus fall) are taken at a load of 6 fF, and the output slew at the inputs of four sg13g2_inv_1 (11.5 fF). The jigdelay figures come from the Liberty that `make` writes at commit b7fea8c, and the spreads from `signoff run` at commit f954324.
 
 | Figure | jd_dly2_1 | jd_holdfix_1 | sg13g2_dlygate4sd1_1 | sg13g2_buf_1 |
 |---|---|---|---|---|
 | Width, area | 5 sites, 9.072 um2 | 5 sites, 9.072 um2 | 8 sites, 14.515 um2 | 4 sites, 7.258 um2 |
-| Delay rise / fall | 120 / 119 ps | 102 / 103 ps | 165 / 188 ps | 99 / 99 ps |
-| Output slew rise / fall | 59 / 48 ps | 58 / 47 ps | 58 / 44 ps | 59 / 47 ps |
-| Input capacitance | 4.6 fF | 1.8 fF | 1.5 fF | 2.3 fF |
-| Energy per cycle | 11.3 fJ | 9.7 fJ | 24.3 fJ | 11.0 fJ |
+| Delay rise / fall | 122 / 122 ps | 104 / 105 ps | 165 / 188 ps | 99 / 99 ps |
+| Output slew rise / fall | 58 / 48 ps | 57 / 46 ps | 58 / 44 ps | 59 / 47 ps |
+| Input capacitance | 4.5 fF | 1.8 fF | 1.5 fF | 2.3 fF |
+| Energy per cycle | 11.4 fJ | 9.8 fJ | 24.3 fJ | 11.0 fJ |
 | Leakage, mean of states | 103 pW | 85 pW | 187 pW | 110 pW |
 | Delay spread, -40 C to 125 C | 1.3% | 2.8% | | |
 
-The drive suffix follows the kit, so the output stage of a cell named _1 has the devices of sg13g2_inv_1 (nmos 0.74 um, pmos 1.12 um). In jd_dly2_1 this stage is driven by a stack of two with nmos 0.60 um and pmos 1.10 um, all at l 0.13 um. A weaker first stage would slow the edge at the output stage's gate and take the output slew more than 10% past the kit gate's, so jd_dly2_1 is a buffer whose delay hardly moves with temperature, 20 ps slower than sg13g2_buf_1, rather than a long delay gate. Its delay is below the 150 ps target, and its input capacitance is three times the kit gate's. The LEF gives each signal pin the gate area (ANTENNAGATEAREA) and the diffusion area (ANTENNADIFFAREA) that its net reaches in the layout, as the kit's LEF does.
+The drive suffix follows the kit, so the output stage of a cell named _1 has the devices of sg13g2_inv_1 (nmos 0.74 um, pmos 1.12 um). In jd_dly2_1 this stage is driven by a stack of two with nmos 0.60 um and pmos 1.10 um, all at l 0.13 um. A weaker first stage would slow the edge at the output stage's gate and take the output slew more than 10% past the kit gate's, so jd_dly2_1 is a buffer whose delay hardly moves with temperature, 23 ps slower than sg13g2_buf_1, rather than a long delay gate. Its delay is below the 150 ps target, and its input capacitance is three times the kit gate's. The LEF gives each signal pin the gate area (ANTENNAGATEAREA) and the diffusion area (ANTENNADIFFAREA) that its net reaches in the layout, as the kit's LEF does.
 
 benches/delay_corners.sh measures a cell on the netlist that `signoff extract` writes, hooked up by the port names of its subcircuit, so kit cells (ports X A VDD VSS) and jd cells (A X VDD VSS) need no wrapper. The input edge is a ramp of 0.1 ns from 20% to 80%, and the load is a capacitance or a number of sg13g2_inv_1 inputs (`--load 6f`, `--load 4inv`). It prints the delays at 50%, the output slews from 10% to 90% and the energy drawn from VDD over one rising and one falling edge, the load's C V2 included. The table below is one run of it at the typical corner (1.20 V, 25 C) on the netlists that `signoff extract` wrote at commit 01ca4f4.
 
@@ -115,16 +115,22 @@ benches/delay_corners.sh measures a cell on the netlist that `signoff extract` w
 
 jd_holdfix_1 is the hold-fix buffer of the routed block. Its delay is set by the hold need of a path between flip-flops clocked a phase step apart (doc/design_review.rst, section 5): about 70 ps at the block's own input slew of 30 ps and load of 5 fF, under 2 fF of input capacitance. Its first stage is a single small inverter (nmos 0.35 um, pmos 0.55 um), not a stack, because no stacked first stage under 2 fF reaches that delay with the output slew of the _1 drive (finding H1).
 
-jd_pdly2b_1 passes A to X through one of four taps of a delay line, chosen by S1 and S0 (code = 2 S1 + S0), and the delay rises with the code. Eight inverters of nmos 0.93 um and pmos 1.24 um make the line, with tap k at the output of inverter 2k + 1 and the eighth loading tap 3 as the others are loaded. Two levels of jd_tgate select the tap, each select input is buffered by two small inverters that drive EN and EN_N, and the output stage has the devices of sg13g2_inv_1. Each first-level leg follows its tap, and the line hops over it on Metal2. Seven Metal2 tracks run along the cell, which its LEF gives as obstructions, and the pad of S1 reaches down to a grid row that the tracks above it leave clear. The cell is 47 sites wide (85.28 um2). S0 and S1 may change only while A is steady (project:case:select_change). The table below gives its figures from the typical Liberty that `make` writes at commit 01ca4f4, at an input slew of 0.1 ns and a load of 6 fF. The input capacitance is 3.6 fF on A, 1.2 fF on S0 and 1.4 fF on S1, and the leakage 711 pW.
+jd_pdly2b_1 passes A to X through one of four taps of a delay line, chosen by S1 and S0 (code = 2 S1 + S0), and the delay rises with the code. Eight inverters of nmos 0.93 um and pmos 1.24 um make the line, with tap k at the output of inverter 2k + 1 and the eighth loading tap 3 as the others are loaded. Two levels of jd_tgate select the tap, each select input is buffered by two small inverters that drive EN and EN_N, and the output stage has the devices of sg13g2_inv_1. Each first-level leg follows its tap, and the line hops over it on Metal2. Seven Metal2 tracks run along the cell, which its LEF gives as obstructions, and the pad of S1 reaches down to a grid row that the tracks above it leave clear. The cell is 47 sites wide (85.28 um2). S0 and S1 may change only while A is steady (project:case:select_change). The table below gives its figures from the typical Liberty that `make` writes at commit b7fea8c, at an input slew of 0.1 ns and a load of 6 fF. The input capacitance is 3.6 fF on A, 1.2 fF on S0 and 1.4 fF on S1, and the leakage 711 pW.
 
 | Code | Delay rise / fall | Output slew into four sg13g2_inv_1, rise / fall |
 |---|---|---|
-| 0 | 212 / 239 ps | 71 / 66 ps |
-| 1 | 271 / 296 ps | 73 / 68 ps |
-| 2 | 337 / 367 ps | 74 / 70 ps |
-| 3 | 385 / 426 ps | 72 / 70 ps |
+| 0 | 217 / 245 ps | 71 / 69 ps |
+| 1 | 276 / 302 ps | 73 / 71 ps |
+| 2 | 343 / 374 ps | 74 / 72 ps |
+| 3 | 391 / 433 ps | 73 / 73 ps |
 
-The steps are about 60 ps rather than the 40 ps target, because one inverter stage loaded by the next takes about 30 ps at any size (finding P1). The least step that `signoff run` measured with the bench pdly2b at commit f954324 is 46.2 ps over the corners and temperatures of the specification (typical, -55 C) and 42.1 ps over 30 mismatch samples at the typical corner, against a limit of 5 ps.
+The steps are about 60 ps rather than the 40 ps target, because one inverter stage loaded by the next takes about 30 ps at any size (finding P1). The bench pdly2b measures the least step between adjacent codes on the extracted netlist at -55, 25 and 150 C, against a limit of 5 ps. `signoff run` runs it at the typical and slow corners, and at commit f954324 the least step there was 46.2 ps (typical, -55 C) and 42.1 ps over 30 mismatch samples at the typical corner. `make corners` runs the same bench at the other three corners through `signoff sim` (signoff/jigdelay-corners.toml) and writes build/corners. The table below gives its run at commit b7fea8c, with the mismatch samples at each corner's own temperature. The least step falls at the fast corner and the cold end, where one inverter stage is quickest.
+
+| Corner | Least step, -55 to 150 C | Least step over 30 mismatch samples |
+|---|---|---|
+| fast_1p32V_m40C (ff, 1.32 V) | 28.0 ps at -55 C | 25.3 ps at -40 C |
+| sf_1p20V_25C | 46.6 ps at -55 C | 42.6 ps at 25 C |
+| fs_1p20V_25C | 45.9 ps at -55 C | 42.2 ps at 25 C |
 
 The delay spread over temperature is measured by benches/spread.py, which `signoff run` calls as the bench spread_jd_dly2_1 on the extracted netlist. The figure is the delay at 125 C less the delay at -40 C, over the delay at 25 C, for the worse edge. The same script runs on any netlist, for example on the kit's delay gate:
 
@@ -151,7 +157,7 @@ The table below lists the views of each cell and what makes them. Every generate
 | Liberty | lib/jigdelay_CORNER.lib | jigdelay.characterise, from ngspice runs on the extracted netlist |
 | Verilog | verilog/CELL.v | jigdelay.views.verilog, with specify delays from the typical Liberty at 0.1 ns and 6 fF |
 
-The characteriser runs one ngspice process for each cell, arc and corner, with one thread, in its own folder under build/characterise. Its control block loops over the 25 points of a 5 by 5 table of input slew (0.0186 to 2.5074 ns) and load (0.001 to 0.3 pF), on the kit's own index points. Each point is one transient in which the input rises and then falls, so both output edges, their slews, the energy drawn from VDD and the charge into the input come from one run. The window of each point lets the output settle, which is checked, and its largest time step resolves the faster of the input ramp and the output edge. A pool of workers takes the cores that the process may use. A missing, non-finite or unparsed measurement stops the run with the cell, arc, corner and point named.
+The characteriser runs one ngspice process for each cell, arc and corner, with one thread, in its own folder under build/characterise. Its control block loops over the 25 points of a 5 by 5 table of input slew and load. The slews are the kit's own index points (0.0186 to 2.5074 ns). The loads span the kit's range of 0.001 to 0.3 pF, and the three points between its ends follow the drive of the cell's output stage: 4, 12 and 40 fF for the devices of sg13g2_inv_1, and that times N for N such stages. With the kit's own points, which go from 1 fF straight to 23.4 fF, the Liberty read a _1 cell's delay too low at the loads it mostly drives (review case A5). tests/test_liberty_figures.py holds jd_pdly2b_1 at 0.1 ns and at 6 fF and 15 fF within 2% of a second simulation of its extracted netlist. Each point is one transient in which the input rises and then falls, so both output edges, their slews, the energy drawn from VDD and the charge into the input come from one run. The window of each point lets the output settle, which is checked, and its largest time step resolves the faster of the input ramp and the output edge. A pool of workers takes the cores that the process may use. A missing, non-finite or unparsed measurement stops the run with the cell, arc, corner and point named.
 
 A tap-select cell gets an arc for each select code, with its `when` and `sdf_cond`, and a default arc whose tables take the slowest code at every point. A select input switches in no arc, so it has runs of its own: it rises and falls at each table slew with the other inputs held in every state, which gives its capacitance and its energy (a passive power table), and the output must not move. The Verilog `if` of each code carries the same text as its `sdf_cond`, so SDF annotation finds the path.
 
@@ -227,12 +233,12 @@ The settings below keep the resizer off the hold paths in both variants. tests/t
 | FASTROUTE_TCL | layer adjustment 0.3 |
 | IO_CONSTRAINTS | inputs on the left edge, outputs on the right |
 
-In the routed block the hold study (doc/hold_study.rst, `make` and `python3 block/hold_study.py` at commit 01ca4f4) gives a step of 237.7 to 240.2 ps in `fixed` and 254.1 to 254.4 ps in `bare` at typical, and 375.0 to 399.1 ps at slow. That is below the 275 ps of the sizing in the design review (section 5), because the leaf buffers give group A a faster clock edge than the sizing's 0.1 ns and the capture flip-flops hold with a slower one, so clock-to-Q less hold, the bare slack plus the step, is 190.5 to 194.5 ps on the direct paths at typical. A step of 275 ps would leave `fixed` short of hold at typical. The table below gives the study's worst hold slack of each variant.
+In the routed block the hold study (doc/hold_study.rst, `make` and `python3 block/hold_study.py` at commit b7fea8c) gives a step of 240.9 to 243.4 ps in `fixed` and 257.1 to 257.3 ps in `bare` at typical, and 380.2 to 403.9 ps at slow. That is below the 275 ps of the sizing in the design review (section 5), because the leaf buffers give group A a faster clock edge than the sizing's 0.1 ns and the capture flip-flops hold with a slower one, so clock-to-Q less hold, the bare slack plus the step, is 190.8 to 194.7 ps on the direct paths at typical. A step of 275 ps would leave `fixed` short of hold at typical. The table below gives the study's worst hold slack of each variant.
 
 | Variant | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| `bare` | -63.8 ps, 4 endpoints violate | -103.4 ps, 4 endpoints violate |
-| `fixed` | +13.9 ps, 24% of the fix | +19.9 ps, 21% of the fix |
+| `bare` | -66.5 ps, 4 endpoints violate | -107.7 ps, 4 endpoints violate |
+| `fixed` | +11.3 ps, 19% of the fix | +15.6 ps, 17% of the fix |
 
 ## 7. Upkeep
 
