@@ -9,10 +9,10 @@ from pathlib import Path
 import klayout.db as db
 
 from . import tech
-from .cells import delay, select
+from .cells import delay, phase, select
 from .views import lef
 
-FAMILIES = [delay, select]
+FAMILIES = [delay, select, phase]
 
 
 def cells():

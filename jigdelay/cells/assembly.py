@@ -107,6 +107,11 @@ class Row:
             origin += ceil_to(short, GRID_NM)
         raise ValueError(f"no packed place found in {PACKING_TRIES} tries")
 
+    def reserve(self, key, right):
+        """Pack the next primitive against a wire on layer key that reaches right."""
+        self.edges[key] = max(self.edges.get(key, right), right)
+        self.right = max(self.right, right + primitives.SIDE)
+
     def wire(self, left, right, bottom, top):
         """Metal1 inside the cell, on no pin unless a port names the box returned."""
         return self.canvas.box("metal1", left, bottom, right, top)
