@@ -20,9 +20,9 @@ PASS = {"wn": 0.74, "wp": 1.12, "l": 0.13}
 PHASE = {"stack": 1, "wn": 0.74, "wp": 1.12, "l": 0.13, "nf": 4}
 PHASE_PASS = {"stack": 1, "wn": 0.83, "wp": 1.24, "l": 0.13, "nf": 4}
 
-# The chain of d: long-channel stages, which track the hold fix over the
-# corners, and a last stage with the devices of the input stage, so that both
-# splitter drivers see the same edge.
+# The chain of d: long-channel stages, whose delay grows less at the slow
+# corner than that of short ones, and a last stage with the devices of the
+# input stage, so that both splitter drivers see the same edge.
 CHAIN = [{"stack": 1, "wn": 0.35, "wp": 0.80, "l": 0.265, "nf": 1}] * 3 + [INPUT]
 
 # ------------------------------------------------------------------------------
