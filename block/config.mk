@@ -29,6 +29,7 @@ endif
 # ------------------------------------------------------------------------------
 
 JIGDELAY_HOME := $(PROJECT_ROOT)
+export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/phase_nets.tcl
 include $(JIGDELAY_HOME)/flow/jigdelay.mk
 
 # ------------------------------------------------------------------------------

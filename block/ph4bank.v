@@ -10,8 +10,7 @@ module ph4bank (
     output wire [7:0] dout
 );
 
-    wire step_mid;
-    wire clk_b_0, clk_b_1;
+    wire clk_a, clk_b;
 
     wire direct_0, direct_1, direct_2, direct_3;
     wire held_0, held_1, held_2, held_3;
@@ -19,21 +18,20 @@ module ph4bank (
     wire tap_in, tap_out, select_0, select_1;
     wire cross_in, cross_out, inner_out;
 
-    // Phase step of jd_ph4gen_1, kept out of the clock tree
-    jd_dly2_1 step_head   (.A(clk),      .X(step_mid));
-    jd_dly2_1 step_tail_0 (.A(step_mid), .X(clk_b_0));
-    jd_dly2_1 step_tail_1 (.A(step_mid), .X(clk_b_1));
+    // Group A on PH1 and group B on PH2, one phase step d later. PH3 and PH4
+    // wait for the groups of the four-phase bank.
+    jd_ph4gen_1 phase_gen (.CLK(clk), .PH1(clk_a), .PH2(clk_b), .PH3(), .PH4());
 
     // Group A. A direct path starts at a Q that drives nothing else, because
     // a heavier load on Q widens the hold margin of the bare path.
-    sg13g2_dfrbpq_1 bank_a_0 (.CLK(clk), .RESET_B(rst_a_n), .D(din[0]), .Q(direct_0));
-    sg13g2_dfrbpq_1 bank_a_1 (.CLK(clk), .RESET_B(rst_a_n), .D(din[1]), .Q(direct_1));
-    sg13g2_dfrbpq_1 bank_a_2 (.CLK(clk), .RESET_B(rst_a_n), .D(din[2]), .Q(direct_2));
-    sg13g2_dfrbpq_1 bank_a_3 (.CLK(clk), .RESET_B(rst_a_n), .D(din[3]), .Q(direct_3));
-    sg13g2_dfrbpq_1 bank_a_4 (.CLK(clk), .RESET_B(rst_a_n), .D(din[4]), .Q(tap_in));
-    sg13g2_dfrbpq_1 bank_a_5 (.CLK(clk), .RESET_B(rst_a_n), .D(din[5]), .Q(cross_in));
-    sg13g2_dfrbpq_1 bank_a_6 (.CLK(clk), .RESET_B(rst_a_n), .D(din[6]), .Q(select_0));
-    sg13g2_dfrbpq_1 bank_a_7 (.CLK(clk), .RESET_B(rst_a_n), .D(din[7]), .Q(select_1));
+    sg13g2_dfrbpq_1 bank_a_0 (.CLK(clk_a), .RESET_B(rst_a_n), .D(din[0]), .Q(direct_0));
+    sg13g2_dfrbpq_1 bank_a_1 (.CLK(clk_a), .RESET_B(rst_a_n), .D(din[1]), .Q(direct_1));
+    sg13g2_dfrbpq_1 bank_a_2 (.CLK(clk_a), .RESET_B(rst_a_n), .D(din[2]), .Q(direct_2));
+    sg13g2_dfrbpq_1 bank_a_3 (.CLK(clk_a), .RESET_B(rst_a_n), .D(din[3]), .Q(direct_3));
+    sg13g2_dfrbpq_1 bank_a_4 (.CLK(clk_a), .RESET_B(rst_a_n), .D(din[4]), .Q(tap_in));
+    sg13g2_dfrbpq_1 bank_a_5 (.CLK(clk_a), .RESET_B(rst_a_n), .D(din[5]), .Q(cross_in));
+    sg13g2_dfrbpq_1 bank_a_6 (.CLK(clk_a), .RESET_B(rst_a_n), .D(din[6]), .Q(select_0));
+    sg13g2_dfrbpq_1 bank_a_7 (.CLK(clk_a), .RESET_B(rst_a_n), .D(din[7]), .Q(select_1));
 
     // Direct paths
 `ifdef PH4BANK_FIXED
@@ -54,13 +52,13 @@ module ph4bank (
     jd_dly2_1   inner_delay (.A(dout[4]), .X(inner_out));
 
     // Group B
-    sg13g2_dfrbpq_1 bank_b_0 (.CLK(clk_b_0), .RESET_B(rst_b_n), .D(held_0),    .Q(dout[0]));
-    sg13g2_dfrbpq_1 bank_b_1 (.CLK(clk_b_0), .RESET_B(rst_b_n), .D(held_1),    .Q(dout[1]));
-    sg13g2_dfrbpq_1 bank_b_2 (.CLK(clk_b_0), .RESET_B(rst_b_n), .D(held_2),    .Q(dout[2]));
-    sg13g2_dfrbpq_1 bank_b_3 (.CLK(clk_b_0), .RESET_B(rst_b_n), .D(held_3),    .Q(dout[3]));
-    sg13g2_dfrbpq_1 bank_b_4 (.CLK(clk_b_1), .RESET_B(rst_b_n), .D(tap_out),   .Q(dout[4]));
-    sg13g2_dfrbpq_1 bank_b_5 (.CLK(clk_b_1), .RESET_B(rst_b_n), .D(cross_out), .Q(dout[5]));
-    sg13g2_dfrbpq_1 bank_b_6 (.CLK(clk_b_1), .RESET_B(rst_b_n), .D(inner_out), .Q(dout[6]));
-    sg13g2_dfrbpq_1 bank_b_7 (.CLK(clk_b_1), .RESET_B(rst_b_n), .D(dout[6]),   .Q(dout[7]));
+    sg13g2_dfrbpq_1 bank_b_0 (.CLK(clk_b), .RESET_B(rst_b_n), .D(held_0),    .Q(dout[0]));
+    sg13g2_dfrbpq_1 bank_b_1 (.CLK(clk_b), .RESET_B(rst_b_n), .D(held_1),    .Q(dout[1]));
+    sg13g2_dfrbpq_1 bank_b_2 (.CLK(clk_b), .RESET_B(rst_b_n), .D(held_2),    .Q(dout[2]));
+    sg13g2_dfrbpq_1 bank_b_3 (.CLK(clk_b), .RESET_B(rst_b_n), .D(held_3),    .Q(dout[3]));
+    sg13g2_dfrbpq_1 bank_b_4 (.CLK(clk_b), .RESET_B(rst_b_n), .D(tap_out),   .Q(dout[4]));
+    sg13g2_dfrbpq_1 bank_b_5 (.CLK(clk_b), .RESET_B(rst_b_n), .D(cross_out), .Q(dout[5]));
+    sg13g2_dfrbpq_1 bank_b_6 (.CLK(clk_b), .RESET_B(rst_b_n), .D(inner_out), .Q(dout[6]));
+    sg13g2_dfrbpq_1 bank_b_7 (.CLK(clk_b), .RESET_B(rst_b_n), .D(dout[6]),   .Q(dout[7]));
 
 endmodule

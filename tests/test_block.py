@@ -19,6 +19,7 @@ HOLD_FIX = "jd_holdfix_1"
 FILL = re.compile(r"sg13g2_fill_\d+$")
 CLOCK_BUFFER = re.compile(r"sg13g2_(buf|inv)_\d+$")
 KEYWORDS = {"module", "input", "output", "inout", "wire", "assign", "endmodule"}
+JD_OUTPUTS = ("X", "PH1", "PH2", "PH3", "PH4")
 
 
 def row_cells():
@@ -128,13 +129,14 @@ def problems(database, rtl, variant, library):
 
     # Clock pins that the RTL drives from a jd cell keep that driver
     for name, (master, pins) in rtl.items():
-        source = [other for other, (other_master, other_pins) in rtl.items()
-                  if other_master.startswith("jd_") and other_pins.get("X") == pins.get("CLK")]
+        source = [f"{other}/{pin}" for other, (other_master, other_pins) in rtl.items()
+                  if other_master.startswith("jd_") for pin in JD_OUTPUTS
+                  if "CLK" in pins and other_pins.get(pin) == pins["CLK"]]
         if not source or name not in instances:
             continue
         final = instances[name]["pins"].get("CLK")
-        if drivers.get(final) != [f"{source[0]}/X"]:
-            found.append(f"{name}/CLK is driven by {drivers.get(final)}, not {source[0]}/X")
+        if drivers.get(final) != [source[0]]:
+            found.append(f"{name}/CLK is driven by {drivers.get(final)}, not {source[0]}")
 
     # Masters that each variant must or must not hold
     masters = [entry["master"] for entry in instances.values()]
@@ -174,7 +176,7 @@ def made_up(variant):
                            "pins": dict(pins)}
         for pin, net in pins.items():
             nets.setdefault(net, {"type": "SIGNAL", "drivers": []})
-            if pin in ("Q", "X"):
+            if pin == "Q" or (master.startswith("jd_") and pin in JD_OUTPUTS):
                 nets[net]["drivers"].append(f"{name}/{pin}")
     for name, (master, pins) in rtl.items():
         if "CLK" in pins:
@@ -245,16 +247,16 @@ def test_resized_flip_flop_fails():
 
 def test_jd_cell_without_dont_touch_fails():
     database, rtl = made_up("fixed")
-    database["instances"]["step_head"]["dont_touch"] = False
-    assert problems(database, rtl, "fixed", row_cells()) == ["step_head (jd_dly2_1) is not dont_touch"]
+    database["instances"]["phase_gen"]["dont_touch"] = False
+    assert problems(database, rtl, "fixed", row_cells()) == ["phase_gen (jd_ph4gen_1) is not dont_touch"]
 
 
 def test_buffered_phase_net_fails():
     database, rtl = made_up("bare")
-    database["nets"]["clk_b_0"]["drivers"] = ["clkbuf_0_clk_b_0/X"]
+    database["nets"]["clk_b"]["drivers"] = ["clkbuf_0_clk_b/X"]
     found = problems(database, rtl, "bare", row_cells())
-    assert "bank_b_0/CLK is driven by ['clkbuf_0_clk_b_0/X'], not step_tail_0/X" in found
-    assert len(found) == 4
+    assert "bank_b_0/CLK is driven by ['clkbuf_0_clk_b/X'], not phase_gen/PH2" in found
+    assert len(found) == 8
 
 
 # ------------------------------------------------------------------------------
