@@ -56,8 +56,6 @@ export IO_CONSTRAINTS    = $(BLOCK_DIR)/io.tcl
 export CTS_ARGS          = -sink_clustering_enable -sink_clustering_size 8 \
                            -distance_between_buffers 100 -repair_clock_nets \
                            -clk_nets clk -no_insertion_delay -dont_use_dummy_load
-export PRE_CTS_TCL       = $(BLOCK_DIR)/cts_pre.tcl
-export POST_CTS_TCL      = $(BLOCK_DIR)/cts_post.tcl
 
 export MAKE_TRACKS       = $(BLOCK_DIR)/make_tracks.tcl
 export FASTROUTE_TCL     = $(BLOCK_DIR)/fastroute.tcl

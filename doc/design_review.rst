@@ -561,7 +561,7 @@ A design of 274 instances placed and routed with the flow's defaults showed that
    * - U2
      - Floorplan and timing-driven global placement remove buffers, and without dont_touch delete every jd_dly2_1 and jd_holdfix_1 with no warning (``[INFO RSZ-0026] Removed 19 buffers.``). DONT_USE_CELLS does not prevent it.
      - high
-     - The include's PRE_FLOORPLAN_TCL (flow/dont_touch.tcl) sets dont_touch on every jd instance before floorplan removes anything. ph4bank takes the same include.
+     - The include's PRE_FLOORPLAN_TCL (flow/pre_floorplan.tcl) sets dont_touch on every jd instance before floorplan removes anything. ph4bank takes the same include.
      - tests/test_userblock.py finds every jd instance of the RTL in the final database of userblock, built with GPL_TIMING_DRIVEN at its default of 1 (``Removed 0 buffers.`` at commit b7fea8c).
    * - U3
      - dont_touch set before global_connect leaves the jd supplies on no net (``[WARNING ODB-0383]``), the flow ends with no router violation, and only LVS finds it.
@@ -583,3 +583,65 @@ A design of 274 instances placed and routed with the flow's defaults showed that
      - low
      - README section 3 names the corners of each figure. ``make corners`` runs the bench pdly2b at ff, sf and fs through ``signoff sim`` (signoff/jigdelay-corners.toml) into build/corners.
      - ``make corners`` at commit b7fea8c.
+
+A fresh review then took the include as a user would, from README section 5 alone, with designs of its own run through the flow to placement, clock tree or the end: the include before and after the design's settings, a design's own hooks, floorplans by utilization, hierarchical RTL and synthesis, no jd instance, tied selects, a jd output of 32 loads, a jd input on nets of 2 to 32 loads, a jd cell on the clock, missing and stale layouts and relative homes. The plain case, hierarchy, utilization and a design without jd cells passed. It did not run multiple corners, DRC or LVS of the final layout, ``make test`` or ``signoff run``. The cases below were found. It also proposed to drop ``function`` from the Liberty of X, so that the resizer no longer sees a buffer. That is not taken, because synthesis, equivalence checks and signoff's logic check read the function.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - A jd input on a net of more than eight loads stops timing-driven global placement (``[ERROR RSZ-3006] Failed to insert buffer before loads``), because the load is dont_touch.
+     - high
+     - PRE_GLOBAL_PLACE_TCL (flow/pre_global_place.tcl) puts the other loads of a jd input's net of more than four loads behind an sg13g2_buf_1, after the flow has removed its buffers and before global_placement, so the jd cells stay dont_touch. Lifting dont_touch for global_placement was tried first: timing-driven placement then removed jd_holdfix_1 and jd_dly2_1 of userblock, so each lift now stops the flow if a jd instance is gone.
+     - The jd_holdfix_1 of tests/cases/userblock sits on a net of ten loads, with GPL_TIMING_DRIVEN at 1; ``make userblock`` and tests/test_userblock.py.
+   * - F2
+     - A jd cell on a clock net stops the clock tree (``[ERROR ODB-0370] Attempt to disconnect term A of dont_touch instance``).
+     - high
+     - PRE_CTS_TCL (flow/pre_cts.tcl) lifts dont_touch for clock_tree_synthesis alone. ph4bank's own scripts for step_head are dropped for it.
+     - The jd_dly2_1 on the clock of tests/cases/userblock; ``make userblock`` and ``make block``.
+   * - F3
+     - A design's hook path written with names that the flow sets later (``$(DESIGN_HOME)/$(PLATFORM)/$(DESIGN_NICKNAME)/pre.tcl``) was read before they existed, and floorplan could not find the file.
+     - medium
+     - The include keeps the design's setting as written and expands it when the flow reads it.
+     - tests/test_flow_include.py, a hook written with DESIGN_HOME and DESIGN_NICKNAME.
+   * - F4
+     - A hook set on the make command line, or with = after the include line, replaced the include's hook, and jd_dly2_1 and jd_holdfix_1 were removed with exit 0.
+     - medium
+     - A hook on the command line stops the flow with a message. One set after the include cannot be seen from it, so README section 5 says that hooks are set before the include line.
+     - tests/test_flow_include.py for the command line. The case after the include line has no test.
+   * - F5
+     - A hook added to with += named two scripts in one ``source`` and stopped floorplan.
+     - low
+     - README section 5 says that hooks are set with =, and only the lists are added to.
+     - README section 5.
+   * - F6
+     - A layout left from an older checkout was placed in the outline of the new LEF with exit 0 (a 39.8 um jd_pdly2b_1 in 22.56 um).
+     - medium
+     - The include stops unless the LEF that ``make cells`` wrote beside the layouts equals the committed one.
+     - tests/test_flow_include.py, a stale and a missing build LEF.
+   * - F7
+     - The flow's CDL target stopped (``[ERROR ODB-0287] Master jd_dly2_1 was not in the masters CDL files``).
+     - low
+     - The include adds cells/jd_*.cdl to the platform's CDL_FILE.
+     - tests/test_flow_include.py reads CDL_FILE. The CDL target is not run in CI.
+   * - F8
+     - README section 4 still put the load index on the kit's points.
+     - low
+     - Reworded with the load points of each drive.
+     - README section 4.
+   * - F9
+     - A JIGDELAY_HOME relative to the design's folder was not found, because the flow resolves it from FLOW_HOME.
+     - low
+     - README section 5 says that the path is absolute or relative to FLOW_HOME.
+     - README section 5.
+   * - F10
+     - Without layouts, the flow's clean targets stopped on the missing layout.
+     - low
+     - The include checks layouts only for goals other than clean ones.
+     - tests/test_flow_include.py, clean_all with no build folder.

@@ -6,7 +6,8 @@
 #
 #   include $(JIGDELAY_HOME)/flow/jigdelay.mk
 #
-# JIGDELAY_HOME is the checkout of jigdelay, in which `make cells` has run.
+# JIGDELAY_HOME is the checkout of jigdelay, in which `make cells` has run, given
+# as an absolute path or relative to FLOW_HOME.
 
 JIGDELAY_HOME  ?= $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 JIGDELAY_CELLS := $(sort $(basename $(notdir $(wildcard $(JIGDELAY_HOME)/lef/jd_*.lef))))
@@ -18,8 +19,20 @@ JIGDELAY_GDS   := $(foreach cell,$(JIGDELAY_CELLS),$(JIGDELAY_HOME)/build/gds/$(
 ifeq ($(JIGDELAY_CELLS),)
 $(error jigdelay.mk: no jd cell LEF in $(JIGDELAY_HOME)/lef; set JIGDELAY_HOME to the jigdelay checkout)
 endif
-ifneq ($(filter-out $(wildcard $(JIGDELAY_GDS)),$(JIGDELAY_GDS)),)
-$(error jigdelay.mk: no layout $(firstword $(filter-out $(wildcard $(JIGDELAY_GDS)),$(JIGDELAY_GDS))); run make cells in $(JIGDELAY_HOME) first)
+
+# Layouts are built, not committed. A layout older than the committed LEF would
+# be placed in a LEF outline of another size, so the LEF that `make cells`
+# wrote beside it must equal the committed one. Cleaning needs neither.
+ifneq ($(filter-out clean%,$(or $(MAKECMDGOALS),all)),)
+JIGDELAY_MISSING := $(filter-out $(wildcard $(JIGDELAY_GDS)),$(JIGDELAY_GDS))
+ifneq ($(JIGDELAY_MISSING),)
+$(error jigdelay.mk: no layout $(firstword $(JIGDELAY_MISSING)); run make cells in $(JIGDELAY_HOME) first)
+endif
+JIGDELAY_STALE := $(strip $(foreach cell,$(JIGDELAY_CELLS),\
+  $(if $(shell cmp -s $(JIGDELAY_HOME)/lef/$(cell).lef $(JIGDELAY_HOME)/build/lef/$(cell).lef && echo same),,$(cell))))
+ifneq ($(JIGDELAY_STALE),)
+$(error jigdelay.mk: the layout of $(firstword $(JIGDELAY_STALE)) does not match lef/$(firstword $(JIGDELAY_STALE)).lef; run make cells in $(JIGDELAY_HOME) again)
+endif
 endif
 
 # ------------------------------------------------------------------------------
@@ -37,6 +50,10 @@ export ADDITIONAL_SLOW_LIBS += $(JIGDELAY_SLOW)
 # The fast corner is written by `make corners` and is not committed.
 export ADDITIONAL_FAST_LIBS += $(wildcard $(JIGDELAY_FAST))
 
+# The platform's CDL of the kit cells, with the jd cells' for the final netlist
+export CDL_FILE ?= $(PLATFORM_DIR)/cdl/sg13g2_stdcell.cdl
+export CDL_FILE += $(foreach cell,$(JIGDELAY_CELLS),$(JIGDELAY_HOME)/cells/$(cell).cdl)
+
 # ------------------------------------------------------------------------------
 # Resizer kept off the jd cells
 # ------------------------------------------------------------------------------
@@ -45,10 +62,19 @@ export ADDITIONAL_FAST_LIBS += $(wildcard $(JIGDELAY_FAST))
 export DONT_USE_CELLS += $(JIGDELAY_CELLS)
 
 # Floorplan and global placement remove buffers, and a jd delay cell is one, so
-# every jd instance is dont_touch from the start of floorplan. The hook connects
-# the supplies first, because global_connect skips a dont_touch instance, and
-# then runs the design's own PRE_FLOORPLAN_TCL, if it had one.
-ifneq ($(PRE_FLOORPLAN_TCL),$(JIGDELAY_HOME)/flow/dont_touch.tcl)
-export JIGDELAY_PRE_FLOORPLAN_TCL := $(PRE_FLOORPLAN_TCL)
+# every jd instance is dont_touch from the start of floorplan. The hooks lift it
+# for global_placement and clock_tree_synthesis alone, which remove no buffer
+# but stop on a dont_touch load that they would buffer. Each hook then runs the
+# design's own hook of that step, which must be set before this include.
+define JIGDELAY_HOOK
+ifeq ($$(origin PRE_$(1)_TCL),command line)
+$$(error jigdelay.mk: PRE_$(1)_TCL on the command line would replace the hook of flow/jigdelay.mk; set it in config.mk before the include)
 endif
-export PRE_FLOORPLAN_TCL := $(JIGDELAY_HOME)/flow/dont_touch.tcl
+ifneq ($$(value PRE_$(1)_TCL),$$(JIGDELAY_HOME)/flow/pre_$(2).tcl)
+export JIGDELAY_PRE_$(1)_TCL = $(value PRE_$(1)_TCL)
+endif
+export PRE_$(1)_TCL = $$(JIGDELAY_HOME)/flow/pre_$(2).tcl
+endef
+$(eval $(call JIGDELAY_HOOK,FLOORPLAN,floorplan))
+$(eval $(call JIGDELAY_HOOK,GLOBAL_PLACE,global_place))
+$(eval $(call JIGDELAY_HOOK,CTS,cts))

@@ -1,5 +1,5 @@
 # ==============================================================================
-# dont_touch.tcl         jd instances kept from the resizer, supplies first
+# pre_floorplan.tcl      jd instances kept from the resizer, supplies first
 # ==============================================================================
 # PRE_FLOORPLAN_TCL of flow/jigdelay.mk
 
@@ -15,6 +15,5 @@ if { [llength $jd_instances] > 0 } {
 }
 puts "jigdelay: dont_touch on [llength $jd_instances] jd instances"
 
-if { [info exists ::env(JIGDELAY_PRE_FLOORPLAN_TCL)] && $::env(JIGDELAY_PRE_FLOORPLAN_TCL) ne "" } {
-    source $::env(JIGDELAY_PRE_FLOORPLAN_TCL)
-}
+source [file join [file dirname [info script]] lift.tcl]
+jigdelay_chain FLOORPLAN

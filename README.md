@@ -175,21 +175,24 @@ A design built by OpenROAD-flow-scripts on its ihp-sg13g2 platform takes the lib
     export JIGDELAY_HOME = /path/to/jigdelay
     include $(JIGDELAY_HOME)/flow/jigdelay.mk
 
-Run `make cells` in the checkout first, because layouts are never committed and the include stops with the name of a missing layout. LEF and the typical and slow Liberty are committed. The fast corner's Liberty is written to build/lib by `make corners`, and the include adds it only once it is there. The table below lists what the include sets and why.
+JIGDELAY_HOME is an absolute path, or one relative to FLOW_HOME, because the flow reads config.mk from there. Run `make cells` in the checkout first, and again after every update of it, because layouts are never committed. The include stops with the name of a layout that is missing or that does not match the committed LEF, because an old layout would be placed in the outline of a new LEF. LEF and the typical and slow Liberty are committed. The fast corner's Liberty is written to build/lib by `make corners`, and the include adds it only once it is there. The table below lists what the include sets and why.
 
 | Setting | Value | Why |
 |---|---|---|
 | ADDITIONAL_LEFS, ADDITIONAL_GDS | lef/jd_*.lef, build/gds/jd_*.gds | the cells' abstracts and layouts |
 | ADDITIONAL_LIBS, ADDITIONAL_TYP_LIBS | lib/jigdelay_typ_1p20V_25C.lib in both | synthesis reads the first, while the platform builds LIB_FILES from the second alone, so with ADDITIONAL_LIBS alone synthesis stops (`Module \jd_dly2_1 ... is not part of the design`) |
 | ADDITIONAL_SLOW_LIBS, ADDITIONAL_FAST_LIBS | lib/jigdelay_slow_1p08V_125C.lib; build/lib/jigdelay_fast_1p32V_m40C.lib where it exists | the platform's lists of the other corners |
+| CDL_FILE | the platform's CDL and cells/jd_*.cdl | the final CDL netlist names the jd cells' masters |
 | DONT_USE_CELLS | every jd cell, added to the platform's list | the resizer would otherwise take a jd cell as a buffer of its own |
-| PRE_FLOORPLAN_TCL | flow/dont_touch.tcl: VDD and VSS connected, then every jd instance dont_touch | floorplan and timing-driven global placement (GPL_TIMING_DRIVEN is 1 by default) remove buffers, and without dont_touch they delete every jd_dly2_1 and jd_holdfix_1 with no warning, which DONT_USE_CELLS does not prevent; the supplies come first because global_connect skips a dont_touch instance, so the flow would otherwise end with no router violation and the jd supplies on no net, which only LVS finds |
+| PRE_FLOORPLAN_TCL | flow/pre_floorplan.tcl: VDD and VSS connected, then every jd instance dont_touch | floorplan and timing-driven global placement (GPL_TIMING_DRIVEN is 1 by default) remove buffers, and without dont_touch they delete every jd_dly2_1 and jd_holdfix_1 with no warning, which DONT_USE_CELLS does not prevent; the supplies come first because global_connect skips a dont_touch instance, so the flow would otherwise end with no router violation and the jd supplies on no net, which only LVS finds |
+| PRE_GLOBAL_PLACE_TCL | flow/pre_global_place.tcl: the other loads of a jd input's net of more than four loads put behind an sg13g2_buf_1, once the flow has removed its buffers; clock nets are left alone | timing-driven placement buffers a net of more than eight loads and stops (RSZ-3006) when one of them is a dont_touch jd input |
+| PRE_CTS_TCL | flow/pre_cts.tcl: dont_touch lifted for clock_tree_synthesis alone | the tree builder moves the input of a jd cell on a clock net onto a leaf buffer and stops (ODB-0370) on a dont_touch one |
 
-A PRE_FLOORPLAN_TCL that the design sets before the include line still runs, after the hook. A variable set with = after the include line replaces what the include added, so set those before it or with +=.
+A design's own PRE_FLOORPLAN_TCL, PRE_GLOBAL_PLACE_TCL or PRE_CTS_TCL must be set with = in config.mk before the include line, and it then runs after the include's hook of that step. Set on the make command line, it stops the flow with a message. Set after the include line, it replaces the hook without a warning. The lists (ADDITIONAL_LEFS, DONT_USE_CELLS and the others) may be set before the include or added to with += after it.
 
-tests/cases/userblock is such a design: eight flip-flops written as behavioural code and one instance of every row cell, a fixed floorplan, the include, and the flow's defaults otherwise. `make userblock`, part of `make test`, runs the whole flow on it into build/userblock, and tests/test_userblock.py checks that every jd instance of its RTL is in the final database, dont_touch, with VDD on the net VDD and VSS on the net VSS.
+tests/cases/userblock is such a design, with the flow's defaults beyond its floorplan and the include: 17 flip-flops written as behavioural code and every row cell. Its jd_holdfix_1 sits on a net of ten loads, and a jd_dly2_1 on the clock makes a late clock for four flip-flops, so the global placement and clock tree hooks are needed. `make userblock`, part of `make test`, runs the whole flow on it into build/userblock, and tests/test_userblock.py checks that every jd instance of its RTL is in the final database, dont_touch, with VDD on the net VDD and VSS on the net VSS. tests/test_flow_include.py reads the include through a stand-in of the flow's makefiles.
 
-The block of section 6 reads the same include and adds settings that serve its hold study alone, which a design of one's own does not need: GPL_TIMING_DRIVEN = 0, SKIP_CTS_REPAIR_TIMING = 1 and SKIP_INCREMENTAL_REPAIR = 1 keep the resizer off the hold paths, DONT_BUFFER_PORTS = 1 keeps port buffers out of its master count, CTS_ARGS (with -clk_nets clk) and the scripts PRE_CTS_TCL and POST_CTS_TCL keep the phase step unbuffered, and MAKE_TRACKS and FASTROUTE_TCL set its routing grid and layer adjustment.
+The block of section 6 reads the same include and adds settings that serve its hold study alone, which a design of one's own does not need: GPL_TIMING_DRIVEN = 0, SKIP_CTS_REPAIR_TIMING = 1 and SKIP_INCREMENTAL_REPAIR = 1 keep the resizer off the hold paths, DONT_BUFFER_PORTS = 1 keeps port buffers out of its master count, CTS_ARGS (with -clk_nets clk) keeps the phase step unbuffered, and MAKE_TRACKS and FASTROUTE_TCL set its routing grid and layer adjustment.
 
 ## 6. Routed block
 
@@ -218,7 +221,7 @@ The direct paths are listed below with the names that they keep in the final dat
 | 2 | bank_a_2/Q | direct_2 | hold_fix_2 | held_2 | bank_b_2/D |
 | 3 | bank_a_3/Q | direct_3 | hold_fix_3 | held_3 | bank_b_3/D |
 
-The clock tree is built on the net clk alone (CTS_ARGS with -clk_nets clk), without latency balancing (-no_insertion_delay) and without dummy loads. step_head/A is then a sink of the tree like the clock pins of group A, while step_mid, clk_b_0 (bank_b_0 to bank_b_3) and clk_b_1 (bank_b_4 to bank_b_7) stay unbuffered. The flow's default call buffers the group B clock nets and balances the latencies with buffers on group A, which erases most of the step (review case V2). The tree builder moves the input of step_head onto a leaf buffer, so its dont_touch is lifted for clock_tree_synthesis alone (block/cts_pre.tcl and block/cts_post.tcl).
+The clock tree is built on the net clk alone (CTS_ARGS with -clk_nets clk), without latency balancing (-no_insertion_delay) and without dummy loads. step_head/A is then a sink of the tree like the clock pins of group A, while step_mid, clk_b_0 (bank_b_0 to bank_b_3) and clk_b_1 (bank_b_4 to bank_b_7) stay unbuffered. The flow's default call buffers the group B clock nets and balances the latencies with buffers on group A, which erases most of the step (review case V2). The tree builder moves the input of step_head onto a leaf buffer, which the include's PRE_CTS_TCL allows (section 5).
 
 The settings below keep the resizer off the hold paths in both variants. tests/test_block.py counts the masters of each final database against the RTL and checks that every jd instance is dont_touch and that the clock pins of group B are driven by the chain.
 
