@@ -599,7 +599,7 @@ A fresh review then took the include as a user would, from README section 5 alon
      - A jd input on a net of more than eight loads stops timing-driven global placement (``[ERROR RSZ-3006] Failed to insert buffer before loads``), because the load is dont_touch.
      - high
      - PRE_GLOBAL_PLACE_TCL (flow/pre_global_place.tcl) puts the other loads of a jd input's net of more than four loads behind an sg13g2_buf_1, after the flow has removed its buffers and before global_placement, so the jd cells stay dont_touch. Lifting dont_touch for global_placement was tried first: timing-driven placement then removed jd_holdfix_1 and jd_dly2_1 of userblock, so each lift now stops the flow if a jd instance is gone.
-     - The jd_holdfix_1 of tests/cases/userblock sits on a net of ten loads, with GPL_TIMING_DRIVEN at 1; ``make userblock`` and tests/test_userblock.py.
+     - The jd_holdfix_1 of tests/cases/userblock sits on a net of ten loads, with GPL_TIMING_DRIVEN at 1; ``make userblock`` and tests/test_userblock.py. A copy of the include of commit 6858a7b without that step stopped userblock at global placement with RSZ-3006 on the net launch[0].
    * - F2
      - A jd cell on a clock net stops the clock tree (``[ERROR ODB-0370] Attempt to disconnect term A of dont_touch instance``).
      - high
