@@ -123,9 +123,27 @@ def test_every_signal_pin_has_an_access_point(path):
     assert unreachable(path.read_text()) == []
 
 
+def first_input(text):
+    """Name of the first pin whose DIRECTION is INPUT."""
+    pin = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["PIN"]:
+            pin = words[1]
+        elif words[:2] == ["DIRECTION", "INPUT"] and pin is not None:
+            return pin
+    raise ValueError("no input pin")
+
+
 @pytest.mark.parametrize("path", LEFS, ids=[path.stem for path in LEFS])
 def test_input_moved_half_a_pitch_is_caught(path):
-    assert unreachable(moved(path.read_text(), "A", 0.24)) == ["A"]
+    pin = first_input(path.read_text())
+    assert unreachable(moved(path.read_text(), pin, 0.24)) == [pin]
+
+
+def test_first_input_of_a_lef_without_one_fails():
+    with pytest.raises(ValueError, match="no input pin"):
+        first_input("MACRO jd_nokit_1\n  PIN X\n    DIRECTION OUTPUT ;\n  END X\nEND jd_nokit_1\n")
 
 
 def test_refuses_a_lef_without_size():

@@ -6,8 +6,8 @@ from .. import units
 from ..draw import primitives
 from .. import tech
 from ..draw.canvas import nm
-from .assembly import METAL2, METAL2_END, VIA, Row, label_point
-from .select import centre
+from .assembly import METAL2, METAL2_END, METAL2_SIDE, VIA, Row, label_point
+from .select import centre, land
 
 # ------------------------------------------------------------------------------
 # Stage sizes, um
@@ -29,71 +29,97 @@ CHAIN = [{"stack": 1, "wn": 0.35, "wp": 0.80, "l": 0.265, "nf": 1}] * 3 + [INPUT
 # Wiring, nm
 # ------------------------------------------------------------------------------
 
-# Every track passes over the pads of the phase stages' inputs at the pad row,
-# or over the top of the full-height strips, clear of the enable ties.
+# Tracks on the input pad row feed the phase stages that follow the always-on
+# gates; the others keep off that row above the phase stages, where their
+# outputs are reached.
 PAD_ROW = primitives.PAD_GRID_Y
+CHAIN_ROW = PAD_ROW + primitives.PITCH_Y
 TOP_ROW = 3105
+LOW_ROW = 645
 
-# Enable ties of an always-on jd_tgate: EN climbs on Metal2 over EN_N to a
-# Metal1 stub on VDD, and EN_N steps right on Metal1 down to VSS.
-STUB_BOTTOM = 2490
-JOG_BOTTOM = 1915
-JOG_TOP = 2075
-JOG = 160
-METAL1_SPACE = nm(tech.RULES["M1.b"])
+# Enable ties of an always-on jd_tgate. EN leaves at the foot of its pin and
+# climbs to VDD left of the gate, EN_N leaves at the head of its pin and drops
+# to VSS right of it, so the pad row passes between them.
+EN_VIA = primitives.EN_PIN[0] + primitives.VIA_LONG
+EN_N_VIA = primitives.EN_N_PIN[1] - primitives.VIA_LONG
 ROW_TOP = nm(tech.ROW_HEIGHT)
+RAIL_VIA = primitives.VIA_LONG
+PATCH = VIA // 2 + nm(tech.RULES["V1.c"])
+TAP_TIE = 480                       # x of the EN tie over the two tap sites
+
+# A patch under a rail via reaches one Metal1 width past the rail, so the rail
+# pin holds no sliver.
+VDD_PATCH = (nm(tech.VDD_RAIL[0]) - nm(tech.RULES["M1.a"]), ROW_TOP)
+VSS_PATCH = (0, nm(tech.VSS_RAIL[1]) + nm(tech.RULES["M1.a"]))
 
 
-def always_on(row, gate):
-    """EN of a jd_tgate to VDD and EN_N to VSS, beside its enable column."""
+def last_source(stage):
+    """x of the rightmost source column of a jd_invstk of two or more fingers."""
+    strips = sorted({centre(shape) for shape in stage.pins["Y"] if shape.top - shape.bottom > 1000})
+    if len(strips) < 2:
+        raise ValueError("a stage of two or more fingers is needed beside an always-on jd_tgate")
+    return strips[-1] + (strips[-1] - strips[-2]) // 2
+
+
+def rail_via(row, x, y, bottom, top):
+    """Via1 on a rail at (x, y), on Metal1 wide enough to enclose it."""
+    row.wire(x - PATCH, x + PATCH, bottom, top)
+    row.via(x, y)
+
+
+def always_on(row, gate, up, down):
+    """EN of a jd_tgate to VDD at x = up, left of it, and EN_N to VSS at x = down, right of it."""
     enable = centre(gate.pins["EN"][0])
-    half = primitives.PIN_HALF
+    half, reach = METAL2 // 2, VIA // 2 + METAL2_END
 
-    # EN up to VDD, on Metal2 over EN_N to a Metal1 stub on the rail
-    low, high = primitives.EN_CONTACT, STUB_BOTTOM + primitives.VIA_LONG
-    row.wire(enable - half, enable + half, STUB_BOTTOM, ROW_TOP)
-    row.via(enable, low)
-    row.via(enable, high)
-    reach = VIA // 2 + METAL2_END
-    row.canvas.box("metal2", enable - METAL2 // 2, low - reach, enable + METAL2 // 2, high + reach)
+    # EN along its foot and up to VDD
+    row.via(enable, EN_VIA)
+    row.canvas.box("metal2", up - half, EN_VIA - half, enable + reach, EN_VIA + half)
+    row.canvas.box("metal2", up - half, EN_VIA - half, up + half, ROW_TOP - RAIL_VIA + reach)
+    rail_via(row, up, ROW_TOP - RAIL_VIA, *VDD_PATCH)
 
-    # EN_N down to VSS on Metal1, right of the EN pin
-    post = enable + half + METAL1_SPACE
-    row.wire(enable - half, post + JOG, JOG_BOTTOM, JOG_TOP)
-    row.wire(post, post + JOG, 0, JOG_TOP)
-    row.reserve("metal1", post + JOG)
+    # EN_N along its head and down to VSS
+    row.via(enable, EN_N_VIA)
+    row.canvas.box("metal2", enable - reach, EN_N_VIA - half, down + half, EN_N_VIA + half)
+    row.canvas.box("metal2", down - half, RAIL_VIA - reach, down + half, EN_N_VIA + half)
+    rail_via(row, down, RAIL_VIA, *VSS_PATCH)
+    row.reserve("metal2", down + half + METAL2_SIDE - primitives.SIDE)
 
 
 def ph4gen(cell, layers, name):
     """PH1 = CLK and PH3 = !CLK from one splitter, PH2 and PH4 from a second one after the chain of d.
 
     Each splitter drives one phase through two inverters and its complement
-    through an always-on jd_tgate and one inverter. The jd_tgates pass from
-    Y to A, so each one's enable ties face away from the track that feeds it.
+    through an always-on jd_tgate and one inverter. The first splitter's
+    jd_tgate and its phase stage lie at the left end, fed back over the input,
+    and the second splitter's at the right end, so no track crosses an
+    always-on gate's enable ties.
     """
     row = Row(cell, layers)
     phase, phase_pass = units.invstk(**PHASE), units.invstk(**PHASE_PASS)
     passing = units.tgate(**PASS)
 
-    # PH3 and its gate, then the input and the PH1 half of the first splitter.
-    # A tap site on the left keeps the pad track of PH3 off the cell side.
-    row.add("tap", **units.tap(sites=1))
-    ph3 = row.add("invstk", access=("Y",), **phase_pass)
+    # PH3 with its gate at the left end, then the input and the PH1 half of the
+    # first splitter. Two tap sites leave room for the EN tie to VDD.
+    row.add("tap", **units.tap(sites=2))
     early_pass = row.add("tgate", **passing)
-    always_on(row, early_pass)
+    ph3 = row.add("invstk", access=("Y",), **phase_pass)
     clock = row.add("invstk", access=("A",), **units.invstk(**INPUT))
     early = row.add("invstk", joined=True, **units.invstk(**DRIVER))
     early_split = row.add("invstk", joined=True, **units.invstk(**SPLIT))
     ph1 = row.add("invstk", access=("Y",), joined=True, **phase)
 
-    # chain of d and the second splitter
+    # chain of d and the second splitter, with PH4 and its gate at the right end
     chain = [row.add("invstk", joined=index > 0, **units.invstk(**stage)) for index, stage in enumerate(CHAIN)]
     late = row.add("invstk", joined=True, **units.invstk(**DRIVER))
     late_split = row.add("invstk", joined=True, **units.invstk(**SPLIT))
     ph2 = row.add("invstk", access=("Y",), joined=True, **phase)
-    ph4 = row.add("invstk", access=("Y",), **phase_pass)
     late_pass = row.add("tgate", **passing)
-    always_on(row, late_pass)
+    ph4 = row.add("invstk", access=("Y",), **phase_pass)
+
+    # enable ties
+    always_on(row, early_pass, TAP_TIE, last_source(ph3))
+    always_on(row, late_pass, last_source(ph2), last_source(ph4))
 
     # neighbours joined in the pad band
     for source, target in [(clock, early), (early, early_split), (early_split, ph1),
@@ -101,12 +127,14 @@ def ph4gen(cell, layers, name):
         row.chain_input(source, target)
 
     # tracks
-    strip = lambda drawn, pin: centre(max(drawn.pins[pin], key=lambda shape: shape.top - shape.bottom))
-    row.track(PAD_ROW, [centre(ph3.pins["A"][0]), strip(early_pass, "A")])
-    row.track(TOP_ROW, [strip(early_pass, "Y"), strip(early, "Y")])
-    row.track(PAD_ROW, [strip(clock, "Y"), centre(chain[0].pins["A"][0])])
-    row.track(TOP_ROW, [strip(late, "Y"), strip(late_pass, "Y")])
-    row.track(PAD_ROW, [centre(ph4.pins["A"][0]), strip(late_pass, "A")])
+    def strip(drawn, pin):
+        return centre(max(drawn.pins[pin], key=lambda shape: shape.top - shape.bottom))
+
+    row.track(TOP_ROW, [strip(early_pass, "A"), strip(early, "Y")])
+    row.track(PAD_ROW, [strip(early_pass, "Y"), centre(ph3.pins["A"][0])])
+    row.track(CHAIN_ROW, [strip(clock, "Y"), land(row, chain[0].pins["A"][0], CHAIN_ROW)])
+    row.track(LOW_ROW, [strip(late, "Y"), strip(late_pass, "A")])
+    row.track(PAD_ROW, [strip(late_pass, "Y"), centre(ph4.pins["A"][0])])
 
     ports = {"CLK": (clock.pins["A"], "INPUT"), "PH1": (ph1.pins["Y"], "OUTPUT"),
              "PH2": (ph2.pins["Y"], "OUTPUT"), "PH3": (ph3.pins["Y"], "OUTPUT"),

@@ -241,12 +241,16 @@ def invstk(canvas, stack, wn, wp, l, nf, standalone=True, access=None, room=None
     # drains joined on Y
     for column in drains:
         canvas.pin("Y", column - PIN_HALF, n_low - METAL_END, column + PIN_HALF, p_high + METAL_END)
-    if grid is not None:
-        left, right = tab(drains[0], grid)
-        canvas.pin("Y", left, PAD_BOTTOM, right, PAD_TOP)
+    # Several drains are joined across the pad row, which then holds the access
+    # point, and a tab on the first would leave slivers in the pin.
     if len(drains) > 1:
         canvas.pin("Y", drains[0] - PIN_HALF, JOIN_BOTTOM, drains[-1] + PIN_HALF, JOIN_TOP)
-    canvas.label("Y", grid if grid is not None else drains[0], PAD_GRID_Y)
+        canvas.label("Y", drains[0], PAD_GRID_Y)
+    else:
+        if grid is not None:
+            left, right = tab(drains[0], grid)
+            canvas.pin("Y", left, PAD_BOTTOM, right, PAD_TOP)
+        canvas.label("Y", grid if grid is not None else drains[0], PAD_GRID_Y)
 
     if standalone:
         outline(canvas, width)
