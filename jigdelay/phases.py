@@ -1,0 +1,155 @@
+# ==============================================================================
+# phases.py              overlap and duty cycle of four clock phases
+# ==============================================================================
+
+import math
+import re
+from dataclasses import dataclass
+
+PHASES = ("PH1", "PH2", "PH3", "PH4")
+EDGES = ("rise", "fall")
+EDGES_PER_KIND = 2
+CLOCK = ("clk_rise3", "clk_rise4")
+
+MEASURE = re.compile(r"^\s*(clk_rise\d+|ph\d+_(?:rise|fall)\d+)\s*=\s*(\S+)", re.M)
+FAILED = re.compile(r"^\s*error:?\s+measure\s+(\w+)\s*(.*)$", re.M | re.I)
+
+
+class PhaseError(ValueError):
+    pass
+
+
+def measure_name(phase, edge, number):
+    return f"{phase.lower()}_{edge}{number}"
+
+
+EXPECTED = CLOCK + tuple(measure_name(phase, edge, number)
+                         for phase in PHASES for edge in EDGES for number in range(1, EDGES_PER_KIND + 1))
+
+
+@dataclass(frozen=True)
+class Phases:
+    """Edges of one period and the figures drawn from them, times in ps."""
+    period: float
+    rises: dict
+    falls: dict
+    overlaps: dict
+    duties: dict
+
+    @property
+    def d(self):
+        return self.rises["PH2"] - self.rises["PH1"]
+
+    @property
+    def least(self):
+        """(pair, overlap) of the adjacent pair that overlaps least."""
+        return min(self.overlaps.items(), key=lambda item: item[1])
+
+    @property
+    def duty_min(self):
+        return min(self.duties.items(), key=lambda item: item[1])
+
+    @property
+    def duty_max(self):
+        return max(self.duties.items(), key=lambda item: item[1])
+
+
+# ------------------------------------------------------------------------------
+# ngspice log
+# ------------------------------------------------------------------------------
+
+def read_log(cell, text):
+    """({measure: text}, {measure: ngspice's complaint}) from an ngspice log."""
+    found = {}
+    for name, value in MEASURE.findall(text):
+        if name in found:
+            raise PhaseError(f"{cell}: {name} is measured twice")
+        found[name] = value
+    failed = {name: reason.strip(" :") for name, reason in FAILED.findall(text)}
+    extra = sorted(set(found) - set(EXPECTED))
+    if extra:
+        raise PhaseError(f"{cell}: {', '.join(extra)} were not asked for")
+    return found, failed
+
+
+def time(cell, name, value, failed):
+    """A measured instant in ps; a missing, garbled or non-finite value is refused."""
+    where = f"{cell}, {name}"
+    if value is None:
+        if name in failed:
+            raise PhaseError(f"{where}: no edge in the window (ngspice: {failed[name] or 'failed'})")
+        raise PhaseError(f"{where}: not measured")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise PhaseError(f"{where}: cannot read the time {value!r}") from None
+    if not math.isfinite(number):
+        raise PhaseError(f"{where}: the time is {value!r}, not a finite number")
+    return number * 1e12
+
+
+def edges(cell, found, failed=None):
+    """(period, {phase: {edge: [instants]}}) in ps from {measure: text}."""
+    failed = failed or {}
+    first, second = (time(cell, name, found.get(name), failed) for name in CLOCK)
+    period = second - first
+    if not period > 0:
+        raise PhaseError(f"{cell}: CLK rises at {first:.3f} ps and {second:.3f} ps, which gives no period")
+
+    measured = {}
+    for phase in PHASES:
+        for edge in EDGES:
+            names = [measure_name(phase, edge, number) for number in range(1, EDGES_PER_KIND + 1)]
+            instants = [time(cell, name, found.get(name), failed) for name in names]
+            if instants != sorted(instants) or len(set(instants)) != len(instants):
+                raise PhaseError(f"{cell}, {phase}: the {edge} edges {', '.join(names)} are out of order")
+            measured.setdefault(phase, {})[edge] = instants
+    return period, measured
+
+
+# ------------------------------------------------------------------------------
+# Overlap and duty cycle
+# ------------------------------------------------------------------------------
+
+def phases(cell, period, measured):
+    """Signed overlaps and duty cycles from the edges of each phase after the window opens.
+
+    Each phase's high time runs from its first rise to the fall after it. The
+    overlap of PHk and PHk+1 is that fall less the first rise of PHk+1 not
+    before the rise of PHk, with PH4 followed by PH1, so a phase that is
+    inverted or out of order reads negative.
+    """
+    rises, falls, duties, overlaps = {}, {}, {}, {}
+    for phase in PHASES:
+        edge = measured.get(phase) or {}
+        if not edge.get("rise") or not edge.get("fall"):
+            raise PhaseError(f"{cell}, {phase}: no edges measured")
+        rises[phase] = edge["rise"][0]
+        fall = next((instant for instant in edge["fall"] if instant > rises[phase]), None)
+        if fall is None:
+            raise PhaseError(f"{cell}, {phase}: no fall after its rise at {rises[phase]:.3f} ps in the window")
+        falls[phase] = fall
+        duties[phase] = 100.0 * (fall - rises[phase]) / period
+
+    for index, phase in enumerate(PHASES):
+        following = PHASES[(index + 1) % len(PHASES)]
+        later = next((instant for instant in measured[following]["rise"] if instant >= rises[phase]), None)
+        if later is None:
+            raise PhaseError(f"{cell}, {following}: no rise after the rise of {phase} at "
+                             f"{rises[phase]:.3f} ps in the window")
+        overlaps[(phase, following)] = falls[phase] - later
+    return Phases(period, rises, falls, overlaps, duties)
+
+
+def printed(value, down):
+    """Text of a bounded figure at 0.001, rounded towards the side that fails.
+
+    Rounding to nearest could print a figure just past its limit as the limit
+    itself. The product is rounded at 1e-6 first, so float noise in a value
+    that sits on the grid does not move it a step.
+    """
+    if not math.isfinite(value):
+        raise PhaseError(f"figure {value!r} is not a finite number")
+    steps = round(value * 1000, 6)
+    steps = math.floor(steps) if down else math.ceil(steps)
+    return f"{steps / 1000:.3f}"
