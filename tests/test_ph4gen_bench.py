@@ -2,6 +2,7 @@
 # test_ph4gen_bench.py   overlap and duty cycle of the ph4gen bench
 # ==============================================================================
 
+import importlib.util
 import os
 import subprocess
 import sys
@@ -14,6 +15,11 @@ from jigdelay.phases import PHASES, PhaseError, edges, phases, printed, read_log
 ROOT = Path(__file__).parent.parent
 POST = ROOT / "benches/ph4gen.py"
 DECK = ROOT / "benches/ph4gen.sp"
+SECOND = ROOT / "benches/ph4gen_second.py"
+
+specification = importlib.util.spec_from_file_location("ph4gen_second", SECOND)
+second = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(second)
 
 PERIOD = 1200.0
 RAMP = 100 / 0.6
@@ -252,3 +258,43 @@ def test_deck_on_a_stuck_phase(tmp_path):
     assert done.returncode != 0
     assert "ph3_rise1: no edge in the window" in done.stderr
     assert done.stdout == ""
+
+
+# ------------------------------------------------------------------------------
+# Second simulations: flip-flop loads and the hand figure
+# ------------------------------------------------------------------------------
+
+def netlists(folder, flop_ports="Q CLK D RESET_B VDD VSS"):
+    cell = folder / "jd_ph4gen_1.spice"
+    flop = folder / "sg13g2_dfrbpq_1.spice"
+    cell.write_text(".subckt jd_ph4gen_1 CLK PH1 PH2 PH3 PH4 VDD VSS\n.ends\n")
+    flop.write_text(f".subckt sg13g2_dfrbpq_1 {flop_ports}\n.ends\n")
+    return {"jd_ph4gen_1": cell, "sg13g2_dfrbpq_1": flop}
+
+
+def test_flip_flops_replace_each_capacitor(tmp_path):
+    texts = second.decks("tt", 1.2, 25, netlists(tmp_path))
+    assert texts["capacitor"].count(" 42f") == 4
+    flops = texts["flip_flops"]
+    assert " 42f" not in flops
+    for phase in ("ph1", "ph2", "ph3", "ph4"):
+        assert flops.count(f" {phase} vss vdd vdd vss sg13g2_dfrbpq_1") == 8
+        assert f"cwire_{phase} {phase} 0 20f" in flops
+    assert texts["capacitor"].splitlines()[0] == DECK.read_text().splitlines()[0]
+
+
+def test_flip_flop_pins_follow_the_subcircuit(tmp_path):
+    texts = second.decks("ss", 1.08, 125, netlists(tmp_path, "CLK D RESET_B Q VDD VSS"))
+    assert "xff_ph3_8 ph3 vss vdd q_ph3_8 vdd vss sg13g2_dfrbpq_1" in texts["flip_flops"]
+    assert ".lib cornerMOSlv.lib mos_ss" in texts["flip_flops"] and ".temp 125" in texts["flip_flops"]
+
+
+def test_flip_flop_with_other_pins_fails(tmp_path):
+    with pytest.raises(second.CheckError, match="unexpected ports"):
+        second.decks("tt", 1.2, 25, netlists(tmp_path, "Q CLK D VDD VSS"))
+
+
+def test_hand_figure():
+    hand, error = second.hand_figure(result(generator(d=400.0, high=(576.0, 576.0))))
+    assert error == pytest.approx(24.0)
+    assert hand == pytest.approx(600.0 - 400.0 - 24.0)
