@@ -33,8 +33,9 @@ Runs the ph4gen bench deck twice at one corner with the kit's models, once
 as it stands (42 fF on each phase) and once with eight extracted sg13g2_dfrbpq_1
 clock pins and 20 fF on each phase, and compares the least overlaps, which
 must agree within 3 ps. The first run's least overlap is also compared with
-min(d, T/2 - d) less the duty error (T/2 less the shortest high time of a
-phase), within 5 ps. The netlists come from signoff extract, in
+min(d, T/2 - d) less the duty error of its side (on the d side the high time
+that the later phase of a splitter pair loses against the earlier, on the
+T/2 - d side the high time that the earlier phase lacks to T/2), within 5 ps. The netlists come from signoff extract, in
 build/extracted. Exits with 1 when a comparison misses or a run fails.
 """
 
@@ -117,10 +118,20 @@ def run_all(folder, texts, pdk_root):
 
 
 def hand_figure(result):
-    """min(d, T/2 - d) less T/2 less the shortest high time, in ps."""
-    half = result.period / 2
-    error = half - result.duty_min[1] / 100 * result.period
-    return min(result.d, half - result.d) - error, error
+    """min(d, T/2 - d), each less its duty error, in ps, with the largest error.
+
+    PHk+1 rises d after PHk on the pairs PH2, PH3 and PH4, PH1, and overlaps it
+    by d less the high time that the later phase of the splitter pair loses
+    against the earlier. On the pairs PH1, PH2 and PH3, PH4 it overlaps by T/2 - d
+    less the high time that PHk lacks to half the period.
+    """
+    period, duty = result.period, {phase: value / 100 for phase, value in result.duties.items()}
+    errors = {"PH2-PH3": period * (duty["PH1"] - duty["PH2"]), "PH4-PH1": period * (duty["PH3"] - duty["PH4"]),
+              "PH1-PH2": period * (0.5 - duty["PH1"]), "PH3-PH4": period * (0.5 - duty["PH3"])}
+    figures = {pair: (result.d if pair in ("PH2-PH3", "PH4-PH1") else period / 2 - result.d) - error
+               for pair, error in errors.items()}
+    pair = min(figures, key=figures.get)
+    return figures[pair], errors[pair]
 
 
 # ------------------------------------------------------------------------------

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 set west_pins [list clk rst_a_n rst_b_n]
-set east_pins {}
+set east_pins [list ph3 ph4]
 for {set bit 0} {$bit < 8} {incr bit} {
     lappend west_pins "din\[$bit\]"
     lappend east_pins "dout\[$bit\]"

@@ -7,7 +7,9 @@ module ph4bank (
     input  wire       rst_a_n,
     input  wire       rst_b_n,
     input  wire [7:0] din,
-    output wire [7:0] dout
+    output wire [7:0] dout,
+    output wire       ph3,
+    output wire       ph4
 );
 
     wire clk_a, clk_b;
@@ -19,8 +21,8 @@ module ph4bank (
     wire cross_in, cross_out, inner_out;
 
     // Group A on PH1 and group B on PH2, one phase step d later. PH3 and PH4
-    // wait for the groups of the four-phase bank.
-    jd_ph4gen_1 phase_gen (.CLK(clk), .PH1(clk_a), .PH2(clk_b), .PH3(), .PH4());
+    // leave on ports until the bank has groups of its own on them.
+    jd_ph4gen_1 phase_gen (.CLK(clk), .PH1(clk_a), .PH2(clk_b), .PH3(ph3), .PH4(ph4));
 
     // Group A. A direct path starts at a Q that drives nothing else, because
     // a heavier load on Q widens the hold margin of the bare path.

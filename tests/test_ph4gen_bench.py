@@ -298,3 +298,11 @@ def test_hand_figure():
     hand, error = second.hand_figure(result(generator(d=400.0, high=(576.0, 576.0))))
     assert error == pytest.approx(24.0)
     assert hand == pytest.approx(600.0 - 400.0 - 24.0)
+
+
+def test_hand_figure_on_the_d_side_with_unequal_high_times():
+    measured = result(generator(d=256.0, high=(588.0, 576.0)))
+    hand, error = second.hand_figure(measured)
+    assert error == pytest.approx(12.0)
+    assert hand == pytest.approx(244.0)
+    assert measured.least[1] == pytest.approx(hand)
