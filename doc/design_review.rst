@@ -182,7 +182,7 @@ The review of the architecture added two findings after jd_dly2_1 was first draw
 4. Review of the characterisation
 =================================
 
-A fresh review of the characterisation, the Liberty and Verilog writers, the spread bench and the resized jd_dly2_1 found the cases below, with small ngspice and OpenSTA runs of its own. C1, C2, C3, C5 and C6 are fixed. The others concern cells that are not drawn yet and stand in signoff/pending.
+A fresh review of the characterisation, the Liberty and Verilog writers, the spread bench and the resized jd_dly2_1 found the cases below, with small ngspice and OpenSTA runs of its own. C1 to C6 are fixed. C7 stands in signoff/pending until jd_pdly3b_1 is measured.
 
 .. list-table::
    :header-rows: 1
@@ -211,8 +211,8 @@ A fresh review of the characterisation, the Liberty and Verilog writers, the spr
    * - C4
      - One arc deck measures one output, so each output of a cell with several would carry the whole cell's energy, four times too much in jd_ph4gen_1, and four decks cost about 1.4 min of CI.
      - medium
-     - Every output in one transient, each with the table load, and the energy split so that the pins add up to the cell's.
-     - Pending (project:case:multi_output_energy): jd_ph4gen_1.
+     - Every output in one transient, each with the table load. The energy is not split, because signoff's arcs check compares each pin with the whole (finding N1 of the architecture's review): each output edge carries the energy of the input edge that causes it, less leakage and the C V2 of every load that rises with it, so each phase's rise plus fall is one clock cycle of the cell.
+     - tests/test_characterise.py: one deck loads and measures all four phases, each value lands on its own pin and sense, a missing phase measure names its arc and point, and each phase's rise plus fall is the whole cycle. tests/test_liberty_figures.py holds one table point of jd_ph4gen_1 within 2% of a plain deck. ``signoff run`` judges each phase's energy.
    * - C5
      - The window after each edge did not follow the cell's delay. A chain of eight jd_dly2_1 failed at the slow corner with a missing slew that did not point at the window.
      - medium
@@ -311,6 +311,8 @@ The characterisation of jd_dly2_1 at the two CI corners is four ngspice processe
 The 912 device runs take about 730 s at each corner, so two corners on two cores take about 12 min against the 13 min of the budget, and jd_pdly3b_1 takes 70% of it. Whole 25-point runs for the five select pins would add 320 device runs and about 4 min (C7).
 
 With jd_pdly2b_1 drawn (38 devices), the three cells took 156 s at the two CI corners on two cores (``taskset -c 0,1``, 22 ngspice runs), of which one arc run of jd_pdly2b_1 takes about 34 s and one select-input run about 9 s on one core. Two changes made that: the largest step follows each cell's fastest output edge (25 ps for the tap-select cells, whose output comes through two transmission gates), and a select-input run, which moves no output, steps at a tenth of its ramp up to 10 ps. Both were checked on one arc run and one select-input run of jd_pdly2b_1 at typical against runs at a fifth of the step: delays, slews, energies and capacitances agree within 0.6%. Scaled by device count and arc runs, jd_pdly3b_1 (about 80 devices, eight codes and three select inputs) would take about 8 min at two corners on two cores, and the nine cells about 12 min against the 13 min of the budget, so the case stays open until jd_pdly3b_1 is measured.
+
+jd_ph4gen_1 (70 devices as extracted) is one arc run and one leakage run at each corner. It took 258 s at the two CI corners on one core (``taskset -c 2``) and 132 s on two, on a shared machine where the three central cells took 296 s on three cores against the 156 s above. The phase arc run costs about 1.7 s per device on that machine, in line with the 0.8 s per device of the estimate once the machine's slowdown is taken out, and its step was checked at typical against a tenth of the step at five points (0.0186 and 2.5074 ns at 1 fF, 0.0966 ns at 48 fF, 0.3294 and 2.5074 ns at 0.3 pF): delays, slews and energies agree within 0.35%.
 
 The step times below come from ``.ci/run`` on a clean clone of commit f9c551e on 2026-12-19, with the three central cells, under ``taskset -c 0,1`` with an empty HOME. The whole run took 383 s.
 

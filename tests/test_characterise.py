@@ -13,12 +13,13 @@ SPEC = arcs.cell("jd_dly2_1")
 ARC = SPEC.arcs[0]
 TYP = conditions.corner("typ_1p20V_25C")
 WHERE = "cell jd_dly2_1, arc A_X, corner typ_1p20V_25C"
+MEASURES = measure.transient_measures(("X",))
 
 
 def printed(points, drop=None, replace=None):
     """ngspice output of `points` points, every measure set to a settled value."""
-    values = {"delay_1": 1e-10, "delay_2": 1.1e-10, "slew_1": 3e-11, "slew_2": 2.5e-11,
-              "end_1": 1.2, "end_2": 0.0, "supply_1": -2e-14, "supply_2": -5e-15,
+    values = {"delay_1_x": 1e-10, "delay_2_x": 1.1e-10, "slew_1_x": 3e-11, "slew_2_x": 2.5e-11,
+              "end_1_x": 1.2, "end_2_x": 0.0, "supply_1": -2e-14, "supply_2": -5e-15,
               "input_1": -2.5e-15, "input_2": 2.5e-15}
     lines = []
     for index in range(points):
@@ -34,14 +35,14 @@ def printed(points, drop=None, replace=None):
 
 
 def test_values_read_back():
-    values = measure.read_values(printed(25), deck.MEASURES, 25, WHERE)
-    assert values[24]["delay_2"] == pytest.approx(1.1e-10)
+    values = measure.read_values(printed(25), MEASURES, 25, WHERE)
+    assert values[24]["delay_2_x"] == pytest.approx(1.1e-10)
 
 
-@pytest.mark.parametrize("drop", [(0, "delay_1"), (7, "slew_2"), (24, "input_2")])
+@pytest.mark.parametrize("drop", [(0, "delay_1_x"), (7, "slew_2_x"), (24, "input_2")])
 def test_missing_measure_names_cell_arc_corner_and_point(drop):
     with pytest.raises(measure.MeasurementError) as error:
-        measure.read_values(printed(25, drop=drop), deck.MEASURES, 25, WHERE)
+        measure.read_values(printed(25, drop=drop), MEASURES, 25, WHERE)
     message = str(error.value)
     assert "jd_dly2_1" in message and "A_X" in message and "typ_1p20V_25C" in message
     assert f"point {drop[0]}" in message and drop[1] in message
@@ -49,34 +50,34 @@ def test_missing_measure_names_cell_arc_corner_and_point(drop):
 
 @pytest.mark.parametrize("text", ["nan", "inf", "-inf", "NaN"])
 def test_non_finite_measure_fails(text):
-    with pytest.raises(measure.MeasurementError, match="point 3: delay_1 is"):
-        measure.read_values(printed(25, replace=((3, "delay_1"), text)), deck.MEASURES, 25, WHERE)
+    with pytest.raises(measure.MeasurementError, match="point 3: delay_1_x is"):
+        measure.read_values(printed(25, replace=((3, "delay_1_x"), text)), MEASURES, 25, WHERE)
 
 
 def test_garbled_measure_fails():
-    with pytest.raises(measure.MeasurementError, match="point 5: slew_1 reads '3.0e-1x'"):
-        measure.read_values(printed(25, replace=((5, "slew_1"), "3.0e-1x")), deck.MEASURES, 25, WHERE)
+    with pytest.raises(measure.MeasurementError, match="point 5: slew_1_x reads '3.0e-1x'"):
+        measure.read_values(printed(25, replace=((5, "slew_1_x"), "3.0e-1x")), MEASURES, 25, WHERE)
 
 
 def test_garbled_point_line_fails():
     text = printed(25).replace("POINT 9\n", "POINT nine\n")
     with pytest.raises(measure.MeasurementError, match="cannot read line"):
-        measure.read_values(text, deck.MEASURES, 25, WHERE)
+        measure.read_values(text, MEASURES, 25, WHERE)
 
 
 def test_missing_and_extra_points_fail():
     with pytest.raises(measure.MeasurementError, match="point 24 is missing"):
-        measure.read_values(printed(24), deck.MEASURES, 25, WHERE)
+        measure.read_values(printed(24), MEASURES, 25, WHERE)
     with pytest.raises(measure.MeasurementError, match=r"points \[25\] were not asked for"):
-        measure.read_values(printed(26), deck.MEASURES, 25, WHERE)
+        measure.read_values(printed(26), MEASURES, 25, WHERE)
     with pytest.raises(measure.MeasurementError, match="point 0 is missing"):
-        measure.read_values("", deck.MEASURES, 25, WHERE)
+        measure.read_values("", MEASURES, 25, WHERE)
 
 
 def test_repeated_point_fails():
     text = printed(25) + "POINT 4\n"
     with pytest.raises(measure.MeasurementError, match="point 4 is reported twice"):
-        measure.read_values(text, deck.MEASURES, 25, WHERE)
+        measure.read_values(text, MEASURES, 25, WHERE)
 
 
 # ------------------------------------------------------------------------------
@@ -85,8 +86,8 @@ def test_repeated_point_fails():
 
 def tables(text):
     grid = deck.points(SPEC)
-    values = measure.read_values(text, deck.MEASURES, len(grid), WHERE)
-    return measure.arc_tables(values, grid, TYP, "rise", 0.0, WHERE)
+    values = measure.read_values(text, MEASURES, len(grid), WHERE)
+    return measure.arc_tables(values, grid, TYP, SPEC.name, (ARC,), 0.0)[ARC]
 
 
 def test_tables_in_liberty_units():
@@ -102,15 +103,15 @@ def test_tables_in_liberty_units():
 
 def test_unsettled_output_fails():
     with pytest.raises(measure.MeasurementError, match=r"point 6 .*rise ends at 1.1 V, not settled"):
-        tables(printed(25, replace=((6, "end_1"), "1.1")))
+        tables(printed(25, replace=((6, "end_1_x"), "1.1")))
     with pytest.raises(measure.MeasurementError, match="fall ends at 0.03 V, not settled"):
-        tables(printed(25, replace=((6, "end_2"), "0.03")))
-    assert tables(printed(25, replace=((6, "end_1"), "1.18")))["cell_rise"][1][1] > 0
+        tables(printed(25, replace=((6, "end_2_x"), "0.03")))
+    assert tables(printed(25, replace=((6, "end_1_x"), "1.18")))["cell_rise"][1][1] > 0
 
 
 def test_zero_slew_fails():
     with pytest.raises(measure.MeasurementError, match="point 2 .*fall slew 0 s"):
-        tables(printed(25, replace=((2, "slew_2"), "0")))
+        tables(printed(25, replace=((2, "slew_2_x"), "0")))
 
 
 def test_leakage_must_be_positive():
@@ -199,17 +200,17 @@ def test_netlist_ports_must_be_the_cells(tmp_path):
     netlist = tmp_path / "jd_dly2_1.spice"
     netlist.write_text(".subckt jd_dly2_1 A X Y VDD VSS\n.ends\n")
     with pytest.raises(ValueError, match="has ports"):
-        deck.arc_deck(SPEC, ARC, TYP, netlist)
+        deck.arc_deck(SPEC, (ARC,), TYP, netlist)
     netlist.write_text(".subckt jd_other A X VDD VSS\n.ends\n")
     with pytest.raises(ValueError, match="holds no subcircuit jd_dly2_1"):
-        deck.arc_deck(SPEC, ARC, TYP, netlist)
+        deck.arc_deck(SPEC, (ARC,), TYP, netlist)
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     netlist = tmp_path / "jd_dly2_1.spice"
     netlist.write_text(".subckt jd_dly2_1 A X VDD VSS\n.ends\n")
     monkeypatch.setenv("PATH", str(tmp_path))
-    job = run.Job(SPEC, ARC, TYP)
+    job = run.Job(SPEC, (ARC,), TYP)
     with pytest.raises(measure.MeasurementError, match="ngspice cannot run"):
         run.ngspice(job, netlist, tmp_path / "runs")
 
@@ -220,7 +221,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_ngspice_error_fails_the_job():
-    job = run.Job(SPEC, None, TYP)
+    job = run.Job(SPEC, (), TYP)
     output = "POINT 0\nVALUE leak 5e-11\nPOINT 1\nVALUE leak 2e-11\nError: no such vector\n"
     with pytest.raises(measure.MeasurementError, match="ngspice reported 'Error: no such vector'"):
         run.evaluate(job, output, None, 0.0)
@@ -305,12 +306,12 @@ def test_arc_that_holds_its_own_input_or_a_stranger_is_refused():
 
 
 def test_unsettled_output_is_named_before_a_failed_measure():
-    text = printed(25, drop=(8, "slew_2"), replace=((8, "end_2"), "0.6"))
-    job = run.Job(SPEC, ARC, TYP)
+    text = printed(25, drop=(8, "slew_2_x"), replace=((8, "end_2_x"), "0.6"))
+    job = run.Job(SPEC, (ARC,), TYP)
     with pytest.raises(measure.MeasurementError, match=r"point 8 .*fall ends at 0.6 V, not settled within its window"):
         run.evaluate(job, text, deck.points(SPEC), 0.0)
-    with pytest.raises(measure.MeasurementError, match=r"point 8 .*slew_2 was not measured"):
-        run.evaluate(job, printed(25, drop=(8, "slew_2")), deck.points(SPEC), 0.0)
+    with pytest.raises(measure.MeasurementError, match=r"point 8 .*slew_2_x was not measured"):
+        run.evaluate(job, printed(25, drop=(8, "slew_2_x")), deck.points(SPEC), 0.0)
 
 
 # ------------------------------------------------------------------------------
@@ -323,8 +324,8 @@ def test_heavy_load_point_agrees_with_a_twenty_times_finer_step(tmp_path):
     found = {}
     for fine in (1, 20):
         grid = [deck.point(0.3294, 0.3, SPEC, fine)]
-        output = run.ngspice(run.Job(SPEC, ARC, TYP), netlist, tmp_path / f"fine{fine}", grid)
-        found[fine] = run.evaluate(run.Job(SPEC, ARC, TYP), output, grid, 0.0)
+        output = run.ngspice(run.Job(SPEC, (ARC,), TYP), netlist, tmp_path / f"fine{fine}", grid)
+        found[fine] = run.evaluate(run.Job(SPEC, (ARC,), TYP), output, grid, 0.0)[ARC]
     for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         assert found[1][kind][0][0] == pytest.approx(found[20][kind][0][0], rel=0.005), kind
     for kind in ("rise_energy", "fall_energy"):
@@ -382,7 +383,7 @@ def quiet_printed(count, moved=None):
 
 
 def test_quiet_input_tables_and_a_moved_output():
-    job = run.Job(PDLY, None, TYP, "S0")
+    job = run.Job(PDLY, (), TYP, "S0")
     grid = deck.quiet_points(PDLY, "S0")
     assert len(grid) == 4 * len(conditions.SLEWS)
     tables = run.evaluate(job, quiet_printed(len(grid)), None, 0.0)
@@ -397,3 +398,161 @@ def test_quiet_input_without_a_run_is_refused():
     del result.quiet["S1"]
     with pytest.raises(ValueError, match="input S1 switches in no arc and has no run of its own"):
         liberty.library(TYP, [result])
+
+
+# ------------------------------------------------------------------------------
+# Phase generator: four arcs from one transient
+# ------------------------------------------------------------------------------
+
+PH4 = arcs.cell("jd_ph4gen_1")
+PHASES = ("PH1", "PH2", "PH3", "PH4")
+PH4_WHERE = measure.where(PH4.name, PH4.arcs, TYP)
+
+# Made-up measures of each phase: delay after the rising and the falling
+# clock, slew of the same two edges, in s
+PHASE_EDGES = {"PH1": (1.0e-10, 1.1e-10, 2.0e-11, 2.1e-11), "PH2": (3.5e-10, 3.6e-10, 2.2e-11, 2.3e-11),
+               "PH3": (1.2e-10, 1.3e-10, 2.4e-11, 2.5e-11), "PH4": (3.7e-10, 3.8e-10, 2.6e-11, 2.7e-11)}
+SUPPLY = (-2.4e-13, -2.6e-13)                   # C from VDD after the rising and the falling clock
+
+
+def phases_printed(count, drop=None, replace=None):
+    """ngspice output of the phase generator's transient, every phase settled."""
+    values = {}
+    for output, (delay_1, delay_2, slew_1, slew_2) in PHASE_EDGES.items():
+        high = output in ("PH1", "PH2")
+        names = measure.of_output(measure.OUTPUT_MEASURES, output)
+        values.update(zip(names, (1.2 if high else 0.0, 0.0 if high else 1.2, delay_1, delay_2, slew_1, slew_2)))
+    values.update(supply_1=SUPPLY[0], supply_2=SUPPLY[1], input_1=-3.6e-15, input_2=3.6e-15)
+    lines = []
+    for index in range(count):
+        lines.append(f"POINT {index}")
+        for name, value in values.items():
+            if (index, name) == drop:
+                continue
+            text = replace[1] if replace and (index, name) == replace[0] else f"{value:g}"
+            lines.append(f"VALUE {name} {text}")
+    return "\n".join(lines) + "\n"
+
+
+def phase_tables(text, rest_watts=0.0):
+    job = run.Job(PH4, PH4.transients[0], TYP)
+    return run.evaluate(job, text, deck.points(PH4), rest_watts)
+
+
+def test_phase_generator_is_one_transient_at_drive_four():
+    assert len(PH4.transients) == 1 and [arc.output for arc in PH4.transients[0]] == list(PHASES)
+    assert PH4.functions == {"PH1": "CLK", "PH2": "CLK", "PH3": "!CLK", "PH4": "!CLK"}
+    assert [arc.sense for arc in PH4.arcs] == ["positive_unate"] * 2 + ["negative_unate"] * 2
+    assert PH4.loads == conditions.loads(4)
+    names = [job.name for job in run.jobs([PH4], [TYP, conditions.corner("slow_1p08V_125C")])]
+    assert names == ["CLK_PH1_PH2_PH3_PH4", "leakage"] * 2
+
+
+def test_phase_deck_loads_and_measures_every_phase(tmp_path):
+    netlist = tmp_path / "jd_ph4gen_1.spice"
+    netlist.write_text(".subckt jd_ph4gen_1 CLK PH1 PH2 PH3 PH4 VDD VSS\n.ends\n")
+    text = deck.arc_deck(PH4, PH4.transients[0], TYP, netlist)
+    assert text.count("tran $&tmax") == 1 and text.count("\nvin clk 0 pulse(") == 1
+    assert "cidle" not in text
+    for output in PHASES:
+        x = output.lower()
+        first, second = ("rise", "fall") if output in ("PH1", "PH2") else ("fall", "rise")
+        assert f"\ncload_{x} {x} 0 1f\n" in text and f"\n  alter cload_{x} = $&load\n" in text
+        assert f"meas tran delay_1_{x} trig v(clk) val=0.6 rise=1 targ v({x}) val=0.6 {first}=1" in text
+        assert f"meas tran delay_2_{x} trig v(clk) val=0.6 fall=1 targ v({x}) val=0.6 {second}=1" in text
+        assert f"meas tran low_1_{x} when v({x})=0.24 {first}=1" in text
+    echoed = [line.split()[2] for line in text.splitlines() if line.strip().startswith("echo VALUE")]
+    assert echoed == list(measure.transient_measures(PHASES))
+
+
+def test_phase_values_land_on_their_own_pin_and_sense():
+    found = phase_tables(phases_printed(25))
+    assert [arc.output for arc in found] == list(PHASES)
+    for arc, tables in found.items():
+        delay_1, delay_2, slew_1, slew_2 = (value * 1e9 for value in PHASE_EDGES[arc.output])
+        first, second = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+        assert tables[f"cell_{first}"][3][2] == pytest.approx(delay_1), arc.output
+        assert tables[f"cell_{second}"][3][2] == pytest.approx(delay_2), arc.output
+        assert tables[f"{first}_transition"][3][2] == pytest.approx(slew_1), arc.output
+        assert tables[f"{second}_transition"][3][2] == pytest.approx(slew_2), arc.output
+        assert tables["rise_capacitance"][0][0] == pytest.approx(3e-3)
+
+
+@pytest.mark.parametrize("drop", [(7, "slew_2_ph3"), (0, "delay_1_ph1"), (24, "end_1_ph4"), (12, "delay_2_ph2")])
+def test_missing_phase_measure_names_cell_arc_corner_and_point(drop):
+    index, name = drop
+    with pytest.raises(measure.MeasurementError) as error:
+        phase_tables(phases_printed(25, drop=drop))
+    message = str(error.value)
+    output = name.rsplit("_", 1)[1].upper()
+    assert f"cell jd_ph4gen_1, arc CLK_{output}, corner typ_1p20V_25C, point {index} " in message
+    assert f"{name} was not measured" in message
+
+
+def test_missing_supply_measure_names_every_phase_arc():
+    with pytest.raises(measure.MeasurementError, match=rf"^{PH4_WHERE}, point 5 .*supply_2 was not measured"):
+        phase_tables(phases_printed(25, drop=(5, "supply_2")))
+    assert PH4_WHERE == "cell jd_ph4gen_1, arcs CLK_PH1, CLK_PH2, CLK_PH3, CLK_PH4, corner typ_1p20V_25C"
+
+
+@pytest.mark.parametrize("text", ["nan", "-inf"])
+def test_non_finite_phase_measure_fails(text):
+    with pytest.raises(measure.MeasurementError, match=r"arc CLK_PH2, corner typ_1p20V_25C, point 9 .*delay_2_ph2 is"):
+        phase_tables(phases_printed(25, replace=((9, "delay_2_ph2"), text)))
+
+
+def test_unsettled_phase_is_named_before_its_failed_measures():
+    text = phases_printed(25, drop=(4, "slew_1_ph4"), replace=((4, "end_1_ph4"), "0.5"))
+    with pytest.raises(measure.MeasurementError, match=r"arc CLK_PH4, .*point 4 .*PH4 fall ends at 0.5 V, not settled"):
+        phase_tables(text)
+
+
+def test_each_phase_carries_the_whole_cycle_energy():
+    rest_watts = 2e-9
+    found = phase_tables(phases_printed(25), rest_watts)
+    grid = deck.points(PH4)
+    vdd = TYP.vdd
+    for index, point in enumerate(grid):
+        row, column = divmod(index, conditions.TABLE_SIZE)
+        charge = 2 * point.load * vdd ** 2
+        # energy after the rising clock (PH1 and PH2 charge) and after the falling one (PH3 and PH4)
+        rising = -SUPPLY[0] * vdd * 1e12 - rest_watts * point.window(1) * 1e12 - charge
+        falling = -SUPPLY[1] * vdd * 1e12 - rest_watts * point.window(2) * 1e12 - charge
+        cycle = (-(SUPPLY[0] + SUPPLY[1]) * vdd - rest_watts * (point.window(1) + point.window(2))) * 1e12 \
+            - 4 * point.load * vdd ** 2
+        for arc, tables in found.items():
+            rise, fall = tables["rise_energy"][row][column], tables["fall_energy"][row][column]
+            assert rise + fall == pytest.approx(cycle), (arc.output, index)
+            if arc.sense == "positive_unate":
+                assert (rise, fall) == pytest.approx((rising, falling)), (arc.output, index)
+            else:
+                assert (rise, fall) == pytest.approx((falling, rising)), (arc.output, index)
+
+
+def test_inverting_output_charges_its_load_after_the_falling_input():
+    text = printed(25).replace("VALUE end_1_x 1.2", "VALUE end_1_x 0").replace("VALUE end_2_x 0", "VALUE end_2_x 1.2")
+    values = measure.read_values(text, MEASURES, 25, WHERE)
+    inverted = arcs.Arc("A", "X", "negative_unate")
+    found = measure.arc_tables(values, deck.points(SPEC), TYP, SPEC.name, (inverted,), 0.0)[inverted]
+    load = conditions.loads(1)[2] * 1e-12
+    assert found["fall_energy"][0][2] == pytest.approx(2e-14 * 1.2 * 1e12)
+    assert found["rise_energy"][0][2] == pytest.approx((5e-15 * 1.2 - load * 1.2 ** 2) * 1e12)
+    assert found["cell_fall"][0][2] == pytest.approx(0.1)
+
+
+def test_phase_liberty_puts_each_arc_on_its_pin():
+    from jigdelay.views import liberty as reader
+
+    tables = phase_tables(phases_printed(25))
+    result = liberty.Result(PH4, 107.0496, tables, [900.0, 950.0])
+    library = reader.parse(liberty.library(TYP, [result]), "ph4gen.lib")
+    cell = reader.cell(library, "jd_ph4gen_1")
+    pins = {pin.name: pin for pin in reader.pins(cell)}
+    for output in PHASES:
+        assert pins[output].value("function").strip('"') == PH4.functions[output]
+        found = reader.timing_arcs(library, cell, output)
+        assert [(arc.related_pin, arc.when) for arc in found] == [("CLK", None)]
+        assert found[0].tables["cell_fall"].index_2 == pytest.approx(conditions.loads(4))
+        assert len(pins[output].subgroups("internal_power")) == 1
+    assert found[0].tables["cell_fall"].values[3][2] == pytest.approx(PHASE_EDGES["PH4"][0] * 1e9)
+    assert float(pins["CLK"].value("capacitance")) == pytest.approx(3e-3)

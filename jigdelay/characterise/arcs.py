@@ -20,8 +20,7 @@ class Arc:
 
     @property
     def name(self):
-        held = "".join(f"_{pin}{level}" for pin, level in sorted(self.side))
-        return f"{self.pin}_{self.output}{held}"
+        return transient_name((self,))
 
 
 @dataclass(frozen=True)
@@ -61,10 +60,25 @@ class CellSpec:
                 for code in range(2 ** count)]
 
     @property
+    def transients(self):
+        """Arcs grouped by input and held state, in order: each group is one transient."""
+        groups = {}
+        for arc in self.arcs:
+            groups.setdefault((arc.pin, arc.side), []).append(arc)
+        return tuple(tuple(group) for group in groups.values())
+
+    @property
     def quiet(self):
         """Inputs that switch in no arc, such as select pins, in input order."""
         switched = {arc.pin for arc in self.arcs}
         return tuple(pin for pin in self.inputs if pin not in switched)
+
+
+def transient_name(arcs):
+    """Name of a transient of arcs from one input and held state, such as 'A_X' or 'CLK_PH1_PH2'."""
+    first = arcs[0]
+    held = "".join(f"_{pin}{level}" for pin, level in sorted(first.side))
+    return f"{first.pin}_{'_'.join(arc.output for arc in arcs)}{held}"
 
 
 def when(state):
@@ -90,10 +104,23 @@ def tap_select(name, footprint, selects):
     return CellSpec(name, ("A",) + tuple(reversed(selects)), {"X": "A"}, arcs, footprint, fastest_edge_ps=25.0)
 
 
+def phase_generator(name, footprint):
+    """PH1 = PH2 = CLK and PH3 = PH4 = !CLK, every phase from one transient."""
+    phases = (("PH1", "positive_unate"), ("PH2", "positive_unate"),
+              ("PH3", "negative_unate"), ("PH4", "negative_unate"))
+    functions = {output: "CLK" if sense == "positive_unate" else "!CLK" for output, sense in phases}
+    arcs = tuple(Arc("CLK", output, sense) for output, sense in phases)
+    # PH2 and PH4 follow the input edge after the chain of d (0.40 ns at the
+    # slow corner), and each phase stage has the devices of sg13g2_inv_4, so the
+    # window grows with the load at a quarter of a _1 cell's rate.
+    return CellSpec(name, ("CLK",), functions, arcs, footprint, settle_ns=1.5, settle_kohm=7.5, drive=4)
+
+
 CELLS = {spec.name: spec for spec in (
     buffer("jd_dly2_1", "jd_dly2"),
     buffer("jd_holdfix_1", "jd_holdfix"),
     tap_select("jd_pdly2b_1", "jd_pdly2b", ("S1", "S0")),
+    phase_generator("jd_ph4gen_1", "jd_ph4gen"),
 )}
 
 

@@ -7,7 +7,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import conditions
-from .measure import MEASURED, QUIET_MEASURED, SETTLING
+from .arcs import transient_name
+from .measure import CHARGES, SETTLING, first_edge, of_output, transient_measures
 
 SEED = 1
 START_S = 0.1e-9
@@ -124,9 +125,6 @@ def _vector(name, values):
 # Decks
 # ------------------------------------------------------------------------------
 
-MEASURES = SETTLING + MEASURED
-
-
 def _windows(points):
     """Vectors of each point's window and step, read by index k in the loop."""
     return [_vector("ramps", [p.ramp for p in points]),
@@ -156,22 +154,24 @@ def _charges():
             "  meas tran input_2 integ i(vin) from=$&t1 to=$&tend"]
 
 
-def arc_deck(spec, arc, corner, netlist, grid=None):
+def arc_deck(spec, arcs, corner, netlist, grid=None):
     """One transient per table point, in which the input rises and then falls.
 
-    The first output edge follows the rising input, so it rises on a
-    positive-unate arc and falls on a negative-unate one.
+    The arcs share their input and held state, and each of their outputs
+    carries the point's load. An output's first edge follows the rising input,
+    so it rises on a positive-unate arc and falls on a negative-unate one.
     """
     vdd = corner.vdd
     low, high, half = (share * vdd for share in (conditions.SLEW_LOW, conditions.SLEW_HIGH, conditions.DELAY_AT))
-    first, second = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
     grid = grid or points(spec)
-    a, x = arc.pin.lower(), arc.output.lower()
+    a = arcs[0].pin.lower()
+    loaded = [arc.output.lower() for arc in arcs]
 
-    lines = _header(spec, corner, netlist, f"{spec.name} arc {arc.name} at {corner.name}")
-    lines += [f"v{pin.lower()} {pin.lower()} 0 {vdd * level:g}" for pin, level in arc.side]
-    lines += [f"vin {a} 0 pulse(0 {vdd:g} 0.1n 0.1n 0.1n 1n 10n)", f"cload {x} 0 1f"]
-    lines += [f"cidle {output.lower()} 0 1f" for output in spec.functions if output != arc.output]
+    lines = _header(spec, corner, netlist, f"{spec.name} arc {transient_name(arcs)} at {corner.name}")
+    lines += [f"v{pin.lower()} {pin.lower()} 0 {vdd * level:g}" for pin, level in arcs[0].side]
+    lines += [f"vin {a} 0 pulse(0 {vdd:g} 0.1n 0.1n 0.1n 1n 10n)"]
+    lines += [f"cload_{x} {x} 0 1f" for x in loaded]
+    lines += [f"cidle {output.lower()} 0 1f" for output in spec.functions if output.lower() not in loaded]
     lines += [
         ".control",
         f"set rndseed={SEED}",
@@ -180,27 +180,34 @@ def arc_deck(spec, arc, corner, netlist, grid=None):
         "let k = 0",
         f"while k < {len(grid)}",
         "  let load = loads[k]",
-        "  alter cload = $&load",
+        *[f"  alter cload_{x} = $&load" for x in loaded],
         *_transient(vdd),
-        f"  meas tran delay_1 trig v({a}) val={half:g} rise=1 targ v({x}) val={half:g} {first}=1",
-        f"  meas tran delay_2 trig v({a}) val={half:g} fall=1 targ v({x}) val={half:g} {second}=1",
-        f"  meas tran low_1 when v({x})={low:g} {first}=1",
-        f"  meas tran high_1 when v({x})={high:g} {first}=1",
-        f"  meas tran low_2 when v({x})={low:g} {second}=1",
-        f"  meas tran high_2 when v({x})={high:g} {second}=1",
-        f"  meas tran end_1 find v({x}) at=$&t1",
-        f"  meas tran end_2 find v({x}) at=$&tend",
-        *_charges(),
-        "  let slew_1 = abs(high_1 - low_1)",
-        "  let slew_2 = abs(high_2 - low_2)",
-        "  echo POINT $&k",
     ]
-    lines += [f"  echo VALUE {key} $&{key}" for key in MEASURES]
+    for arc in arcs:
+        x = arc.output.lower()
+        first = first_edge(arc)
+        second = "fall" if first == "rise" else "rise"
+        delay_1, delay_2, low_1, high_1, low_2, high_2, end_1, end_2, slew_1, slew_2 = of_output(
+            ("delay_1", "delay_2", "low_1", "high_1", "low_2", "high_2", "end_1", "end_2", "slew_1", "slew_2"), x)
+        lines += [
+            f"  meas tran {delay_1} trig v({a}) val={half:g} rise=1 targ v({x}) val={half:g} {first}=1",
+            f"  meas tran {delay_2} trig v({a}) val={half:g} fall=1 targ v({x}) val={half:g} {second}=1",
+            f"  meas tran {low_1} when v({x})={low:g} {first}=1",
+            f"  meas tran {high_1} when v({x})={high:g} {first}=1",
+            f"  meas tran {low_2} when v({x})={low:g} {second}=1",
+            f"  meas tran {high_2} when v({x})={high:g} {second}=1",
+            f"  meas tran {end_1} find v({x}) at=$&t1",
+            f"  meas tran {end_2} find v({x}) at=$&tend",
+            f"  let {slew_1} = abs({high_1} - {low_1})",
+            f"  let {slew_2} = abs({high_2} - {low_2})",
+        ]
+    lines += [*_charges(), "  echo POINT $&k"]
+    lines += [f"  echo VALUE {key} $&{key}" for key in transient_measures(arc.output for arc in arcs)]
     lines += ["  destroy all", "  let k = k + 1", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-QUIET_MEASURES = SETTLING + QUIET_MEASURED
+QUIET_MEASURES = SETTLING + CHARGES
 
 
 def quiet_points(spec, pin):

@@ -9,8 +9,25 @@ from . import conditions
 
 SETTLED = 0.02              # share of the swing an edge may leave at its window's end
 SETTLING = ("end_1", "end_2")
-MEASURED = ("delay_1", "delay_2", "slew_1", "slew_2", "supply_1", "supply_2", "input_1", "input_2")
-QUIET_MEASURED = ("supply_1", "supply_2", "input_1", "input_2")
+EDGES = ("delay_1", "delay_2", "slew_1", "slew_2")
+OUTPUT_MEASURES = SETTLING + EDGES
+CHARGES = ("supply_1", "supply_2", "input_1", "input_2")
+
+
+def of_output(names, output):
+    """Names of the measures of one output in a transient, such as 'delay_1_x'."""
+    return tuple(f"{name}_{output.lower()}" for name in names)
+
+
+def transient_measures(outputs):
+    """Every measure of a transient that loads `outputs`."""
+    return tuple(name for output in outputs for name in of_output(OUTPUT_MEASURES, output)) + CHARGES
+
+
+def where(cell, arcs, corner):
+    """Cell, arc or arcs and corner of a transient, for messages."""
+    names = ", ".join(arc.name for arc in arcs)
+    return f"cell {cell}, {'arcs' if len(arcs) > 1 else 'arc'} {names}, corner {corner.name}"
 
 
 class MeasurementError(ValueError):
@@ -61,41 +78,64 @@ def read_values(text, expected, count, where):
     return found
 
 
-def arc_tables(values, grid, corner, first, rest_watts, where):
-    """Delay, slew, energy and input charge tables of one arc, in ns, pJ and pF.
+def first_edge(arc):
+    """Output edge after the rising input: 'rise' on a positive-unate arc, 'fall' on a negative one."""
+    return "rise" if arc.sense == "positive_unate" else "fall"
 
-    `first` is the output edge after the rising input ('rise' or 'fall').
-    Energy is taken from VDD less the leakage `rest_watts` over the window,
-    and less the load's C V^2 on the edge that charges it.
+
+def arc_tables(values, grid, corner, cell, arcs, rest_watts):
+    """{arc: tables} of the arcs of one transient: delay, slew, energy and input charge, in ns, pJ and pF.
+
+    Every output of the transient carries the point's load. Energy is taken
+    from VDD less the leakage `rest_watts` over each window, and less the
+    C V^2 of every load that charges in that window.
     """
     vdd = corner.vdd
-    second = "fall" if first == "rise" else "rise"
     rails = {"rise": vdd, "fall": 0.0}
-    tables = {key: [] for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                                  "rise_energy", "fall_energy", "rise_capacitance", "fall_capacitance")}
+    edges = {arc: (first_edge(arc), "fall" if first_edge(arc) == "rise" else "rise") for arc in arcs}
+    tables = {arc: {key: [] for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                        "rise_energy", "fall_energy", "rise_capacitance", "fall_capacitance")}
+              for arc in arcs}
+    names = {arc: dict(zip(OUTPUT_MEASURES, of_output(OUTPUT_MEASURES, arc.output))) for arc in arcs}
     for index, point in enumerate(grid):
-        here = f"{where}, point {index} ({point.describe()})"
         measured = values[index]
-        for edge, number in ((first, 1), (second, 2)):
-            settled = _value(measured, f"end_{number}", here)
-            if abs(settled - rails[edge]) > SETTLED * vdd:
-                raise MeasurementError(f"{here}: the output {edge} ends at {settled:g} V, not settled within "
-                                       f"its window of {point.window(number) * 1e9:.3g} ns")
-        for name in MEASURED:
-            _value(measured, name, here)
-        for edge, number in ((first, 1), (second, 2)):
-            slew = measured[f"slew_{number}"]
-            if slew <= 0:
-                raise MeasurementError(f"{here}: {edge} slew {slew:g} s")
-            energy = _drawn(measured, number, vdd, rest_watts, point)
-            if edge == "rise":
-                energy -= point.load * vdd ** 2
-            tables[f"cell_{edge}"].append(measured[f"delay_{number}"] * 1e9)
-            tables[f"{edge}_transition"].append(slew * 1e9)
-            tables[f"{edge}_energy"].append(energy)
-        for edge, capacitance in zip(("rise", "fall"), _input_capacitance(measured, vdd)):
-            tables[f"{edge}_capacitance"].append(capacitance)
-    return {key: _grid(values) for key, values in tables.items()}
+        here = {arc: f"{where(cell, (arc,), corner)}, point {index} ({point.describe()})" for arc in arcs}
+        for arc in arcs:
+            for number, edge in enumerate(edges[arc], 1):
+                settled = _value(measured, names[arc][f"end_{number}"], here[arc])
+                if abs(settled - rails[edge]) > SETTLED * vdd:
+                    raise MeasurementError(f"{here[arc]}: {arc.output} {edge} ends at {settled:g} V, not settled "
+                                           f"within its window of {point.window(number) * 1e9:.3g} ns")
+        for arc in arcs:
+            for name in EDGES:
+                _value(measured, names[arc][name], here[arc])
+        shared = f"{where(cell, arcs, corner)}, point {index} ({point.describe()})"
+        for name in CHARGES:
+            _value(measured, name, shared)
+
+        # Each output edge carries the whole internal energy of the input edge
+        # that causes it: drawn from VDD in that window, less leakage and the
+        # C V^2 of every load that charges in it. Each pin's rise plus fall is
+        # then the internal energy of one input cycle, as signoff's arcs check
+        # and the kit's two-output flip-flops count it, so a sum over the pins
+        # counts that energy once for each pin.
+        energy = []
+        for number in (1, 2):
+            charged = sum(1 for arc in arcs if edges[arc][number - 1] == "rise")
+            energy.append(_drawn(measured, number, vdd, rest_watts, point) - charged * point.load * vdd ** 2)
+        capacitance = _input_capacitance(measured, vdd)
+
+        for arc in arcs:
+            for number, edge in enumerate(edges[arc], 1):
+                slew = measured[names[arc][f"slew_{number}"]]
+                if slew <= 0:
+                    raise MeasurementError(f"{here[arc]}: {arc.output} {edge} slew {slew:g} s")
+                tables[arc][f"cell_{edge}"].append(measured[names[arc][f"delay_{number}"]] * 1e9)
+                tables[arc][f"{edge}_transition"].append(slew * 1e9)
+                tables[arc][f"{edge}_energy"].append(energy[number - 1])
+            for edge, value in zip(("rise", "fall"), capacitance):
+                tables[arc][f"{edge}_capacitance"].append(value)
+    return {arc: {key: _grid(flat) for key, flat in found.items()} for arc, found in tables.items()}
 
 
 def _drawn(measured, number, vdd, rest_watts, point):
@@ -111,6 +151,8 @@ def _input_capacitance(measured, vdd):
 def _value(measured, name, here):
     if name not in measured:
         raise MeasurementError(f"{here}: {name} was not measured")
+    if not math.isfinite(measured[name]):
+        raise MeasurementError(f"{here}: {name} is {measured[name]}")
     return measured[name]
 
 
@@ -138,7 +180,7 @@ def quiet_tables(values, grid, corner, rest_watts, where):
             if abs(settled - start) > SETTLED * vdd:
                 raise MeasurementError(f"{here}: the output moved from {start:g} V to {settled:g} V "
                                        f"by the end of the {edge} window")
-        for name in QUIET_MEASURED:
+        for name in CHARGES:
             _value(measured, name, here)
         for edge, number, capacitance in zip(("rise", "fall"), (1, 2), _input_capacitance(measured, vdd)):
             found[f"{edge}_capacitance"].append(capacitance)

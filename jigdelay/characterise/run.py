@@ -16,14 +16,14 @@ from .liberty import Result
 @dataclass(frozen=True)
 class Job:
     spec: arcs.CellSpec
-    arc: object                 # an Arc, or None for the leakage and quiet-input runs
+    arcs: tuple                 # the arcs of one transient, or () for the leakage and quiet-input runs
     corner: object
     quiet: str = ""             # an input that switches in no arc
 
     @property
     def name(self):
-        if self.arc:
-            return self.arc.name
+        if self.arcs:
+            return arcs.transient_name(self.arcs)
         return f"input_{self.quiet}" if self.quiet else "leakage"
 
     @property
@@ -32,17 +32,19 @@ class Job:
 
     @property
     def where(self):
+        if self.arcs:
+            return measure.where(self.spec.name, self.arcs, self.corner)
         return f"cell {self.spec.name}, arc {self.name}, corner {self.corner.name}"
 
 
 def jobs(specs, corners):
     for corner in corners:
         for spec in specs:
-            for arc in spec.arcs:
-                yield Job(spec, arc, corner)
+            for transient in spec.transients:
+                yield Job(spec, transient, corner)
             for pin in spec.quiet:
-                yield Job(spec, None, corner, pin)
-            yield Job(spec, None, corner)
+                yield Job(spec, (), corner, pin)
+            yield Job(spec, (), corner)
 
 
 def ngspice(job, netlist, runs, grid=None):
@@ -55,8 +57,8 @@ def ngspice(job, netlist, runs, grid=None):
     if not pdk_root:
         raise measure.MeasurementError(f"{job.where}: PDK_ROOT is not set")
     shutil.copy(Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    if job.arc:
-        text = deck.arc_deck(job.spec, job.arc, job.corner, netlist, grid)
+    if job.arcs:
+        text = deck.arc_deck(job.spec, job.arcs, job.corner, netlist, grid)
     elif job.quiet:
         text = deck.quiet_deck(job.spec, job.quiet, job.corner, netlist)
     else:
@@ -76,12 +78,12 @@ def ngspice(job, netlist, runs, grid=None):
 
 
 def evaluate(job, output, grid, rest_watts):
-    """Tables of an arc or quiet-input job, or leakage powers of a leakage job."""
-    if job.arc:
-        # Measures that failed are told apart from an output left unsettled by the tables.
-        values = measure.read_values(output, measure.SETTLING, len(grid), job.where)
-        first = "rise" if job.arc.sense == "positive_unate" else "fall"
-        tables = measure.arc_tables(values, grid, job.corner, first, rest_watts, job.where)
+    """{arc: tables} of a transient, tables of a quiet-input job, or leakage powers of a leakage job."""
+    if job.arcs:
+        # Every measure is checked by the tables, so an output left unsettled
+        # is named before the measures that it made fail.
+        values = measure.read_values(output, (), len(grid), job.where)
+        tables = measure.arc_tables(values, grid, job.corner, job.spec.name, job.arcs, rest_watts)
     elif job.quiet:
         grid = deck.quiet_points(job.spec, job.quiet)
         values = measure.read_values(output, ("start",) + deck.QUIET_MEASURES, len(grid), job.where)
@@ -108,7 +110,7 @@ def area_um2(gds, name):
 
 
 def characterise(specs, corners, extracted, gds, runs, workers):
-    """{corner name: [Result]} from one ngspice process per cell, arc and corner."""
+    """{corner name: [Result]} from one ngspice process per cell, transient and corner."""
     netlists = {}
     for spec in specs:
         netlists[spec.name] = Path(extracted) / f"{spec.name}.spice"
@@ -123,15 +125,15 @@ def characterise(specs, corners, extracted, gds, runs, workers):
     results = {}
     for corner in corners:
         for spec in specs:
-            leakage_job = Job(spec, None, corner)
+            leakage_job = Job(spec, (), corner)
             powers = evaluate(leakage_job, done[leakage_job.key], None, 0.0)
             result = Result(spec, areas[spec.name], leakage=powers)
             rest_watts = sum(powers) / len(powers) * 1e-12
-            for arc in spec.arcs:
-                job = Job(spec, arc, corner)
-                result.arcs[arc] = evaluate(job, done[job.key], deck.points(spec), rest_watts)
+            for transient in spec.transients:
+                job = Job(spec, transient, corner)
+                result.arcs.update(evaluate(job, done[job.key], deck.points(spec), rest_watts))
             for pin in spec.quiet:
-                job = Job(spec, None, corner, pin)
+                job = Job(spec, (), corner, pin)
                 result.quiet[pin] = evaluate(job, done[job.key], None, rest_watts)
             results.setdefault(corner.name, []).append(result)
     return results

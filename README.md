@@ -157,11 +157,11 @@ The table below lists the views of each cell and what makes them. Every generate
 | Liberty | lib/jigdelay_CORNER.lib | jigdelay.characterise, from ngspice runs on the extracted netlist |
 | Verilog | verilog/CELL.v | jigdelay.views.verilog, with specify delays from the typical Liberty at 0.1 ns and 6 fF |
 
-The characteriser runs one ngspice process for each cell, arc and corner, with one thread, in its own folder under build/characterise. Its control block loops over the 25 points of a 5 by 5 table of input slew and load. The slews are the kit's own index points (0.0186 to 2.5074 ns). The loads span the kit's range of 0.001 to 0.3 pF, and the three points between its ends follow the drive of the cell's output stage: 4, 12 and 40 fF for the devices of sg13g2_inv_1, and that times N for N such stages. With the kit's own points, which go from 1 fF straight to 23.4 fF, the Liberty read a _1 cell's delay too low at the loads it mostly drives (review case A5). tests/test_liberty_figures.py holds jd_pdly2b_1 at 0.1 ns and at 6 fF and 15 fF within 2% of a second simulation of its extracted netlist. Each point is one transient in which the input rises and then falls, so both output edges, their slews, the energy drawn from VDD and the charge into the input come from one run. The window of each point lets the output settle, which is checked, and its largest time step resolves the faster of the input ramp and the output edge. A pool of workers takes the cores that the process may use. A missing, non-finite or unparsed measurement stops the run with the cell, arc, corner and point named.
+The characteriser runs one ngspice process for each cell, transient and corner, with one thread, in its own folder under build/characterise. Arcs from the same input with the same held inputs share one transient, so the four phase arcs of jd_ph4gen_1 come from one run at each corner, with every phase loaded by the point's load. Its control block loops over the 25 points of a 5 by 5 table of input slew and load. The slews are the kit's own index points (0.0186 to 2.5074 ns). The loads span the kit's range of 0.001 to 0.3 pF, and the three points between its ends follow the drive of the cell's output stage: 4, 12 and 40 fF for the devices of sg13g2_inv_1, and that times N for N such stages. With the kit's own points, which go from 1 fF straight to 23.4 fF, the Liberty read a _1 cell's delay too low at the loads it mostly drives (review case A5). tests/test_liberty_figures.py holds jd_pdly2b_1 at 0.1 ns and at 6 fF and 15 fF within 2% of a second simulation of its extracted netlist. Each point is one transient in which the input rises and then falls, so both output edges, their slews, the energy drawn from VDD and the charge into the input come from one run. The window of each point lets the output settle, which is checked, and its largest time step resolves the faster of the input ramp and the output edge. A pool of workers takes the cores that the process may use. A missing, non-finite or unparsed measurement stops the run with the cell, arc, corner and point named.
 
 A tap-select cell gets an arc for each select code, with its `when` and `sdf_cond`, and a default arc whose tables take the slowest code at every point. A select input switches in no arc, so it has runs of its own: it rises and falls at each table slew with the other inputs held in every state, which gives its capacitance and its energy (a passive power table), and the output must not move. The Verilog `if` of each code carries the same text as its `sdf_cond`, so SDF annotation finds the path.
 
-The Liberty keeps the kit's conventions: ns, pF, delay at 50%, slew from 20% to 80%, a straight input ramp and slew_derate_from_library 1. Internal energy is the energy drawn from VDD less leakage, and less the load's C V2 on the rising output edge. Leakage is taken in every input state from all sources, and input capacitance is the charge over the swing, averaged over the table with its range.
+The Liberty keeps the kit's conventions: ns, pF, delay at 50%, slew from 20% to 80%, a straight input ramp and slew_derate_from_library 1. Internal energy is the energy drawn from VDD less leakage, and less the load's C V2 on the rising output edge. Each output edge carries the whole energy of the input edge that causes it, less the C V2 of every load that rises with it, so each phase of jd_ph4gen_1 carries the whole internal energy of one clock cycle in its rise plus fall, as the kit writes its flip-flops with two outputs. A power report that sums the four phases counts that energy four times. Leakage is taken in every input state from all sources, and input capacitance is the charge over the swing, averaged over the table with its range.
 
 `make` characterises the two corners that CI runs. Any corner of the specification can be given:
 
