@@ -136,6 +136,96 @@ def test_liberty_interpolates_within_2_percent_between_its_load_points(load_pf, 
 
 
 # ------------------------------------------------------------------------------
+# Phase generator against its own transient
+# ------------------------------------------------------------------------------
+
+# A table point of jd_ph4gen_1 near the phase load of 42 fF; each phase's edge
+# after the rising clock
+PHASE_SLEW_NS, PHASE_LOAD_PF = 0.0966, 0.048
+PHASE_FIRST = {"PH1": "rise", "PH2": "rise", "PH3": "fall", "PH4": "fall"}
+
+
+def phase_simulation(folder, slew_ns, load_pf):
+    """Delays and slews in ns of every phase, and the energy in pJ of one clock cycle, from a plain deck."""
+    netlist = ROOT / "build/extracted/jd_ph4gen_1.spice"
+    assert netlist.is_file(), "run make first: no extracted netlist of jd_ph4gen_1"
+    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder)
+    ramp = slew_ns / 0.6
+    meas = []
+    for phase, first in PHASE_FIRST.items():
+        x = phase.lower()
+        second = "fall" if first == "rise" else "rise"
+        for clock, edge in (("rise", first), ("fall", second)):
+            meas += [f".meas tran {x}_{clock} trig v(clk) val=0.6 {clock}=1 targ v({x}) val=0.6 {edge}=1",
+                     f".meas tran {x}_{clock}20 when v({x})=0.24 {edge}=1",
+                     f".meas tran {x}_{clock}80 when v({x})=0.96 {edge}=1"]
+    (folder / "phases.sp").write_text(f"""* jd_ph4gen_1 at {slew_ns} ns and {load_pf} pF on every phase, typical corner
+.lib cornerMOSlv.lib mos_tt
+.include {netlist}
+.temp 25
+.options num_threads=1
+vsupply vdd 0 1.2
+vground vss 0 0
+vclock clk 0 pwl(0 0 1n 0 {1 + ramp:.6f}n 1.2 5n 1.2 {5 + ramp:.6f}n 0)
+xgen clk ph1 ph2 ph3 ph4 vdd vss jd_ph4gen_1
+cph1 ph1 0 {load_pf}p
+cph2 ph2 0 {load_pf}p
+cph3 ph3 0 {load_pf}p
+cph4 ph4 0 {load_pf}p
+.tran 0.5p 9n
+{chr(10).join(meas)}
+.meas tran drawn integ i(vsupply) from=0.5n to=9n
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", "phases.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "PDK": "ihp-sg13g2"})
+    found = {key: float(value) for key, value in re.findall(r"^(\w+)\s*=\s*([-+.\deE]+)", done.stdout, re.M)}
+    figures = {}
+    for phase, first in PHASE_FIRST.items():
+        x = phase.lower()
+        second = "fall" if first == "rise" else "rise"
+        for clock, edge in (("rise", first), ("fall", second)):
+            for key in (f"{x}_{clock}", f"{x}_{clock}20", f"{x}_{clock}80"):
+                assert key in found, f"{key} not measured:\n{done.stdout[-2000:]}{done.stderr[-2000:]}"
+            figures[phase, f"cell_{edge}"] = found[f"{x}_{clock}"] * 1e9
+            figures[phase, f"{edge}_transition"] = abs(found[f"{x}_{clock}80"] - found[f"{x}_{clock}20"]) * 1e9
+    assert "drawn" in found, f"drawn not measured:\n{done.stdout[-2000:]}"
+    # Leakage over the 8.5 ns window is under 0.01% of the cycle and is left in.
+    cycle = -found["drawn"] * 1.2 * 1e12 - 4 * load_pf * 1.2 ** 2
+    return figures, cycle
+
+
+def test_phase_liberty_point_agrees_with_its_own_transient(tmp_path):
+    figures, cycle = phase_simulation(tmp_path, PHASE_SLEW_NS, PHASE_LOAD_PF)
+    library = liberty.read(TYPICAL)
+    cell = liberty.cell(library, "jd_ph4gen_1")
+    for phase in PHASE_FIRST:
+        arcs = liberty.timing_arcs(library, cell, phase)
+        assert len(arcs) == 1, f"jd_ph4gen_1: {len(arcs)} arcs to {phase}"
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            table = arcs[0].tables[kind]
+            assert PHASE_SLEW_NS in table.index_1 and PHASE_LOAD_PF in table.index_2, "not a table point"
+            value = liberty.interpolate(table, PHASE_SLEW_NS, PHASE_LOAD_PF)
+            assert value == pytest.approx(figures[phase, kind], rel=0.02), (phase, kind)
+        energy = internal_energy(library, cell, phase, PHASE_SLEW_NS, PHASE_LOAD_PF)
+        assert energy == pytest.approx(cycle, rel=0.02), phase
+    # PH2 trails PH1 by d, so a phase swapped in the Liberty would show.
+    assert figures["PH2", "cell_rise"] - figures["PH1", "cell_rise"] > 0.2
+
+
+def internal_energy(library, cell, pin, slew, load):
+    """Rise plus fall energy in pJ of an output pin's internal power at a table point."""
+    known = liberty.templates(library)
+    groups = cell.subgroups("pin", pin)[0].subgroups("internal_power")
+    assert len(groups) == 1, f"{cell.name}/{pin}: {len(groups)} internal_power groups"
+    total = 0.0
+    for group in groups[0].groups:
+        if group.kind in ("rise_power", "fall_power"):
+            total += liberty.interpolate(liberty.table(group, known), slew, load)
+    return total
+
+
+# ------------------------------------------------------------------------------
 # Hand calculations
 # ------------------------------------------------------------------------------
 
