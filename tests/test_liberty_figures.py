@@ -68,21 +68,32 @@ SECOND = {
 }
 
 
-def second_simulation(folder, cell, slew_ns, load_pf):
-    """Delays and slews in ns of one cell from a plain deck with a PWL ramp and .meas."""
-    nodes, _, half = SECOND[cell]
-    netlist = ROOT / f"build/extracted/{cell}.spice"
-    assert netlist.is_file(), f"run make first: no extracted netlist of {cell}"
+def plain_deck(folder, name, title, netlist, body):
+    """{measure: value} that ngspice printed for a typical-corner deck of `body` around an extracted netlist."""
+    assert netlist.is_file(), f"run make first: no extracted netlist {netlist.name}"
     shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder)
-    ramp = slew_ns / 0.6
-    (folder / "second.sp").write_text(f"""* {cell} at {slew_ns} ns and {load_pf} pF, typical corner
+    (folder / f"{name}.sp").write_text(f"""* {title}
 .lib cornerMOSlv.lib mos_tt
 .include {netlist}
 .temp 25
 .options num_threads=1
 vsupply vdd 0 1.2
 vground vss 0 0
-vstep a 0 pwl(0 0 1n 0 {1 + ramp:.6f}n 1.2 {1 + half}n 1.2 {1 + half + ramp:.6f}n 0)
+{body}
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "PDK": "ihp-sg13g2"})
+    found = {key: float(value) for key, value in re.findall(r"^(\w+)\s*=\s*([-+.\deE]+)", done.stdout, re.M)}
+    return found, done.stdout[-2000:] + done.stderr[-2000:]
+
+
+def second_simulation(folder, cell, slew_ns, load_pf):
+    """Delays and slews in ns of one cell from a plain deck with a PWL ramp and .meas."""
+    nodes, _, half = SECOND[cell]
+    ramp = slew_ns / 0.6
+    found, printed = plain_deck(folder, "second", f"{cell} at {slew_ns} ns and {load_pf} pF, typical corner",
+                                ROOT / f"build/extracted/{cell}.spice", f"""vstep a 0 pwl(0 0 1n 0 {1 + ramp:.6f}n 1.2 {1 + half}n 1.2 {1 + half + ramp:.6f}n 0)
 xgate {nodes} {cell}
 cx x 0 {load_pf}p
 .tran 0.5p {2 + 2 * half}n
@@ -91,15 +102,10 @@ cx x 0 {load_pf}p
 .meas tran up20 when v(x)=0.24 rise=1
 .meas tran up80 when v(x)=0.96 rise=1
 .meas tran down80 when v(x)=0.96 fall=1
-.meas tran down20 when v(x)=0.24 fall=1
-.end
-""")
-    done = subprocess.run(["ngspice", "-b", "second.sp"], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "PDK": "ihp-sg13g2"})
-    found = {key: float(value) * 1e9 for key, value in
-             re.findall(r"^(\w+)\s*=\s*([-+.\deE]+)", done.stdout, re.M)}
+.meas tran down20 when v(x)=0.24 fall=1""")
     for key in ("up", "down", "up20", "up80", "down20", "down80"):
-        assert key in found, f"{key} not measured:\n{done.stdout[-2000:]}{done.stderr[-2000:]}"
+        assert key in found, f"{key} not measured:\n{printed}"
+    found = {key: value * 1e9 for key, value in found.items()}
     return {"cell_rise": found["up"], "cell_fall": found["down"],
             "rise_transition": found["up80"] - found["up20"],
             "fall_transition": found["down20"] - found["down80"]}
@@ -147,49 +153,32 @@ PHASE_FIRST = {"PH1": "rise", "PH2": "rise", "PH3": "fall", "PH4": "fall"}
 
 def phase_simulation(folder, slew_ns, load_pf):
     """Delays and slews in ns of every phase, and the energy in pJ of one clock cycle, from a plain deck."""
-    netlist = ROOT / "build/extracted/jd_ph4gen_1.spice"
-    assert netlist.is_file(), "run make first: no extracted netlist of jd_ph4gen_1"
-    shutil.copy(KIT / "libs.tech/ngspice/.spiceinit", folder)
     ramp = slew_ns / 0.6
-    meas = []
+    lines = [f"vclock clk 0 pwl(0 0 1n 0 {1 + ramp:.6f}n 1.2 5n 1.2 {5 + ramp:.6f}n 0)",
+             "xgen clk ph1 ph2 ph3 ph4 vdd vss jd_ph4gen_1"]
+    lines += [f"c{phase.lower()} {phase.lower()} 0 {load_pf}p" for phase in PHASE_FIRST]
+    lines.append(".tran 0.5p 9n")
     for phase, first in PHASE_FIRST.items():
         x = phase.lower()
         second = "fall" if first == "rise" else "rise"
         for clock, edge in (("rise", first), ("fall", second)):
-            meas += [f".meas tran {x}_{clock} trig v(clk) val=0.6 {clock}=1 targ v({x}) val=0.6 {edge}=1",
-                     f".meas tran {x}_{clock}20 when v({x})=0.24 {edge}=1",
-                     f".meas tran {x}_{clock}80 when v({x})=0.96 {edge}=1"]
-    (folder / "phases.sp").write_text(f"""* jd_ph4gen_1 at {slew_ns} ns and {load_pf} pF on every phase, typical corner
-.lib cornerMOSlv.lib mos_tt
-.include {netlist}
-.temp 25
-.options num_threads=1
-vsupply vdd 0 1.2
-vground vss 0 0
-vclock clk 0 pwl(0 0 1n 0 {1 + ramp:.6f}n 1.2 5n 1.2 {5 + ramp:.6f}n 0)
-xgen clk ph1 ph2 ph3 ph4 vdd vss jd_ph4gen_1
-cph1 ph1 0 {load_pf}p
-cph2 ph2 0 {load_pf}p
-cph3 ph3 0 {load_pf}p
-cph4 ph4 0 {load_pf}p
-.tran 0.5p 9n
-{chr(10).join(meas)}
-.meas tran drawn integ i(vsupply) from=0.5n to=9n
-.end
-""")
-    done = subprocess.run(["ngspice", "-b", "phases.sp"], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "PDK": "ihp-sg13g2"})
-    found = {key: float(value) for key, value in re.findall(r"^(\w+)\s*=\s*([-+.\deE]+)", done.stdout, re.M)}
+            lines += [f".meas tran {x}_{clock} trig v(clk) val=0.6 {clock}=1 targ v({x}) val=0.6 {edge}=1",
+                      f".meas tran {x}_{clock}20 when v({x})=0.24 {edge}=1",
+                      f".meas tran {x}_{clock}80 when v({x})=0.96 {edge}=1"]
+    lines.append(".meas tran drawn integ i(vsupply) from=0.5n to=9n")
+    found, printed = plain_deck(folder, "phases", f"jd_ph4gen_1 at {slew_ns} ns and {load_pf} pF on every phase, "
+                                "typical corner", ROOT / "build/extracted/jd_ph4gen_1.spice", "\n".join(lines))
+
     figures = {}
     for phase, first in PHASE_FIRST.items():
         x = phase.lower()
         second = "fall" if first == "rise" else "rise"
         for clock, edge in (("rise", first), ("fall", second)):
             for key in (f"{x}_{clock}", f"{x}_{clock}20", f"{x}_{clock}80"):
-                assert key in found, f"{key} not measured:\n{done.stdout[-2000:]}{done.stderr[-2000:]}"
+                assert key in found, f"{key} not measured:\n{printed}"
             figures[phase, f"cell_{edge}"] = found[f"{x}_{clock}"] * 1e9
             figures[phase, f"{edge}_transition"] = abs(found[f"{x}_{clock}80"] - found[f"{x}_{clock}20"]) * 1e9
-    assert "drawn" in found, f"drawn not measured:\n{done.stdout[-2000:]}"
+    assert "drawn" in found, f"drawn not measured:\n{printed}"
     # Leakage over the 8.5 ns window is under 0.01% of the cycle and is left in.
     cycle = -found["drawn"] * 1.2 * 1e12 - 4 * load_pf * 1.2 ** 2
     return figures, cycle
