@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import conditions
 from .arcs import transient_name
-from .measure import CHARGES, SETTLING, first_edge, of_output, transient_measures
+from .measure import CHARGES, SETTLING, of_output, output_edges, transient_measures
 
 SEED = 1
 START_S = 0.1e-9
@@ -185,8 +185,7 @@ def arc_deck(spec, arcs, corner, netlist, grid=None):
     ]
     for arc in arcs:
         x = arc.output.lower()
-        first = first_edge(arc)
-        second = "fall" if first == "rise" else "rise"
+        first, second = output_edges(arc)
         delay_1, delay_2, low_1, high_1, low_2, high_2, end_1, end_2, slew_1, slew_2 = of_output(
             ("delay_1", "delay_2", "low_1", "high_1", "low_2", "high_2", "end_1", "end_2", "slew_1", "slew_2"), x)
         lines += [

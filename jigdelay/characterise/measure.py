@@ -78,9 +78,9 @@ def read_values(text, expected, count, where):
     return found
 
 
-def first_edge(arc):
-    """Output edge after the rising input: 'rise' on a positive-unate arc, 'fall' on a negative one."""
-    return "rise" if arc.sense == "positive_unate" else "fall"
+def output_edges(arc):
+    """Output edges after the rising and the falling input: rise first on a positive-unate arc."""
+    return ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
 
 
 def arc_tables(values, grid, corner, cell, arcs, rest_watts):
@@ -92,7 +92,7 @@ def arc_tables(values, grid, corner, cell, arcs, rest_watts):
     """
     vdd = corner.vdd
     rails = {"rise": vdd, "fall": 0.0}
-    edges = {arc: (first_edge(arc), "fall" if first_edge(arc) == "rise" else "rise") for arc in arcs}
+    edges = {arc: output_edges(arc) for arc in arcs}
     tables = {arc: {key: [] for key in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                         "rise_energy", "fall_energy", "rise_capacitance", "fall_capacitance")}
               for arc in arcs}
