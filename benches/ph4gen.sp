@@ -21,7 +21,7 @@ cload_ph2 ph2 0 42f
 cload_ph3 ph3 0 42f
 cload_ph4 ph4 0 42f
 
-.tran 1p {first + 5 * period} 0 1p
+.tran 1p {first + 5 * period} 0 2p
 
 * period
 .meas tran clk_rise3 when v(clk)={vdd/2} rise=3

@@ -15,9 +15,9 @@ module jd_ph4gen_1 (PH1, PH2, PH3, PH4, CLK);
 	// Timing
 	specify
 		(CLK => PH1) = (0.193, 0.194);
-		(CLK => PH2) = (0.448, 0.440);
-		(CLK => PH3) = (0.191, 0.185);
-		(CLK => PH4) = (0.437, 0.440);
+		(CLK => PH2) = (0.449, 0.441);
+		(CLK => PH3) = (0.192, 0.185);
+		(CLK => PH4) = (0.438, 0.441);
 	endspecify
 
 endmodule
