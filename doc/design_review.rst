@@ -647,3 +647,63 @@ A fresh review then took the include as a user would, from README section 5 alon
      - low
      - The include checks layouts only for goals other than clean ones.
      - tests/test_flow_include.py, clean_all with no build folder.
+
+10. The four-phase generator
+============================
+
+jd_ph4gen_1 was drawn on the dense primitives, characterised with its four arcs in one transient and clocked into ph4bank in place of the stand-in chain of jd_dly2_1. The findings of the architecture's review that concern it, and the cases that drawing and measuring it raised, are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - N1
+     - Splitting the cell's energy four ways would fail signoff's arcs check, which compares each output pin with the whole energy of one input toggle.
+     - high
+     - Each phase pin carries the whole internal energy of one CLK cycle, less leakage and the C V2 of all four loads. README section 3 says that a sum over the pins counts it four times.
+     - ``signoff run`` (arcs) on jd_ph4gen_1; tests/test_characterise.py and one table point in tests/test_liberty_figures.py (item C4).
+   * - N2
+     - d is bound by the hold cap, the slow overlap and the fast slack at once, and the window closes if the chain of d slows less than the fix at the fast corner.
+     - high
+     - d is 255.9 ps at typical (Liberty at 0.1 ns and 42 fF), inside 250 to 270 ps, from a chain of unstacked inverters. Its ratio is 0.68 at ff and -40 C on the extracted netlist and 1.58 at the slow corner in the Liberty, 0.01 past the band of 1.49 to 1.57. Shorter chains with a single stage of l 0.75 to 0.85 um reached 1.51 to 1.55, but put the duty of PH2 at 46.5% at the slow corner and -55 C.
+     - tests/test_ph4gen.py holds d in its band and the slow ratio, a listed miss (project:case:d_chain_ratios). The fast ratio waits for ``make corners`` in CI.
+   * - N3
+     - A clock tree ahead of CLK shortens its high time, which the bench's ideal clock hides.
+     - medium
+     - The bench drives CLK at 49%, the low end of the cell's range.
+     - The ph4gen rows of ``signoff run``. The duty cycle at the pin in the block comes with the four-group block (project:case:clk_duty_in_block).
+   * - N4
+     - The study's mismatch sigmas would come from samples that ``signoff run`` empties first.
+     - medium
+     - None in this issue. The study runs samples of its own with the four-group block.
+     - Pending (project:case:hold_mismatch_margin).
+   * - N5
+     - Every stage is a primitive of at least 3 sites, so the long delay cells cannot reach the old widths.
+     - medium
+     - None in this issue. It comes with jd_dly4_1 and jd_dlystk_1.
+     - Pending (project:cell:jd_dly4_1, project:cell:jd_dlystk_1).
+   * - DR2
+     - At T = 1.0 ns and d = T/4, T/2 - d fell under 100 ps at the slow corner.
+     - high
+     - T = 1.2 ns and d = 255.9 ps at typical.
+     - The ph4gen rows of ``signoff run`` at both CI corners over the sweep and the samples (README section 3). ff, sf and fs wait for ``make corners``.
+   * - DR3
+     - Measured as the time both phases are high, an inverted PH2 still read a positive overlap.
+     - high
+     - The overlap is signed and ordered (jigdelay/phases.py). With PH2 and PH4 swapped the least overlap reads about -(0.51 T - d), -356 ps on PH4 to PH1, rather than the -d of the architecture's review, because d is under T/4.
+     - tests/test_ph4gen_bench.py feeds the measurement an inverted PH2 and expects a negative figure; the fault ph4_bypass fails spec:ph4_overlap in ``signoff run``.
+   * - P1
+     - The first layout put the always-on jd_tgate of PH3 right of its phase stage, so the pad-row track that fed the stage ran over its outputs, and the chain's track ran over PH1 and CLK. CLK, PH1 and PH3 had no access point clear of Metal2.
+     - medium
+     - Each always-on jd_tgate lies at an end of the cell, before its phase stage, with EN leaving at the foot of its pin to VDD on the left and EN_N at the head of its pin to VSS on the right. The chain's track runs a row above the pad row. A stage of several fingers takes its access point on its join band, without a tab that left slivers in the pin.
+     - tests/test_lef_access.py on lef/jd_ph4gen_1.lef; the kit's DRC and LVS in ``signoff run``.
+   * - P2
+     - Under mismatch at the typical corner the least duty of the four phases reaches 46.8%, under the 47% of the specification, and no specification row samples the duty.
+     - low
+     - None. The duty rows are judged at the corners and temperatures only.
+     - ``signoff sim`` of the ph4gen bench at commit 13d5da3, on an earlier layout of the same circuit; pending (project:case:ph4_duty_mismatch).

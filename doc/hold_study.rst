@@ -5,7 +5,7 @@ ph4bank hold study
 1. Study
 ========
 
-The block ph4bank clocks its group A flip-flops from the clock input and its group B flip-flops through a chain of jd cells, so group B sees the clock later by the phase step d. A direct path from group A to group B must then hold against d. The block is built in two variants. ``bare`` has direct wires on those paths and must miss hold at every corner that is run. ``fixed`` has a jd_holdfix cell on each direct path and must hold at every corner that is run.
+The block ph4bank clocks its group A flip-flops from PH1 and its group B flip-flops from PH2 of a jd_ph4gen_1 on the clock input, so group B sees the clock later by the phase step d. A direct path from group A to group B must then hold against d. The block is built in two variants. ``bare`` has direct wires on those paths and must miss hold at every corner that is run. ``fixed`` has a jd_holdfix cell on each direct path and must hold at every corner that is run.
 
 The study times both variants with OpenSTA on the routed netlist and its extracted parasitics. Clocks are set to propagated by the study itself, because ideal clocks hide d and both variants would pass. The committed jigdelay Liberty is read, not the one just built, so the fault holdfix_halved (section 4) acts on what the study reads.
 
@@ -59,7 +59,7 @@ The study passes when ``bare`` has at least one violating endpoint and ``fixed``
 3. Last run
 ===========
 
-The figures below come from ``make`` and ``python3 block/hold_study.py`` at commit b7fea8c on 2026-12-20 (build/block/hold_study.json), with OpenSTA 3.1.0, the kit's Liberty under PDK_ROOT and the committed lib/, on the cells redrawn for density. Each variant has eight flip-flops in each group and four direct paths. The fix delay and the slack less half of it are those of the worst direct path.
+The figures below come from ``make`` and ``python3 block/hold_study.py`` at commit 3934b8a on 2026-12-20 (build/block/hold_study.json), with OpenSTA 3.1.0, the kit's Liberty under PDK_ROOT and the committed lib/, with jd_ph4gen_1 driving both groups. Each variant has eight flip-flops in each group and four direct paths. The fix delay and the slack less half of it are those of the worst direct path.
 
 .. list-table::
    :header-rows: 1
@@ -73,34 +73,34 @@ The figures below come from ``make`` and ``python3 block/hold_study.py`` at comm
      - Slack less half the fix (ps)
    * - bare
      - typ_1p20V_25C
-     - -66.5
+     - -63.7
      - 4
-     - 257.1 to 257.3
+     - 258.7 to 260.7
      -
      -
    * - bare
      - slow_1p08V_125C
-     - -107.7
+     - -102.0
      - 4
-     - 403.7 to 403.9
+     - 408.1 to 410.0
      -
      -
    * - fixed
      - typ_1p20V_25C
-     - 11.3
+     - 4.6
      - 0
-     - 240.9 to 243.4
-     - 58.2
-     - -17.8
+     - 254.9 to 256.6
+     - 60.3
+     - -25.6
    * - fixed
      - slow_1p08V_125C
-     - 15.6
+     - 7.6
      - 0
-     - 380.2 to 383.4
-     - 93.3
-     - -31.0
+     - 402.7 to 404.3
+     - 96.7
+     - -40.8
 
-The study passes on these variants. The worst fixed slack is 19% of the fix delay at typ_1p20V_25C and 17% at slow_1p08V_125C, and the greatest share on any direct path is 29% at typ_1p20V_25C, under the 35% cap. With holdfix_halved applied to a copy of the committed Liberty, ``fixed`` has four violating endpoints at each corner, worst -17.7 ps at typ_1p20V_25C and -30.9 ps at slow_1p08V_125C, and the study fails (``python3 block/hold_study.py --liberty`` on the halved copy, same commit). The phase step is 32 to 34 ps short of the 275 ps that the sizing of the hold fix assumes (the design review, section 5).
+The study passes on these variants. The worst fixed slack is 8% of the fix delay at both corners, and the greatest share on any direct path is 20% at slow_1p08V_125C, under the 35% cap. With holdfix_halved applied to a copy of the committed Liberty, ``fixed`` has four violating endpoints at each corner, worst -25.4 ps at typ_1p20V_25C and -40.5 ps at slow_1p08V_125C, and the study fails (``python3 block/hold_study.py --liberty`` on the halved copy, same commit). The phase step in the block is within 1 ps of the cell's own d in its Liberty (255.9 ps at typical, 404.4 ps at slow) in ``fixed`` and up to 5.6 ps above it in ``bare``.
 
 4. Hand check
 =============

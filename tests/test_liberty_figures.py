@@ -96,7 +96,7 @@ def second_simulation(folder, cell, slew_ns, load_pf):
                                 ROOT / f"build/extracted/{cell}.spice", f"""vstep a 0 pwl(0 0 1n 0 {1 + ramp:.6f}n 1.2 {1 + half}n 1.2 {1 + half + ramp:.6f}n 0)
 xgate {nodes} {cell}
 cx x 0 {load_pf}p
-.tran 0.5p {2 + 2 * half}n
+.tran 1p {2 + 2 * half}n
 .meas tran up trig v(a) val=0.6 rise=1 targ v(x) val=0.6 rise=1
 .meas tran down trig v(a) val=0.6 fall=1 targ v(x) val=0.6 fall=1
 .meas tran up20 when v(x)=0.24 rise=1
@@ -157,7 +157,7 @@ def phase_simulation(folder, slew_ns, load_pf):
     lines = [f"vclock clk 0 pwl(0 0 1n 0 {1 + ramp:.6f}n 1.2 5n 1.2 {5 + ramp:.6f}n 0)",
              "xgen clk ph1 ph2 ph3 ph4 vdd vss jd_ph4gen_1"]
     lines += [f"c{phase.lower()} {phase.lower()} 0 {load_pf}p" for phase in PHASE_FIRST]
-    lines.append(".tran 0.5p 9n")
+    lines.append(".tran 1p 9n")
     for phase, first in PHASE_FIRST.items():
         x = phase.lower()
         second = "fall" if first == "rise" else "rise"

@@ -43,14 +43,16 @@ LOW_ROW = 645
 EN_VIA = primitives.EN_PIN[0] + primitives.VIA_LONG
 EN_N_VIA = primitives.EN_N_PIN[1] - primitives.VIA_LONG
 ROW_TOP = nm(tech.ROW_HEIGHT)
-RAIL_VIA = primitives.VIA_LONG
 PATCH = VIA // 2 + nm(tech.RULES["V1.c"])
 TAP_TIE = 480                       # x of the EN tie over the two tap sites
 
-# A patch under a rail via reaches one Metal1 width past the rail, so the rail
-# pin holds no sliver.
-VDD_PATCH = (nm(tech.VDD_RAIL[0]) - nm(tech.RULES["M1.a"]), ROW_TOP)
-VSS_PATCH = (0, nm(tech.VSS_RAIL[1]) + nm(tech.RULES["M1.a"]))
+# Rail vias sit inside the row by half the Via1 and Metal2 spaces, clear of the
+# rows above and below.
+RAIL_VIA = 250
+# A patch under a rail via ends a Via1 end cap past it, which also leaves more
+# than one Metal1 width past the rail, so the rail pin holds no sliver.
+VDD_PATCH = (ROW_TOP - RAIL_VIA - primitives.VIA_LONG, ROW_TOP)
+VSS_PATCH = (0, RAIL_VIA + primitives.VIA_LONG)
 
 
 def last_source(stage):

@@ -10,7 +10,8 @@ module userblock (
     input  wire [3:0] din,
     input  wire [1:0] sel,
     output reg  [3:0] dout,
-    output reg  [8:0] toggle
+    output reg  [8:0] toggle,
+    output wire [3:0] phase
 );
     reg  [3:0] launch;
     wire       held, delayed, picked, clk_late;
@@ -27,6 +28,7 @@ module userblock (
     jd_dly2_1    delay_gate  (.A(launch[1]), .X(delayed));
     jd_pdly2b_1  tap_select  (.A(launch[2]), .S0(sel[0]), .S1(sel[1]), .X(picked));
     jd_dly2_1    clock_delay (.A(clk), .X(clk_late));
+    jd_ph4gen_1  phases      (.CLK(clk), .PH1(phase[0]), .PH2(phase[1]), .PH3(phase[2]), .PH4(phase[3]));
 
     always @(posedge clk_late or negedge rst_n)
         if (!rst_n) dout <= 4'b0;

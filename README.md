@@ -72,7 +72,7 @@ Each primitive is drawn at the kit's spacing rules in the fewest whole sites tha
 
 In a cell the primitives are packed left to right at the kit's spaces between their outer shapes (Activ 0.21 um, GatPoly 0.18 um, GatPoly to Activ 0.07 um, Metal1 0.22 um), so neighbours share the side clearance that each keeps alone. The rails, ties and wells are drawn once over the cell, and only the cell's own pins are placed on the routing grid. A cell is therefore never wider than its primitives placed side by side, which tests/test_widths.py checks for every cell.
 
-The table below gives each width beside the kit cell or set of kit cells that does the same job, and the architecture's target. The primitive widths are those of the gdsfactory host and the cell widths those that `make cells` printed, both at commit 01ca4f4.
+The table below gives each width beside the kit cell or set of kit cells that does the same job, and the architecture's target. The primitive widths are those of the gdsfactory host and the cell widths those that `make cells` printed, both at commit 01ca4f4, and jd_ph4gen_1's at commit 3934b8a.
 
 | Primitive or cell | Parameters | Width | Kit reference | Kit width | Target |
 |---|---|---|---|---|---|
@@ -83,8 +83,9 @@ The table below gives each width beside the kit cell or set of kit cells that do
 | jd_dly2_1 | two stages | 5 sites, 2.40 um | sg13g2_buf_1 | 4 sites | at most 6 sites |
 | jd_holdfix_1 | two stages | 5 sites, 2.40 um | sg13g2_buf_1 | 4 sites | at most 6 sites |
 | jd_pdly2b_1 | 19 primitives | 47 sites, 22.56 um | sg13g2_mux4_1 and three sg13g2_buf_1 | 33 sites | at most 50 sites |
+| jd_ph4gen_1 | 16 primitives and two tap sites | 58 sites, 27.84 um | four sg13g2_buf_4, four sg13g2_inv_4 and a delay chain | 56 sites and the chain | |
 
-All primitives are l 0.13 um. The two-stage cells stay one site wider than sg13g2_buf_1, whose two inverters share a source column, because each jd stage is a primitive of its own.
+All primitives are l 0.13 um except the first three stages of the chain of d in jd_ph4gen_1, at 0.265 um. The two-stage cells stay one site wider than sg13g2_buf_1, whose two inverters share a source column, because each jd stage is a primitive of its own.
 
 ## 3. Cells
 
@@ -131,6 +132,37 @@ The steps are about 60 ps rather than the 40 ps target, because one inverter sta
 | fast_1p32V_m40C (ff, 1.32 V) | 28.0 ps at -55 C | 25.3 ps at -40 C |
 | sf_1p20V_25C | 46.6 ps at -55 C | 42.6 ps at 25 C |
 | fs_1p20V_25C | 45.9 ps at -55 C | 42.2 ps at 25 C |
+
+jd_ph4gen_1 derives four overlapping phases from one clock, for latches that borrow time as in Jung and Sobelman's paper. PH1 follows CLK, PH2 follows it after the phase step d, and PH3 and PH4 are the complements of PH1 and PH2, so the rising edges come at 0, d, T/2 and T/2 + d. The ports are listed below.
+
+| Port | Direction | Use |
+|---|---|---|
+| CLK | input | clock, period 1.2 to 4.0 ns, duty cycle 49% to 51% at the pin |
+| PH1 | output | follows CLK |
+| PH2 | output | follows CLK after d |
+| PH3 | output | complement of PH1 |
+| PH4 | output | complement of PH2 |
+
+An input inverter with the devices of sg13g2_inv_1 drives two splitters, the first at once through a driver with the devices of sg13g2_inv_4, the second through the chain of d and a driver like the first. The chain is three inverters of nmos 0.35 um and pmos 0.80 um at l 0.265 um and one with the devices of sg13g2_inv_1, so it has an even count and is not stacked. Each splitter drives its phase through two inverters and the complement through an always-on jd_tgate and one inverter, so both edges of a pair leave together. The phase stages of PH1 and PH2 have the devices of sg13g2_inv_4 and those of PH3 and PH4 nmos 3.32 um and pmos 4.96 um, because the jd_tgate gives their input a slower edge. Each always-on jd_tgate lies at one end of the cell, with its EN tied to VDD on the left and its EN_N to VSS on the right, so no track crosses the ties. The cell is 58 sites wide (27.84 um, 105.24 um2).
+
+The table below gives the phase timing at T = 1.2 ns from the ph4gen bench on the extracted netlist: an ideal CLK at 49% duty with 0.1 ns edges, 42 fF on each phase, measured on the third period at 50% of VDD. The overlap of PHk and PHk+1 is the fall of PHk less the first rise of PHk+1 after the rise of PHk, so a phase that is inverted or out of order reads negative. The figures are those of `signoff run` at commit {COMMIT}, at each corner's own temperature, and the worst over the temperature sweep and the mismatch samples.
+
+{TIMING_TABLE}
+
+The step d slows by 1.58 from typical to slow (404.4 ps against 255.9 ps in the Liberty at 0.1 ns and 42 fF), just past the 1.49 to 1.57 of the specification (project:case:d_chain_ratios). At the fast corner it is 0.68 of typical on the extracted netlist at -40 C. The least overlap of the bench agrees with eight extracted sg13g2_dfrbpq_1 clock pins and 20 fF in place of 42 fF on each phase within 0.51 ps at typical and 0.68 ps at slow, and with the hand figure min(d, T/2 - d), each less its duty error, within 1.41 ps and 0.00 ps (benches/ph4gen_second.py at commit {COMMIT}).
+
+The table below compares the cell with the kit cells it replaces, one sg13g2_buf_4 and one sg13g2_inv_4 for each phase and a delay chain, from the typical Liberty of each library at 0.1 ns and 42 fF on each phase (lib/jigdelay_typ_1p20V_25C.lib at commit {COMMIT}).
+
+| Figure | jd_ph4gen_1 | Four sg13g2_buf_4 and four sg13g2_inv_4 |
+|---|---|---|
+| Width | 58 sites, 105.24 um2 | 56 sites, 101.61 um2, and a delay chain |
+| CLK input capacitance | 3.1 fF | 3.7 fF for each sg13g2_buf_4 on CLK |
+| Phase edge rise / fall, PH1 and PH2 | 55.4 / 44.1 ps | 60.4 / 48.2 ps (sg13g2_buf_4) |
+| Phase edge rise / fall, PH3 and PH4 | 54.9 / 52.8 ps | 62.2 / 51.3 ps (sg13g2_inv_4) |
+| Internal energy per CLK cycle | 245.5 fJ | 190.8 fJ, and the delay chain's |
+| Leakage, mean of states | 1.94 nW | 2.36 nW |
+
+Each phase pin of the Liberty carries the whole internal energy of one CLK cycle, less leakage and the C V2 of all four loads (168 fF, 241.9 fJ), as signoff's arcs check measures it, so a power report that sums the four phases counts that energy four times.
 
 The delay spread over temperature is measured by benches/spread.py, which `signoff run` calls as the bench spread_jd_dly2_1 on the extracted netlist. The figure is the delay at 125 C less the delay at -40 C, over the delay at 25 C, for the worse edge. The same script runs on any netlist, for example on the kit's delay gate:
 
@@ -196,7 +228,7 @@ The block of section 6 reads the same include and adds settings that serve its h
 
 ## 6. Routed block
 
-ph4bank is a bank of 16 sg13g2_dfrbpq_1 flip-flops in two groups of eight, placed and routed by OpenROAD-flow-scripts on its ihp-sg13g2 platform with the jigdelay LEF, typical Liberty and GDS added. Group A is clocked by the port clk through the clock tree. Group B is clocked through three jd_dly2_1, step_head and then step_tail_0 or step_tail_1 for four flip-flops each, which stand for the phase step d of jd_ph4gen_1. Four direct paths run from group A to group B. The variant `bare` has a plain wire on each and `fixed` one jd_holdfix_1. Longer paths run through jd_pdly2b_1, whose select inputs come from group A, and through jd_dly2_1 between and within the groups, so `fixed` uses every row cell of the library. Both variants are built from block/ph4bank.v, where the macro PH4BANK_FIXED adds the hold fixes, and block/config.mk, which takes the variant in BLOCK_VARIANT.
+ph4bank is a bank of 16 sg13g2_dfrbpq_1 flip-flops in two groups of eight, placed and routed by OpenROAD-flow-scripts on its ihp-sg13g2 platform with the jigdelay LEF, typical Liberty and GDS added. The port clk drives CLK of phase_gen, a jd_ph4gen_1, through the clock tree. Group A is clocked by PH1 on the net clk_a and group B by PH2 on the net clk_b, one phase step d later. PH3 and PH4 leave on the ports ph3 and ph4 until the bank has groups of its own on them (project:block:ph4bank_four_groups). Four direct paths run from group A to group B. The variant `bare` has a plain wire on each and `fixed` one jd_holdfix_1. Longer paths run through jd_pdly2b_1, whose select inputs come from group A, and through jd_dly2_1 between and within the groups, so `fixed` uses every row cell of the library. Both variants are built from block/ph4bank.v, where the macro PH4BANK_FIXED adds the hold fixes, and block/config.mk, which takes the variant in BLOCK_VARIANT.
 
     make block      # both variants, part of make; FLOW_HOME must hold the flow of OpenROAD-flow-scripts
     make study      # the hold study of both variants at the CI corners, part of make test
@@ -211,6 +243,7 @@ The table below lists the ports. The clock and the delays are set in block/const
 | rst_a_n, rst_b_n | input | resets of group A and group B, active low, false paths; release them only while clk is stopped, because group B's removal check fails by up to 191 ps at slow when rst_b_n follows clk by its 0.3 ns input delay |
 | din[7:0] | input | D of bank_a_0 to bank_a_7, 0.3 ns input delay |
 | dout[7:0] | output | Q of bank_b_0 to bank_b_7, 0.3 ns output delay |
+| ph3, ph4 | output | PH3 and PH4 of phase_gen, untimed |
 
 The direct paths are listed below with the names that they keep in the final databases. In `bare` the net direct_N runs on to the D pin, so held_N does not exist. Each launching Q drives nothing else.
 
@@ -221,9 +254,9 @@ The direct paths are listed below with the names that they keep in the final dat
 | 2 | bank_a_2/Q | direct_2 | hold_fix_2 | held_2 | bank_b_2/D |
 | 3 | bank_a_3/Q | direct_3 | hold_fix_3 | held_3 | bank_b_3/D |
 
-The clock tree is built on the net clk alone (CTS_ARGS with -clk_nets clk), without latency balancing (-no_insertion_delay) and without dummy loads. step_head/A is then a sink of the tree like the clock pins of group A, while step_mid, clk_b_0 (bank_b_0 to bank_b_3) and clk_b_1 (bank_b_4 to bank_b_7) stay unbuffered. The flow's default call buffers the group B clock nets and balances the latencies with buffers on group A, which erases most of the step (review case V2). The tree builder moves the input of step_head onto a leaf buffer, which the include's PRE_CTS_TCL allows (section 5).
+The clock tree is built on the net clk alone (CTS_ARGS with -clk_nets clk), without latency balancing (-no_insertion_delay) and without dummy loads, so phase_gen/CLK is its only sink. The phase nets clk_a and clk_b are dont_touch from floorplan on (block/phase_nets.tcl, the design's own PRE_FLOORPLAN_TCL), so they stay unbuffered. The flow's default call would buffer the phase nets and balance the latencies, which erases most of the step (review case V2).
 
-The settings below keep the resizer off the hold paths in both variants. tests/test_block.py counts the masters of each final database against the RTL and checks that every jd instance is dont_touch and that the clock pins of group B are driven by the chain.
+The settings below keep the resizer off the hold paths in both variants. tests/test_block.py counts the masters of each final database against the RTL and checks that every jd instance is dont_touch and that the clock pins of both groups are driven by their phase of phase_gen.
 
 | Setting | Value |
 |---|---|
@@ -236,12 +269,12 @@ The settings below keep the resizer off the hold paths in both variants. tests/t
 | FASTROUTE_TCL | layer adjustment 0.3 |
 | IO_CONSTRAINTS | inputs on the left edge, outputs on the right |
 
-In the routed block the hold study (doc/hold_study.rst, `make` and `python3 block/hold_study.py` at commit b7fea8c) gives a step of 240.9 to 243.4 ps in `fixed` and 257.1 to 257.3 ps in `bare` at typical, and 380.2 to 403.9 ps at slow. That is below the 275 ps of the sizing in the design review (section 5), because the leaf buffers give group A a faster clock edge than the sizing's 0.1 ns and the capture flip-flops hold with a slower one, so clock-to-Q less hold, the bare slack plus the step, is 190.8 to 194.7 ps on the direct paths at typical. A step of 275 ps would leave `fixed` short of hold at typical. The table below gives the study's worst hold slack of each variant.
+In the routed block the hold study (doc/hold_study.rst, `make` and `python3 block/hold_study.py` at commit 3934b8a) gives a step of 254.9 to 256.6 ps in `fixed` and 258.7 to 260.7 ps in `bare` at typical, and 402.7 to 410.0 ps at slow, against the cell's own d of 255.9 ps and 404.4 ps in its Liberty. Clock-to-Q less hold, the bare slack plus the step, is 195.0 to 211.7 ps on the direct paths at typical, so jd_holdfix_1 fixes every direct path at both corners with a slack of 8% of its delay, and no margin for mismatch yet (project:case:fix_window_in_block). The table below gives the study's worst hold slack of each variant.
 
 | Variant | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
-| `bare` | -66.5 ps, 4 endpoints violate | -107.7 ps, 4 endpoints violate |
-| `fixed` | +11.3 ps, 19% of the fix | +15.6 ps, 17% of the fix |
+| `bare` | -63.7 ps, 4 endpoints violate | -102.0 ps, 4 endpoints violate |
+| `fixed` | +4.6 ps, 8% of the fix | +7.6 ps, 8% of the fix |
 
 ## 7. Upkeep
 
