@@ -59,7 +59,7 @@ The study passes when ``bare`` has at least one violating endpoint and ``fixed``
 3. Last run
 ===========
 
-The figures below come from ``make`` and ``python3 block/hold_study.py`` at commit 3934b8a on 2026-12-20 (build/block/hold_study.json), with OpenSTA 3.1.0, the kit's Liberty under PDK_ROOT and the committed lib/, with jd_ph4gen_1 driving both groups. Each variant has eight flip-flops in each group and four direct paths. The fix delay and the slack less half of it are those of the worst direct path.
+The figures below come from ``make`` and ``python3 block/hold_study.py`` at commit 81b2204 on 2026-12-20 (build/block/hold_study.json), with OpenSTA 3.1.0, the kit's Liberty under PDK_ROOT and the committed lib/, with jd_ph4gen_1 driving both groups. Each variant has eight flip-flops in each group and four direct paths. The fix delay and the slack less half of it are those of the worst direct path.
 
 .. list-table::
    :header-rows: 1

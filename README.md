@@ -72,7 +72,7 @@ Each primitive is drawn at the kit's spacing rules in the fewest whole sites tha
 
 In a cell the primitives are packed left to right at the kit's spaces between their outer shapes (Activ 0.21 um, GatPoly 0.18 um, GatPoly to Activ 0.07 um, Metal1 0.22 um), so neighbours share the side clearance that each keeps alone. The rails, ties and wells are drawn once over the cell, and only the cell's own pins are placed on the routing grid. A cell is therefore never wider than its primitives placed side by side, which tests/test_widths.py checks for every cell.
 
-The table below gives each width beside the kit cell or set of kit cells that does the same job, and the architecture's target. The primitive widths are those of the gdsfactory host and the cell widths those that `make cells` printed, both at commit 01ca4f4, and jd_ph4gen_1's at commit 3934b8a.
+The table below gives each width beside the kit cell or set of kit cells that does the same job, and the architecture's target. The primitive widths are those of the gdsfactory host and the cell widths those that `make cells` printed, both at commit 01ca4f4, and jd_ph4gen_1's at commit 81b2204.
 
 | Primitive or cell | Parameters | Width | Kit reference | Kit width | Target |
 |---|---|---|---|---|---|
@@ -145,13 +145,22 @@ jd_ph4gen_1 derives four overlapping phases from one clock, for latches that bor
 
 An input inverter with the devices of sg13g2_inv_1 drives two splitters, the first at once through a driver with the devices of sg13g2_inv_4, the second through the chain of d and a driver like the first. The chain is three inverters of nmos 0.35 um and pmos 0.80 um at l 0.265 um and one with the devices of sg13g2_inv_1, so it has an even count and is not stacked. Each splitter drives its phase through two inverters and the complement through an always-on jd_tgate and one inverter, so both edges of a pair leave together. The phase stages of PH1 and PH2 have the devices of sg13g2_inv_4 and those of PH3 and PH4 nmos 3.32 um and pmos 4.96 um, because the jd_tgate gives their input a slower edge. Each always-on jd_tgate lies at one end of the cell, with its EN tied to VDD on the left and its EN_N to VSS on the right, so no track crosses the ties. The cell is 58 sites wide (27.84 um, 105.24 um2).
 
-The table below gives the phase timing at T = 1.2 ns from the ph4gen bench on the extracted netlist: an ideal CLK at 49% duty with 0.1 ns edges, 42 fF on each phase, measured on the third period at 50% of VDD. The overlap of PHk and PHk+1 is the fall of PHk less the first rise of PHk+1 after the rise of PHk, so a phase that is inverted or out of order reads negative. The figures are those of `signoff run` at commit {COMMIT}, at each corner's own temperature, and the worst over the temperature sweep and the mismatch samples.
+The table below gives the phase timing at T = 1.2 ns from the ph4gen bench on the extracted netlist: an ideal CLK at 49% duty with 0.1 ns edges, 42 fF on each phase, measured on the third period at 50% of VDD. The overlap of PHk and PHk+1 is the fall of PHk less the first rise of PHk+1 after the rise of PHk, so a phase that is inverted or out of order reads negative. The figures are those of `signoff run` at commit 81b2204, at each corner's own temperature, and the worst over the temperature sweep and the mismatch samples.
 
-{TIMING_TABLE}
+| Figure | Limit | typ_1p20V_25C at 25 C | slow_1p08V_125C at 125 C | Worst over -55 C to 150 C | Worst over the mismatch samples |
+|---|---|---|---|---|---|
+| d, PH2 rise less PH1 rise | | 255.7 ps | 404.3 ps | | |
+| Overlap of PH1 and PH2 | | 329.0 ps | 172.1 ps | | |
+| Overlap of PH2 and PH3 | | 244.6 ps | 394.9 ps | | |
+| Overlap of PH3 and PH4 | | 360.3 ps | 206.4 ps | | |
+| Overlap of PH4 and PH1 | | 247.9 ps | 388.7 ps | | |
+| Least overlap | at least 100 ps | 244.6 ps | 172.1 ps | 162.9 ps (slow, 150 C) | 236.3 ps (typical), 155.9 ps (slow, 125 C) |
+| Lowest duty cycle | at least 47% | 47.9% | 47.6% | 47.4% (slow, 150 C) | |
+| Highest duty cycle | at most 53% | 51.3% | 50.9% | 51.8% (typical, -55 C) | |
 
-The step d slows by 1.58 from typical to slow (404.4 ps against 255.9 ps in the Liberty at 0.1 ns and 42 fF), just past the 1.49 to 1.57 of the specification (project:case:d_chain_ratios). At the fast corner it is 0.68 of typical on the extracted netlist at -40 C. The least overlap of the bench agrees with eight extracted sg13g2_dfrbpq_1 clock pins and 20 fF in place of 42 fF on each phase within 0.51 ps at typical and 0.68 ps at slow, and with the hand figure min(d, T/2 - d), each less its duty error, within 1.41 ps and 0.00 ps (benches/ph4gen_second.py at commit {COMMIT}).
+The step d slows by 1.58 from typical to slow (404.4 ps against 255.9 ps in the Liberty at 0.1 ns and 42 fF), just past the 1.49 to 1.57 of the specification (project:case:d_chain_ratios). At the fast corner it is 0.68 of typical on the extracted netlist at -40 C. The least overlap of the bench agrees with eight extracted sg13g2_dfrbpq_1 clock pins and 20 fF in place of 42 fF on each phase within 0.59 ps at typical and 0.73 ps at slow, and with the hand figure min(d, T/2 - d), each less its duty error, within 1.40 ps and 0.00 ps (benches/ph4gen_second.py at commit 81b2204).
 
-The table below compares the cell with the kit cells it replaces, one sg13g2_buf_4 and one sg13g2_inv_4 for each phase and a delay chain, from the typical Liberty of each library at 0.1 ns and 42 fF on each phase (lib/jigdelay_typ_1p20V_25C.lib at commit {COMMIT}).
+The table below compares the cell with the kit cells it replaces, one sg13g2_buf_4 and one sg13g2_inv_4 for each phase and a delay chain, from the typical Liberty of each library at 0.1 ns and 42 fF on each phase (lib/jigdelay_typ_1p20V_25C.lib at commit 81b2204).
 
 | Figure | jd_ph4gen_1 | Four sg13g2_buf_4 and four sg13g2_inv_4 |
 |---|---|---|
@@ -269,7 +278,7 @@ The settings below keep the resizer off the hold paths in both variants. tests/t
 | FASTROUTE_TCL | layer adjustment 0.3 |
 | IO_CONSTRAINTS | inputs on the left edge, outputs on the right |
 
-In the routed block the hold study (doc/hold_study.rst, `make` and `python3 block/hold_study.py` at commit 3934b8a) gives a step of 254.9 to 256.6 ps in `fixed` and 258.7 to 260.7 ps in `bare` at typical, and 402.7 to 410.0 ps at slow, against the cell's own d of 255.9 ps and 404.4 ps in its Liberty. Clock-to-Q less hold, the bare slack plus the step, is 195.0 to 211.7 ps on the direct paths at typical, so jd_holdfix_1 fixes every direct path at both corners with a slack of 8% of its delay, and no margin for mismatch yet (project:case:fix_window_in_block). The table below gives the study's worst hold slack of each variant.
+In the routed block the hold study (doc/hold_study.rst, `make` and `python3 block/hold_study.py` at commit 81b2204) gives a step of 254.9 to 256.6 ps in `fixed` and 258.7 to 260.7 ps in `bare` at typical, and 402.7 to 410.0 ps at slow, against the cell's own d of 255.9 ps and 404.4 ps in its Liberty. Clock-to-Q less hold, the bare slack plus the step, is 195.0 to 211.7 ps on the direct paths at typical, so jd_holdfix_1 fixes every direct path at both corners with a slack of 8% of its delay, and no margin for mismatch yet (project:case:fix_window_in_block). The table below gives the study's worst hold slack of each variant.
 
 | Variant | typ_1p20V_25C | slow_1p08V_125C |
 |---|---|---|
