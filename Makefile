@@ -69,18 +69,21 @@ verilog: characterise
 
 views: cells extract characterise verilog
 
-# Every corner of the specification: the Liberty of each, and the step benches
-# at the three corners that CI leaves out, into build/corners.
+# Every corner of the specification: the Liberty of each, and the benches at the
+# three corners that CI leaves out, into build/corners. Every corner runs, and a
+# missed row or a failed run fails the target at the end.
 corners:
 	$(MAKE) --no-print-directory characterise CORNERS="$(ALL_CORNERS)"
 	mkdir -p build/corners
+	status=0; \
 	for corner in $(OTHER_CORNERS); do \
 	  for bench in $(CORNER_BENCHES); do \
 	    signoff sim signoff/jigdelay-corners.toml $$bench --corner $$corner > build/corners/$$bench.$$corner.txt \
-	      || { cat build/corners/$$bench.$$corner.txt; exit 1; }; \
-	    grep '^row ' build/corners/$$bench.$$corner.txt; \
+	      || { echo "make: $$bench at $$corner missed a row or failed; see build/corners/$$bench.$$corner.txt"; status=1; }; \
+	    grep '^row ' build/corners/$$bench.$$corner.txt || true; \
 	  done; \
-	done
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Routed block

@@ -671,7 +671,7 @@ jd_ph4gen_1 was drawn on the dense primitives, characterised with its four arcs 
      - d is bound by the hold cap, the slow overlap and the fast slack at once, and the window closes if the chain of d slows less than the fix at the fast corner.
      - high
      - d is 255.9 ps at typical (Liberty at 0.1 ns and 42 fF), inside 250 to 270 ps, from a chain of unstacked inverters. Its ratio is 0.68 at ff and -40 C on the extracted netlist and 1.58 at the slow corner in the Liberty, 0.01 past the band of 1.49 to 1.57. Shorter chains with a single stage of l 0.75 to 0.85 um reached 1.51 to 1.55, but put the duty of PH2 at 46.5% at the slow corner and -55 C.
-     - tests/test_ph4gen.py holds d in its band and the slow ratio, a listed miss (project:case:d_chain_ratios). The fast ratio waits for ``make corners`` in CI.
+     - tests/test_ph4gen.py holds d in its band and the slow ratio, a listed miss (project:case:d_chain_ratios). ``make corners`` at commit 5d1adb7 gives the fast ratio from its Liberty: 173.5 ps at fast_1p32V_m40C against 255.9 ps, 0.678. It stays pending until a CI run holds it.
    * - N3
      - A clock tree ahead of CLK shortens its high time, which the bench's ideal clock hides.
      - medium
@@ -691,19 +691,24 @@ jd_ph4gen_1 was drawn on the dense primitives, characterised with its four arcs 
      - At T = 1.0 ns and d = T/4, T/2 - d fell under 100 ps at the slow corner.
      - high
      - T = 1.2 ns and d = 255.9 ps at typical.
-     - The ph4gen rows of ``signoff run`` at both CI corners over the sweep and the samples (README section 3). ff, sf and fs wait for ``make corners``.
+     - The ph4gen rows of ``signoff run`` at both CI corners over the sweep and the samples (README section 3), and of ``make corners`` at commit 5d1adb7: the least overlap is 156.3 ps at ff (-55 C), 221.1 ps at sf and 216.5 ps at fs.
    * - DR3
      - Measured as the time both phases are high, an inverted PH2 still read a positive overlap.
      - high
      - The overlap is signed and ordered (jigdelay/phases.py). With PH2 and PH4 swapped the least overlap reads about -(0.51 T - d), -356 ps on PH4 to PH1, rather than the -d of the architecture's review, because d is under T/4.
      - tests/test_ph4gen_bench.py feeds the measurement an inverted PH2 and expects a negative figure; the fault ph4_bypass fails spec:ph4_overlap in ``signoff run``.
-   * - P1
+   * - G1
      - The first layout put the always-on jd_tgate of PH3 right of its phase stage, so the pad-row track that fed the stage ran over its outputs, and the chain's track ran over PH1 and CLK. CLK, PH1 and PH3 had no access point clear of Metal2.
      - medium
      - Each always-on jd_tgate lies at an end of the cell, before its phase stage, with EN leaving at the foot of its pin to VDD on the left and EN_N at the head of its pin to VSS on the right. The chain's track runs a row above the pad row. A stage of several fingers takes its access point on its join band, without a tab that left slivers in the pin.
      - tests/test_lef_access.py on lef/jd_ph4gen_1.lef; the kit's DRC and LVS in ``signoff run``.
-   * - P2
+   * - G2
      - Under mismatch at the typical corner the least duty of the four phases reaches 46.8%, under the 47% of the specification, and no specification row samples the duty.
      - low
      - None. The duty rows are judged at the corners and temperatures only.
      - ``signoff sim`` of the ph4gen bench at commit 13d5da3, on an earlier layout of the same circuit; pending (project:case:ph4_duty_mismatch).
+   * - G3
+     - At sf_1p20V_25C the duty of PH2 falls to 46.3% to 46.6% over -55 C to 150 C, under the 47% of the specification, while ff and fs keep 47.3% and 48.6% at least. Each path through the chain of d has two long-channel stages pulling one way and one the other, so a process that favours one device type moves the rising and falling delays of d apart.
+     - medium
+     - None in this issue. A chain with an even number of long-channel stages balances both paths, and is to be sized against the slow ratio of N2.
+     - ``make corners`` at commit 5d1adb7; pending (project:case:ph4_duty_sf).

@@ -64,7 +64,7 @@ def gate_area(cdl, cell, pin):
 # length of each half of the input pulse in ns
 SECOND = {
     "jd_dly2_1":   ("a x vdd vss", None, 11.0),
-    "jd_pdly2b_1": ("a vss vss x vdd vss", "!S1&!S0", 5.0),
+    "jd_pdly2b_1": ("a vss vss x vdd vss", "!S1&!S0", 3.0),
 }
 
 
@@ -154,10 +154,10 @@ PHASE_FIRST = {"PH1": "rise", "PH2": "rise", "PH3": "fall", "PH4": "fall"}
 def phase_simulation(folder, slew_ns, load_pf):
     """Delays and slews in ns of every phase, and the energy in pJ of one clock cycle, from a plain deck."""
     ramp = slew_ns / 0.6
-    lines = [f"vclock clk 0 pwl(0 0 1n 0 {1 + ramp:.6f}n 1.2 5n 1.2 {5 + ramp:.6f}n 0)",
+    lines = [f"vclock clk 0 pwl(0 0 1n 0 {1 + ramp:.6f}n 1.2 3n 1.2 {3 + ramp:.6f}n 0)",
              "xgen clk ph1 ph2 ph3 ph4 vdd vss jd_ph4gen_1"]
     lines += [f"c{phase.lower()} {phase.lower()} 0 {load_pf}p" for phase in PHASE_FIRST]
-    lines.append(".tran 1p 9n")
+    lines.append(".tran 1p 5.5n")
     for phase, first in PHASE_FIRST.items():
         x = phase.lower()
         second = "fall" if first == "rise" else "rise"
@@ -165,7 +165,7 @@ def phase_simulation(folder, slew_ns, load_pf):
             lines += [f".meas tran {x}_{clock} trig v(clk) val=0.6 {clock}=1 targ v({x}) val=0.6 {edge}=1",
                       f".meas tran {x}_{clock}20 when v({x})=0.24 {edge}=1",
                       f".meas tran {x}_{clock}80 when v({x})=0.96 {edge}=1"]
-    lines.append(".meas tran drawn integ i(vsupply) from=0.5n to=9n")
+    lines.append(".meas tran drawn integ i(vsupply) from=0.5n to=5.5n")
     found, printed = plain_deck(folder, "phases", f"jd_ph4gen_1 at {slew_ns} ns and {load_pf} pF on every phase, "
                                 "typical corner", ROOT / "build/extracted/jd_ph4gen_1.spice", "\n".join(lines))
 
@@ -179,7 +179,7 @@ def phase_simulation(folder, slew_ns, load_pf):
             figures[phase, f"cell_{edge}"] = found[f"{x}_{clock}"] * 1e9
             figures[phase, f"{edge}_transition"] = abs(found[f"{x}_{clock}80"] - found[f"{x}_{clock}20"]) * 1e9
     assert "drawn" in found, f"drawn not measured:\n{printed}"
-    # Leakage over the 8.5 ns window is under 0.01% of the cycle and is left in.
+    # Leakage over the 5 ns window is under 0.01% of the cycle and is left in.
     cycle = -found["drawn"] * 1.2 * 1e12 - 4 * load_pf * 1.2 ** 2
     return figures, cycle
 

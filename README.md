@@ -158,7 +158,9 @@ The table below gives the phase timing at T = 1.2 ns from the ph4gen bench on th
 | Lowest duty cycle | at least 47% | 47.9% | 47.6% | 47.4% (slow, 150 C) | |
 | Highest duty cycle | at most 53% | 51.3% | 50.9% | 51.8% (typical, -55 C) | |
 
-The step d slows by 1.58 from typical to slow (404.4 ps against 255.9 ps in the Liberty at 0.1 ns and 42 fF), just past the 1.49 to 1.57 of the specification (project:case:d_chain_ratios). At the fast corner it is 0.68 of typical on the extracted netlist at -40 C. The least overlap of the bench agrees with eight extracted sg13g2_dfrbpq_1 clock pins and 20 fF in place of 42 fF on each phase within 0.59 ps at typical and 0.73 ps at slow, and with the hand figure min(d, T/2 - d), each less its duty error, within 1.40 ps and 0.00 ps (benches/ph4gen_second.py at commit 81b2204).
+`make corners` runs the same bench at the other three corners (commit 5d1adb7). The least overlap is 156.3 ps at the fast corner (-55 C), 221.1 ps at sf and 216.5 ps at fs, and the duty cycle stays within 47.3% to 51.8% at the fast corner and 48.6% to 50.5% at fs. At sf the duty of PH2 falls to 46.3% (project:case:ph4_duty_sf).
+
+The step d slows by 1.58 from typical to slow (404.4 ps against 255.9 ps in the Liberty at 0.1 ns and 42 fF), just past the 1.49 to 1.57 of the specification (project:case:d_chain_ratios). At the fast corner it is 0.678 of typical in the Liberty of `make corners` (173.5 ps). The least overlap of the bench agrees with eight extracted sg13g2_dfrbpq_1 clock pins and 20 fF in place of 42 fF on each phase within 0.59 ps at typical and 0.73 ps at slow, and with the hand figure min(d, T/2 - d), each less its duty error, within 1.40 ps and 0.00 ps (benches/ph4gen_second.py at commit 81b2204).
 
 The table below compares the cell with the kit cells it replaces, one sg13g2_buf_4 and one sg13g2_inv_4 for each phase and a delay chain, from the typical Liberty of each library at 0.1 ns and 42 fF on each phase (lib/jigdelay_typ_1p20V_25C.lib at commit 81b2204).
 
