@@ -697,6 +697,16 @@ jd_ph4gen_1 was drawn on the dense primitives, characterised with its four arcs 
      - high
      - The overlap is signed and ordered (jigdelay/phases.py). With PH2 and PH4 swapped the least overlap reads about -(0.51 T - d), -356 ps on PH4 to PH1, rather than the -d of the architecture's review, because d is under T/4.
      - tests/test_ph4gen_bench.py feeds the measurement an inverted PH2 and expects a negative figure; the fault ph4_bypass fails spec:ph4_overlap in ``signoff run``.
+   * - S1
+     - The bench loads each phase with 42 fF, not with the flip-flop clock pins and wire that it stands for.
+     - low
+     - None needed. A second simulation of the bench deck with eight extracted sg13g2_dfrbpq_1 clock pins and 20 fF on each phase moves the least overlap by 0.59 ps at typical and 0.73 ps at slow, against 3 ps.
+     - benches/ph4gen_second.py at commit 81b2204, one run at each CI corner.
+   * - S2
+     - The bench's overlap arithmetic could swap an edge or a pair.
+     - low
+     - None needed. The least overlap agrees with the hand figure min(d, T/2 - d), each side less its duty error from the printed duty cycles, within 1.40 ps at typical and 0.00 ps at slow, against 5 ps.
+     - benches/ph4gen_second.py at commit 81b2204; tests/test_ph4gen_bench.py holds the hand figure on both sides.
    * - G1
      - The first layout put the always-on jd_tgate of PH3 right of its phase stage, so the pad-row track that fed the stage ran over its outputs, and the chain's track ran over PH1 and CLK. CLK, PH1 and PH3 had no access point clear of Metal2.
      - medium
