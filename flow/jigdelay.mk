@@ -62,10 +62,12 @@ export CDL_FILE += $(foreach cell,$(JIGDELAY_CELLS),$(JIGDELAY_HOME)/cells/$(cel
 export DONT_USE_CELLS += $(JIGDELAY_CELLS)
 
 # Floorplan and global placement remove buffers, and a jd delay cell is one, so
-# every jd instance is dont_touch from the start of floorplan. The hooks lift it
-# for global_placement and clock_tree_synthesis alone, which remove no buffer
-# but stop on a dont_touch load that they would buffer. Each hook then runs the
-# design's own hook of that step, which must be set before this include.
+# every jd instance is dont_touch from the start of floorplan. Before global
+# placement, the other loads of a jd input's busy net go behind a buffer of
+# their own, because timing-driven placement stops on a dont_touch load that it
+# would buffer. Clock tree synthesis, which removes no jd cell, runs with
+# dont_touch lifted. Each hook then runs the design's own hook of that step,
+# which must be set before this include.
 define JIGDELAY_HOOK
 ifeq ($$(origin PRE_$(1)_TCL),command line)
 $$(error jigdelay.mk: PRE_$(1)_TCL on the command line would replace the hook of flow/jigdelay.mk; set it in config.mk before the include)
