@@ -32,7 +32,7 @@ FLOW_CORES     ?= 2
 TEST_WORKERS   ?= 2
 
 .PHONY: all venv lock cells extract characterise corners verilog views install-views test unit test-klayout \
-        signoff pending clean block block-bare block-fixed study userblock userblock-signoff latehook
+        signoff pending clean block block-bare block-fixed study picture userblock userblock-signoff latehook
 
 # ------------------------------------------------------------------------------
 # Main job
@@ -71,9 +71,10 @@ verilog: characterise
 
 views: cells extract characterise verilog
 
-# Every corner of the specification: the Liberty of each, and the benches at the
-# three corners that CI leaves out, into build/corners. Every corner runs, and a
-# missed row or a failed run fails the target at the end.
+# Every corner of the specification: the Liberty of each, the benches at the
+# three corners that CI leaves out and the hold study of the routed block at the
+# fast corner, into build/corners. Every corner runs, and a missed row or a
+# failed run fails the target at the end.
 corners:
 	$(MAKE) --no-print-directory characterise CORNERS="$(ALL_CORNERS)"
 	mkdir -p build/corners
@@ -85,6 +86,10 @@ corners:
 	    grep '^row ' build/corners/$$bench.$$corner.txt || true; \
 	  done; \
 	done; \
+	python3 block/hold_study.py --liberty build/lib --corners fast_1p32V_m40C \
+	  --out build/corners/hold_study.fast_1p32V_m40C.json > build/corners/hold_study.fast_1p32V_m40C.txt \
+	  || { echo "make: the hold study at fast_1p32V_m40C failed; see build/corners/hold_study.fast_1p32V_m40C.txt"; status=1; }; \
+	grep '^hold study' build/corners/hold_study.fast_1p32V_m40C.txt || true; \
 	exit $$status
 
 # ------------------------------------------------------------------------------
@@ -99,6 +104,7 @@ block-bare block-fixed: block-%: cells
 	@test -n "$(FLOW_HOME)" || { echo "make: FLOW_HOME is not set; it must hold the flow of OpenROAD-flow-scripts"; exit 1; }
 	rm -rf build/block/$*
 	mkdir -p build/block/$*
+	python3 block/digests.py write build/block/$*
 	$(TIMED) block_$* -- $(MAKE) --no-print-directory -C $(FLOW_HOME) \
 	  DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block/$* \
 	  BLOCK_VARIANT=$* NUM_CORES=$(FLOW_CORES) > build/block/$*/flow.log 2>&1 \
@@ -156,6 +162,10 @@ test: views study userblock-signoff latehook
 # Hold study of both routed variants at the CI corners
 study: block
 	$(TIMED) study -- python3 block/hold_study.py
+
+# A picture of the placed fixed variant, committed in doc/
+picture: $(VENV)/.done
+	$(PYTHON) block/picture.py --database build/block/fixed/6_final.odb --output doc/ph4bank.png
 
 unit: $(VENV)/.done
 	$(PYTHON) -m pytest -q -p no:cacheprovider -n $(TEST_WORKERS) tests

@@ -25,6 +25,17 @@ export VERILOG_DEFINES  = -DPH4BANK_FIXED
 endif
 
 # ------------------------------------------------------------------------------
+# Kit Liberty
+# ------------------------------------------------------------------------------
+
+# The platform's copy of the kit Liberty is an older revision than PDK_ROOT's,
+# which the hold study reads, so the flow takes PDK_ROOT's too.
+KIT_LIB_DIR = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+export TYP_LIB_FILES  = $(KIT_LIB_DIR)/sg13g2_stdcell_typ_1p20V_25C.lib $(ADDITIONAL_TYP_LIBS)
+export SLOW_LIB_FILES = $(KIT_LIB_DIR)/sg13g2_stdcell_slow_1p08V_125C.lib $(ADDITIONAL_SLOW_LIBS)
+export FAST_LIB_FILES = $(KIT_LIB_DIR)/sg13g2_stdcell_fast_1p32V_m40C.lib $(ADDITIONAL_FAST_LIBS)
+
+# ------------------------------------------------------------------------------
 # The library, as a user's design takes it
 # ------------------------------------------------------------------------------
 

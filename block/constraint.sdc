@@ -13,6 +13,6 @@ set_input_delay  $io_delay -clock clk [get_ports din*]
 set_output_delay $io_delay -clock clk [get_ports dout*]
 
 # The resets are held steady while the bank runs, so their removal checks
-# against the late group B clock are not timed.
-set_input_delay  $io_delay -clock clk [get_ports {rst_a_n rst_b_n}]
-set_false_path -from [get_ports {rst_a_n rst_b_n}]
+# against the late phases are not timed.
+set_input_delay  $io_delay -clock clk [get_ports rst_*_n]
+set_false_path -from [get_ports rst_*_n]

@@ -4,6 +4,8 @@
 # ==============================================================================
 
 import argparse
+import fnmatch
+import hashlib
 import json
 import os
 import re
@@ -14,6 +16,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "block/hold_study.tcl"
+sys.path.insert(0, str(ROOT / "block"))
+
+import digests  # noqa: E402
+import hold_mismatch  # noqa: E402
 
 VARIANTS = ("bare", "fixed")
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -24,11 +30,18 @@ KIT_LIB = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
 LIBERTY = "lib"
 JD_LIB = "jigdelay_{corner}.lib"
 FIX_SHARE = 0.35
+MARGIN_SIGMAS = 3
+DUTY_RANGE = (49.0, 51.0)
 FIX_PREFIX = "jd_holdfix_"
 WORKERS = 2
 
 FAILS = "hold study fails"
+OPENS = "hold study open"
 PASSES = "hold study passes"
+PASSED, OPEN, FAILED = "passed", "open", "failed"
+OPEN_KEY = "project:hold"
+PENDING = "signoff/pending"
+MISMATCH = "build/block/hold_mismatch"
 
 _NAME = r"\S+"
 _NUMBER = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
@@ -39,17 +52,20 @@ LINES = {
     "corner": re.compile(rf"corner ({_NAME})"),
     "spef": re.compile(rf"spef ({_NAME})"),
     "annotation": re.compile(r"unannotated_drivers (\d+) partial (\d+)"),
-    "clock_pin": re.compile(rf"clock_pin ({_NAME}) instance ({_NAME}) early ({_NUMBER}) late ({_NUMBER})"),
+    "clock_pin": re.compile(rf"clock_pin ({_NAME}) instance ({_NAME}) source ({_NAME}) early ({_NUMBER}) "
+                            rf"late ({_NUMBER})"),
+    "clock_duty": re.compile(rf"clock_duty ({_NAME}) period ({_NUMBER}) rise ({_NUMBER}) fall ({_NUMBER})"),
     "endpoint": re.compile(rf"endpoint ({_NAME}) role (\w+) slack ({_NUMBER}) launch ({_NAME}) "
                            rf"capture ({_NAME}) cells (-|{_CELL}(?:,{_CELL})*)"),
     "endpoints": re.compile(r"endpoints (\d+)"),
     "hold_endpoints": re.compile(r"hold_endpoints (\d+)"),
     "worst_hold_slack": re.compile(rf"worst_hold_slack ({_NUMBER})"),
     "violating_hold_endpoints": re.compile(r"violating_hold_endpoints (\d+)"),
+    "setup_endpoints": re.compile(r"setup_endpoints (\d+)"),
     "end": re.compile(r"end"),
 }
 SINGLE = ("begin", "variant", "corner", "spef", "annotation", "endpoints", "hold_endpoints",
-          "worst_hold_slack", "violating_hold_endpoints", "end")
+          "worst_hold_slack", "violating_hold_endpoints", "setup_endpoints", "end")
 
 # Rounding of the report's six decimals
 SLACK_TOLERANCE_PS = 0.01
@@ -90,8 +106,16 @@ def parse(text, variant, corner):
         raise StudyError(f"{where}: report is of {found['variant'][0][0]} at {found['corner'][0][0]}")
 
     clocks = {}
-    for pin, instance, early, late in found["clock_pin"]:
-        clocks[instance] = {"pin": pin, "early_ps": float(early), "late_ps": float(late)}
+    for pin, instance, source, early, late in found["clock_pin"]:
+        clocks[instance] = {"pin": pin, "source": source, "early_ps": float(early), "late_ps": float(late)}
+
+    duties = {}
+    for pin, period, rise, fall in found["clock_duty"]:
+        period, rise, fall = float(period), float(rise), float(fall)
+        if period <= 0:
+            raise StudyError(f"{where}: clock at {pin} has a period of {period} ps")
+        duties[pin] = {"period_ps": period, "rise_ps": rise, "fall_ps": fall,
+                       "duty_pct": round(100 * (fall - rise) / period, 3)}
 
     endpoints = []
     for pin, role, slack, launch, capture, cells in found["endpoint"]:
@@ -104,6 +128,7 @@ def parse(text, variant, corner):
         "unannotated_drivers": int(found["annotation"][0][0]),
         "partially_annotated_drivers": int(found["annotation"][0][1]),
         "clocks": clocks,
+        "clock_duty": duties,
         "endpoints": endpoints,
         "worst_hold_slack_ps": float(found["worst_hold_slack"][0][0]),
         "violating_endpoints": int(found["violating_hold_endpoints"][0][0]),
@@ -122,24 +147,31 @@ def parse(text, variant, corner):
     if sum(slack < 0 for slack in holds) != report["violating_endpoints"]:
         raise StudyError(f"{where}: report gives {report['violating_endpoints']} violating endpoints "
                          f"and lists {sum(slack < 0 for slack in holds)}")
+    setups = [end for end in endpoints if end["role"] == "setup"]
+    if int(found["setup_endpoints"][0][0]) != len(setups) or not setups:
+        raise StudyError(f"{where}: report gives {found['setup_endpoints'][0][0]} setup endpoints "
+                         f"and lists {len(setups)}")
     return report
 
 
 def groups(clocks):
-    """Flip-flops of group A and group B, split at the middle of the late clock arrivals."""
-    arrivals = [clock["late_ps"] for clock in clocks.values()]
-    middle = (min(arrivals) + max(arrivals)) / 2 if arrivals else 0
-    late = {name for name, clock in clocks.items() if clock["late_ps"] > middle}
-    return set(clocks) - late, late
+    """{source: flip-flops} of the flip-flops whose clock nets one pin drives, such as phase_gen/PH2."""
+    found = {}
+    for name, clock in clocks.items():
+        found.setdefault(clock["source"], set()).add(name)
+    return found
 
 
-def is_direct(endpoint, group_a, group_b):
-    """A hold path from group A to group B with nothing but hold-fix cells on it."""
-    return (endpoint["role"] == "hold" and endpoint["launch"] in group_a and endpoint["capture"] in group_b
+def is_direct(endpoint, clocks):
+    """A hold path between flip-flops of two clock groups with nothing but hold-fix cells on it."""
+    launch, capture = clocks.get(endpoint["launch"]), clocks.get(endpoint["capture"])
+    return (endpoint["role"] == "hold" and launch is not None and capture is not None
+            and launch["source"] != capture["source"]
             and all(master.startswith(FIX_PREFIX) for master, _ in endpoint["cells"]))
 
 
 REGISTER = re.compile(r"^\s*(sg13g2_df\w+|sg13g2_dl\w+|sg13g2_sdf\w+)\s+\S+\s*\(", re.M)
+GENERATOR = re.compile(r"^\s*jd_ph4gen_\w+\s+\S+\s*\(", re.M)
 
 
 def registers(netlist_text):
@@ -147,32 +179,45 @@ def registers(netlist_text):
     return len(REGISTER.findall(netlist_text))
 
 
-def summarise(report, variant, corner, registers=None):
-    """Figures of one variant at one corner: worst slack, violations, direct paths and the phase step.
+def generators(netlist_text):
+    """Count of phase generators instantiated in a netlist."""
+    return len(GENERATOR.findall(netlist_text))
+
+
+def summarise(report, variant, corner, registers=None, generators=None):
+    """Figures of one variant at one corner: worst slack, violations, direct paths, phase steps,
+    the clock duty at each phase generator and setup.
 
     With `registers`, the netlist's count of flip-flops, every one must have a
     clock arrival, so that a register that lost its clock is not left untimed.
+    With `generators`, the netlist's count of jd_ph4gen cells, each must have
+    its clock duty reported.
     """
     where = f"{variant} at {corner}"
     if registers is not None and registers != len(report["clocks"]):
         raise StudyError(f"{where}: {len(report['clocks'])} of the netlist's {registers} flip-flops have a clock")
+    if generators is not None and generators != len(report["clock_duty"]):
+        raise StudyError(f"{where}: {len(report['clock_duty'])} of the netlist's {generators} phase generators "
+                         f"have a clock duty")
     if report["spef"] != "none" and (report["unannotated_drivers"] or report["partially_annotated_drivers"]):
         raise StudyError(f"{where}: {report['unannotated_drivers']} drivers without parasitics and "
                          f"{report['partially_annotated_drivers']} partly without, in {report['spef']}")
 
     clocks = report["clocks"]
-    group_a, group_b = groups(clocks)
     paths = []
     for endpoint in report["endpoints"]:
-        if not is_direct(endpoint, group_a, group_b):
+        if not is_direct(endpoint, clocks):
             continue
         fix = sum(delay for _, delay in endpoint["cells"])
+        launch, capture = clocks[endpoint["launch"]], clocks[endpoint["capture"]]
         path = {
             "endpoint": endpoint["endpoint"],
             "launch": endpoint["launch"],
             "capture": endpoint["capture"],
+            "launch_clock": launch["source"],
+            "capture_clock": capture["source"],
             "slack_ps": endpoint["slack_ps"],
-            "phase_step_ps": round(clocks[endpoint["capture"]]["late_ps"] - clocks[endpoint["launch"]]["early_ps"], 3),
+            "phase_step_ps": round(capture["late_ps"] - launch["early_ps"], 3),
             "fix_cells": [master for master, _ in endpoint["cells"]],
             "fix_delay_ps": round(fix, 3),
         }
@@ -182,16 +227,15 @@ def summarise(report, variant, corner, registers=None):
             path["halved_fix_slack_ps"] = round(endpoint["slack_ps"] - fix / 2, 3)
         paths.append(path)
     if not paths:
-        arrivals = sorted(clock["late_ps"] for clock in clocks.values())
-        span = f"{arrivals[0]:.1f} to {arrivals[-1]:.1f} ps" if arrivals else "none"
-        raise StudyError(f"{where}: no direct path from group A to group B is timed "
-                         f"(clock arrivals at the flip-flops {span})")
+        sources = ", ".join(sorted(groups(clocks))) or "none"
+        raise StudyError(f"{where}: no direct path between flip-flops of two clock groups is timed "
+                         f"(clock sources {sources})")
 
     def span(instances):
         arrivals = [clocks[name][key] for name in instances for key in ("early_ps", "late_ps")]
         return {"least": min(arrivals), "greatest": max(arrivals), "flip_flops": len(instances)}
 
-    # Removal and output hold are listed apart and judge nothing.
+    # Removal, recovery and the checks at ports are listed apart and judge nothing.
     others = {}
     for endpoint in report["endpoints"]:
         if endpoint["role"] != "hold":
@@ -200,14 +244,22 @@ def summarise(report, variant, corner, registers=None):
             other["violating"] += endpoint["slack_ps"] < 0
             if other["worst_slack_ps"] is None or endpoint["slack_ps"] < other["worst_slack_ps"]:
                 other["worst_slack_ps"] = endpoint["slack_ps"]
+    setup = others.pop("setup")
 
-    steps = [path["phase_step_ps"] for path in paths]
+    steps = {}
+    for path in paths:
+        pair = f"{path['launch_clock']} to {path['capture_clock']}"
+        step = steps.setdefault(pair, {"least": path["phase_step_ps"], "greatest": path["phase_step_ps"]})
+        step["least"] = min(step["least"], path["phase_step_ps"])
+        step["greatest"] = max(step["greatest"], path["phase_step_ps"])
     return {
         "worst_hold_slack_ps": report["worst_hold_slack_ps"],
         "violating_endpoints": report["violating_endpoints"],
         "hold_endpoints": sum(end["role"] == "hold" for end in report["endpoints"]),
-        "phase_step_ps": {"least": min(steps), "greatest": max(steps)},
-        "clock_arrival_ps": {"group_a": span(group_a), "group_b": span(group_b)},
+        "setup": setup,
+        "phase_step_ps": steps,
+        "clock_arrival_ps": {source: span(instances) for source, instances in sorted(groups(clocks).items())},
+        "clock_duty": report["clock_duty"],
         "direct_paths": paths,
         "other_checks": others,
         "spef": report["spef"],
@@ -218,10 +270,15 @@ def summarise(report, variant, corner, registers=None):
 # Verdict
 # ------------------------------------------------------------------------------
 
-def direct_reasons(results, corners):
+def direct_reasons(results, corners, sigmas, top=TOP):
     """Direct paths that break the study's rules: the same count in every run, every bare path
-    violating, and every fixed path through a fix that leaves at most FIX_SHARE of its delay at
-    the corner that binds, where the path's slack is least."""
+    violating, every fixed path through a fix that leaves at most FIX_SHARE of its delay at
+    the corner that binds, where the path's slack is least, and every fixed slack at least
+    MARGIN_SIGMAS standard deviations of the mismatch of d less the fix at its corner.
+
+    A break of the last two bounds comes as (key, line), with a key such as
+    project:hold:ph4bank:cap:CORNER:ENDPOINT, so that a row of signoff/pending can list it
+    as open."""
     reasons = []
     counts = {(variant, corner): len(result["direct_paths"])
               for variant, runs in results.items() for corner, result in runs.items()
@@ -231,6 +288,7 @@ def direct_reasons(results, corners):
         reasons.append(f"the runs time unequal counts of direct paths: {listed}")
     binding = {}
     for (variant, corner) in sorted(counts):
+        sigma = sigmas.get(corner)
         for path in results[variant][corner]["direct_paths"]:
             name = f"{variant} at {corner}, {path['endpoint']}"
             if variant == "bare" and path["slack_ps"] >= 0:
@@ -239,18 +297,55 @@ def direct_reasons(results, corners):
                 reasons.append(f"{name} has no hold fix")
             elif variant == "fixed":
                 least = binding.get(path["endpoint"])
-                if least is None or path["slack_ps"] < least[1]["slack_ps"]:
-                    binding[path["endpoint"]] = (name, path)
-    for name, path in binding.values():
+                if least is None or path["slack_ps"] < least[2]["slack_ps"]:
+                    binding[path["endpoint"]] = (name, corner, path)
+                if sigma is not None and path["slack_ps"] < MARGIN_SIGMAS * sigma:
+                    reasons.append((f"{OPEN_KEY}:{top}:margin:{corner}:{path['endpoint']}",
+                                    f"{name} holds by {path['slack_ps']:.1f} ps, under {MARGIN_SIGMAS} standard "
+                                    f"deviations of the mismatch of d less the fix, {MARGIN_SIGMAS * sigma:.1f} ps"))
+    for name, corner, path in binding.values():
         if path["slack_ps"] > FIX_SHARE * path["fix_delay_ps"]:
-            reasons.append(f"{name} leaves {path['slack_ps']:.1f} ps where it binds, over {FIX_SHARE:.0%} of its "
-                           f"{path['fix_delay_ps']:.1f} ps fix")
+            reasons.append((f"{OPEN_KEY}:{top}:cap:{corner}:{path['endpoint']}",
+                            f"{name} leaves {path['slack_ps']:.1f} ps where it binds, "
+                            f"{path['slack_ps'] / path['fix_delay_ps']:.0%} of its {path['fix_delay_ps']:.1f} ps fix, "
+                            f"over {FIX_SHARE:.0%}"))
     return reasons
 
 
-def verdict(results, corners):
-    """(passed, lines): bare must violate and fixed must not, at every corner of every variant."""
+def clock_reasons(results, corners):
+    """Runs whose clock misses the duty range at a phase generator or whose flip-flops miss setup."""
     reasons = []
+    for variant, runs in sorted(results.items()):
+        for corner in corners:
+            result = runs.get(corner, {})
+            for pin, duty in sorted(result.get("clock_duty", {}).items()):
+                if not DUTY_RANGE[0] <= duty["duty_pct"] <= DUTY_RANGE[1]:
+                    reasons.append(f"{variant} at {corner}: the clock at {pin} has a duty of {duty['duty_pct']:.2f}%, "
+                                   f"outside {DUTY_RANGE[0]:g}% to {DUTY_RANGE[1]:g}%")
+            setup = result.get("setup")
+            if setup and setup["violating"]:
+                reasons.append(f"{variant} at {corner} has {setup['violating']} violating setup endpoints, "
+                               f"worst slack {setup['worst_slack_ps']:.1f} ps")
+    return reasons
+
+
+def listed_rows(text, top=TOP):
+    """Keys of the rows of a pending list that name bounds of this study on the module top."""
+    keys = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].startswith(f"{OPEN_KEY}:{top}:"):
+            keys.append(words[0])
+    return keys
+
+
+def verdict(results, corners, sigmas, stale=(), listed=(), top=TOP):
+    """(status, lines): bare must violate and fixed must not, at every corner of every variant,
+    with the margin of `sigmas` ({corner: ps}) on every fixed direct path, on a block that is
+    not older than its inputs (`stale`, one line for each change). A broken bound whose key a
+    `listed` row matches leaves the study open; a listed row of a corner that was run, under
+    which nothing breaks, fails it. Status is PASSED, OPEN or FAILED."""
+    reasons = list(stale)
     for variant in VARIANTS:
         if variant not in results:
             reasons.append(f"variant {variant} was not run")
@@ -267,12 +362,37 @@ def verdict(results, corners):
             elif variant == "fixed" and result["violating_endpoints"] > 0:
                 reasons.append(f"fixed at {corner} has {result['violating_endpoints']} violating hold endpoints, "
                                f"worst slack {result['worst_hold_slack_ps']:.1f} ps")
+    for corner in corners:
+        if corner not in sigmas:
+            reasons.append(f"no mismatch sample of d and the fix at {corner}")
     if not corners:
         reasons.append("no corner was run")
-    reasons += direct_reasons(results, corners)
+    reasons += clock_reasons(results, corners)
+
+    opened, used = [], set()
+    for reason in direct_reasons(results, corners, sigmas, top):
+        if isinstance(reason, str):
+            reasons.append(reason)
+            continue
+        key, line = reason
+        rows = [row for row in listed if fnmatch.fnmatchcase(key, row)]
+        if rows:
+            opened.append(f"{line} (listed as {rows[0]})")
+            used.update(rows)
+        else:
+            reasons.append(f"{line} ({key})")
+    for row in listed:
+        parts = row.split(":")
+        ran = len(parts) >= 6 and any(fnmatch.fnmatchcase(corner, parts[4]) for corner in corners)
+        if ran and row not in used:
+            reasons.append(f"{row} is listed in signoff/pending, but nothing breaks under it")
+
     if reasons:
-        return False, [f"{FAILS}: {reason}" for reason in reasons]
-    return True, [f"{PASSES}: bare violates and fixed holds at {', '.join(corners)}"]
+        return FAILED, [f"{FAILS}: {reason}" for reason in reasons] + [f"{OPENS}: {line}" for line in opened]
+    if opened:
+        return OPEN, [f"{OPENS}: {line}" for line in opened]
+    return PASSED, [f"{PASSES}: bare violates and fixed holds at {', '.join(corners)}, by {MARGIN_SIGMAS} standard "
+                    f"deviations of mismatch"]
 
 
 # ------------------------------------------------------------------------------
@@ -327,8 +447,8 @@ def one_run(root, block, variant, corner, top, logs, liberty=LIBERTY):
     try:
         files = inputs(root, block, variant, corner, liberty)
         text = run_sta(root, files, variant, corner, top, log)
-        count = registers((root / files["HOLD_NETLIST"]).read_text())
-        result = summarise(parse(text, variant, corner), variant, corner, count)
+        netlist = (root / files["HOLD_NETLIST"]).read_text()
+        result = summarise(parse(text, variant, corner), variant, corner, registers(netlist), generators(netlist))
     except StudyError as error:
         result = {"error": str(error)}
     result["log"] = str(shown(log, root)) if log.is_file() else None
@@ -346,18 +466,75 @@ def study(root, block, corners, top, logs, liberty=LIBERTY):
     return results
 
 
-def printed(results, corners):
-    """Table of the worst slack and violations per variant and corner."""
-    lines = [f"{'variant':<8} {'corner':<18} {'worst hold (ps)':>16} {'violations':>11} {'phase step (ps)':>16}"]
+def printed(results, corners, sigmas):
+    """Table of the worst slacks, violations, phase steps, clock duty and mismatch margin."""
+    lines = [f"{'variant':<8} {'corner':<18} {'worst hold':>10} {'violations':>10} {'step':>13} "
+             f"{'3 sigma':>7} {'CLK duty':>8} {'worst setup':>11}",
+             f"{'':<8} {'':<18} {'(ps)':>10} {'':>10} {'(ps)':>13} {'(ps)':>7} {'(%)':>8} {'(ps)':>11}"]
     for variant in VARIANTS:
         for corner in corners:
             result = results.get(variant, {}).get(corner, {})
             if "worst_hold_slack_ps" not in result:
-                lines.append(f"{variant:<8} {corner:<18} {'-':>16} {'-':>11} {'-':>16}")
+                lines.append(f"{variant:<8} {corner:<18} {'-':>10} {'-':>10} {'-':>13} {'-':>7} {'-':>8} {'-':>11}")
                 continue
-            step = result["phase_step_ps"]["greatest"]
-            lines.append(f"{variant:<8} {corner:<18} {result['worst_hold_slack_ps']:>16.1f} "
-                         f"{result['violating_endpoints']:>11d} {step:>16.1f}")
+            steps = result["phase_step_ps"].values()
+            step = f"{min(s['least'] for s in steps):.1f}-{max(s['greatest'] for s in steps):.1f}"
+            margin = f"{MARGIN_SIGMAS * sigmas[corner]:.1f}" if corner in sigmas else "-"
+            duties = [duty["duty_pct"] for duty in result["clock_duty"].values()]
+            duty = f"{min(duties):.2f}" if duties else "-"
+            lines.append(f"{variant:<8} {corner:<18} {result['worst_hold_slack_ps']:>10.1f} "
+                         f"{result['violating_endpoints']:>10d} {step:>13} {margin:>7} {duty:>8} "
+                         f"{result['setup']['worst_slack_ps']:>11.1f}")
+    return lines
+
+
+def mismatch_key(root, corner):
+    """Digest of what one corner's samples depend on: deck, sampler, extracted netlists, corner and count."""
+    digest = hashlib.sha256(f"{corner} {hold_mismatch.COUNT} {hold_mismatch.FIRST_SEED}".encode())
+    for path in [root / hold_mismatch.DECK, root / "block/hold_mismatch.py",
+                 *sorted(hold_mismatch.netlists(root).values())]:
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def mismatch(root, corners, folder=MISMATCH):
+    """({corner: sigma of d less the fix in ps}, {corner: figures}, reasons) from the study's own samples.
+
+    The samples are fixed-seed runs, so those of a corner are kept in folder with
+    the digest of their inputs and run again only when the digest changes."""
+    found, missing = {}, []
+    try:
+        keys = {corner: mismatch_key(root, corner) for corner in corners}
+        for corner in corners:
+            kept = root / folder / f"{corner}.json"
+            if kept.is_file():
+                entry = json.loads(kept.read_text())
+                if entry.get("key") == keys[corner]:
+                    found[corner] = entry["figures"]
+                    continue
+            missing.append(corner)
+        if missing:
+            fresh = hold_mismatch.sample(root, missing, Path(folder) / "runs")
+            for corner, figures in fresh.items():
+                kept = root / folder / f"{corner}.json"
+                written = kept.with_suffix(f".{os.getpid()}.tmp")
+                written.write_text(json.dumps({"key": keys[corner], "figures": figures}, indent=1) + "\n")
+                os.replace(written, kept)
+                found[corner] = figures
+    except hold_mismatch.MismatchError as error:
+        return {}, {}, [f"mismatch samples: {error}"]
+    return {corner: figures["d_less_fix_sigma_ps"] for corner, figures in found.items()}, found, []
+
+
+def stale(root, block):
+    """One line for each input that changed since a variant was built, or why that is unknown."""
+    lines = []
+    for variant in VARIANTS:
+        try:
+            lines += [f"{variant} is older than its inputs: {change}"
+                      for change in digests.stale(root, root / block / variant)]
+        except digests.StaleError as error:
+            lines.append(f"{variant}: {error}")
     return lines
 
 
@@ -372,17 +549,22 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     out = ROOT / args.out
+    changes = stale(ROOT, args.block)
     results = study(ROOT, args.block, args.corners, args.top, out.with_suffix(""), args.liberty)
-    passed, lines = verdict(results, args.corners)
+    sigmas, samples, failures = mismatch(ROOT, args.corners)
+    pending = ROOT / PENDING
+    listed = listed_rows(pending.read_text(), args.top) if pending.is_file() else []
+    status, lines = verdict(results, args.corners, sigmas, changes + failures, listed, args.top)
 
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"block": args.block, "top": args.top, "corners": args.corners,
-                               "passed": passed, "verdict": lines, "results": results}, indent=2) + "\n")
+                               "status": status, "verdict": lines, "mismatch": samples,
+                               "results": results}, indent=2) + "\n")
 
-    print("\n".join(printed(results, args.corners)))
+    print("\n".join(printed(results, args.corners, sigmas)))
     print(f"report {shown(out, ROOT)}")
     print("\n".join(lines))
-    return 0 if passed else 1
+    return 1 if status == FAILED else 0
 
 
 if __name__ == "__main__":

@@ -2,9 +2,9 @@
 # io.tcl                 pin sides of ph4bank
 # ==============================================================================
 
-set west_pins [list clk rst_a_n rst_b_n]
-set east_pins [list ph3 ph4]
-for {set bit 0} {$bit < 8} {incr bit} {
+set west_pins [list clk rst_a_n rst_b_n rst_c_n rst_d_n]
+set east_pins [list]
+for {set bit 0} {$bit < 16} {incr bit} {
     lappend west_pins "din\[$bit\]"
     lappend east_pins "dout\[$bit\]"
 }

@@ -4,9 +4,9 @@
 .SUBCKT jd_holdfix_1 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B
 
-* first stage: small, for a low input capacitance
-MN1 n1 A VSS VSS sg13_lv_nmos w=0.35u l=0.13u ng=1 m=1
-MP1 n1 A VDD VDD sg13_lv_pmos w=0.55u l=0.13u ng=1 m=1
+* first stage: narrow and long, for the delay of the fix at a low input capacitance
+MN1 n1 A VSS VSS sg13_lv_nmos w=0.15u l=0.19u ng=1 m=1
+MP1 n1 A VDD VDD sg13_lv_pmos w=0.45u l=0.19u ng=1 m=1
 
 * output stage: the devices of sg13g2_inv_1
 MN2 X n1 VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1

@@ -46,6 +46,7 @@ for net in block.getNets():
         "type":    net.getSigType(),
         "drivers": [f"{term.getInst().getName()}/{term.getMTerm().getName()}"
                     for term in net.getITerms() if term.isOutputSignal()],
+        "ports":   sorted(port.getName() for port in net.getBTerms()),
     }
 
 # via stacks of the power grid that start on a Metal1 rail, with their Via1 and

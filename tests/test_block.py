@@ -7,11 +7,16 @@ import json
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).parent.parent
+sys.path.insert(0, str(ROOT / "block"))
+
+import digests  # noqa: E402
+
 RTL = ROOT / "block/ph4bank.v"
 DUMP = Path(__file__).parent / "odb_dump.py"
 VARIANT_DEFINES = {"bare": set(), "fixed": {"PH4BANK_FIXED"}}
@@ -73,6 +78,68 @@ def rtl_instances(text, defines):
     if not instances:
         raise ValueError("no kit or jd instance in the RTL")
     return instances
+
+
+def rtl_ports(text):
+    """Port bits of a Verilog module, such as clk and din[3]."""
+    bits = []
+    for width, names in re.findall(r"\b(?:input|output|inout)\s+(?:wire\s+)?(\[\s*\d+\s*:\s*\d+\s*\])?\s*"
+                                   r"([\w\s,]+?)\s*[,;)]", re.sub(r"//.*", "", text)):
+        for name in names.split(","):
+            name = name.strip()
+            if not width:
+                bits.append(name)
+                continue
+            high, low = (int(value) for value in re.findall(r"\d+", width))
+            bits += [f"{name}[{bit}]" for bit in range(min(high, low), max(high, low) + 1)]
+    if not bits:
+        raise ValueError("the RTL declares no port")
+    return bits
+
+
+def rtl_connections(text, defines):
+    """Sets of the instance pins and ports that one RTL net joins, with every assign followed."""
+    kept = re.sub(r"//.*", "", preprocess(text, defines))
+    instances = rtl_instances(text, defines)
+    joined = {}
+
+    def root(net):
+        while joined.get(net, net) != net:
+            net = joined[net]
+        return net
+
+    for left, right in re.findall(r"\bassign\s+([\w\[\]]+)\s*=\s*([\w\[\]]+)\s*;", kept):
+        joined[root(left)] = root(right)
+    members = {}
+    for name, (_, pins) in instances.items():
+        for pin, net in pins.items():
+            members.setdefault(root(net), set()).add(f"{name}/{pin}")
+    for port in rtl_ports(text):
+        members.setdefault(root(port), set()).add(f"port {port}")
+    return {frozenset(found) for found in members.values()}
+
+
+def connection_problems(database, rtl_text, defines):
+    """Every set of RTL instance pins and ports that no single net of the database joins alone."""
+    rtl = rtl_instances(rtl_text, defines)
+    members = {}
+    for name, entry in database["instances"].items():
+        if name not in rtl:
+            continue
+        for pin, net in entry["pins"].items():
+            if pin in rtl[name][1]:
+                members.setdefault(net, set()).add(f"{name}/{pin}")
+    for net, entry in database["nets"].items():
+        for port in entry.get("ports", []):
+            members.setdefault(net, set()).add(f"port {port}")
+    final = {frozenset(found): net for net, found in members.items()}
+    found = []
+    for wanted in sorted(rtl_connections(rtl_text, defines), key=sorted):
+        if wanted not in final:
+            nets = sorted({net for net, joined in members.items() if joined & wanted})
+            found.append(f"the RTL joins {', '.join(sorted(wanted))}; the database splits or extends them "
+                         f"over {', '.join(nets) or 'no net'}")
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -156,11 +223,67 @@ def problems(database, rtl, variant, library):
 # Routed variants
 # ------------------------------------------------------------------------------
 
+def refusal(root, folder):
+    """Why a routed variant in folder cannot be counted: its inputs changed since it was built."""
+    try:
+        return [f"{folder.name} is older than its inputs: {change}" for change in digests.stale(root, folder)]
+    except digests.StaleError as error:
+        return [f"{folder.name}: {error}"]
+
+
 @pytest.mark.parametrize("variant", ["bare", "fixed"])
 def test_variant_holds_only_its_own_cells(variant, tmp_path):
+    assert refusal(ROOT, ROOT / f"build/block/{variant}") == []
     rtl = rtl_instances(RTL.read_text(), VARIANT_DEFINES[variant])
     database = read_database(ROOT / f"build/block/{variant}/6_final.odb", tmp_path)
     assert problems(database, rtl, variant, row_cells()) == []
+
+
+@pytest.mark.parametrize("variant", ["bare", "fixed"])
+def test_variant_keeps_the_nets_of_the_rtl(variant, tmp_path):
+    assert refusal(ROOT, ROOT / f"build/block/{variant}") == []
+    database = read_database(ROOT / f"build/block/{variant}/6_final.odb", tmp_path)
+    assert connection_problems(database, RTL.read_text(), VARIANT_DEFINES[variant]) == []
+
+
+def test_block_older_than_its_rtl_is_refused(tmp_path, monkeypatch):
+    for name, path in digests.files(ROOT).items():
+        if not name.startswith("$PDK_ROOT/"):
+            (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(path, tmp_path / name)
+    folder = tmp_path / "build/block/fixed"
+    digests.write(tmp_path, folder)
+    assert refusal(tmp_path, folder) == []
+
+    rtl = tmp_path / "block/ph4bank.v"
+    rtl.write_text(rtl.read_text() + "// touched\n")
+    assert refusal(tmp_path, folder) == ["fixed is older than its inputs: block/ph4bank.v changed"]
+    sys.path.insert(0, str(ROOT / "block"))
+    import hold_study
+    assert hold_study.stale(tmp_path, "build/block") == [
+        "bare: " + str(tmp_path / "build/block/bare" / digests.LIST) + " is missing; build the block with make block",
+        "fixed is older than its inputs: block/ph4bank.v changed"]
+
+
+def test_new_or_removed_input_is_refused(tmp_path):
+    for name, path in digests.files(ROOT).items():
+        if not name.startswith("$PDK_ROOT/"):
+            (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(path, tmp_path / name)
+    folder = tmp_path / "build/block/bare"
+    digests.write(tmp_path, folder)
+    shutil.copy(tmp_path / "lef/jd_dly2_1.lef", tmp_path / "lef/jd_nocell_1.lef")
+    (tmp_path / "flow/lift.tcl").unlink()
+    assert refusal(tmp_path, folder) == ["bare is older than its inputs: flow/lift.tcl is gone",
+                                         "bare is older than its inputs: lef/jd_nocell_1.lef is new"]
+
+
+def test_garbled_or_missing_digest_list_is_refused(tmp_path):
+    folder = tmp_path / "bare"
+    assert refusal(ROOT, folder) == [f"bare: {folder / digests.LIST} is missing; build the block with make block"]
+    folder.mkdir()
+    (folder / digests.LIST).write_text("0123  block/ph4bank.v\n")
+    assert refusal(ROOT, folder) == [f"bare: {folder / digests.LIST}, line 1: cannot read '0123  block/ph4bank.v'"]
 
 
 # ------------------------------------------------------------------------------
@@ -207,13 +330,13 @@ def test_fixed_one_hold_fix_short_fails():
     del database["instances"]["hold_fix_3"]
     found = problems(database, rtl, "fixed", row_cells())
     assert "hold_fix_3 (jd_holdfix_1) is missing" in found
-    assert any("fixed holds 3 jd_holdfix_1, the RTL 4" in line for line in found)
+    assert any("fixed holds 7 jd_holdfix_1, the RTL 8" in line for line in found)
 
 
 def test_fixed_one_hold_fix_over_fails():
     database, rtl = made_up("fixed")
-    database["instances"]["hold_fix_4"] = copy.deepcopy(database["instances"]["hold_fix_0"])
-    assert any("fixed holds 5 jd_holdfix_1, the RTL 4" in line
+    database["instances"]["hold_fix_8"] = copy.deepcopy(database["instances"]["hold_fix_0"])
+    assert any("fixed holds 9 jd_holdfix_1, the RTL 8" in line
                for line in problems(database, rtl, "fixed", row_cells()))
 
 
@@ -260,6 +383,79 @@ def test_buffered_phase_net_fails():
 
 
 # ------------------------------------------------------------------------------
+# Nets against the RTL on made-up databases
+# ------------------------------------------------------------------------------
+
+def made_up_nets(variant):
+    """A database whose nets are exactly those of the RTL, each named by one of its RTL nets."""
+    text = RTL.read_text()
+    instances, nets = {}, {}
+    for number, joined in enumerate(sorted(rtl_connections(text, VARIANT_DEFINES[variant]), key=sorted)):
+        net = f"net_{number}"
+        nets[net] = {"type": "SIGNAL", "drivers": [], "ports": []}
+        for member in joined:
+            if member.startswith("port "):
+                nets[net]["ports"].append(member[len("port "):])
+                continue
+            name, pin = member.split("/")
+            instances.setdefault(name, {"pins": {"VDD": "VDD", "VSS": "VSS"}})["pins"][pin] = net
+    return {"instances": instances, "nets": nets}
+
+
+def net_of(database, instance, pin):
+    return database["instances"][instance]["pins"][pin]
+
+
+@pytest.mark.parametrize("variant", ["bare", "fixed"])
+def test_made_up_nets_pass(variant):
+    assert connection_problems(made_up_nets(variant), RTL.read_text(), VARIANT_DEFINES[variant]) == []
+
+
+def test_rtl_connections_follow_assigns():
+    joined = rtl_connections(RTL.read_text(), VARIANT_DEFINES["bare"])
+    assert frozenset({"bank_a_0/Q", "bank_b_0/D"}) in joined
+    assert frozenset({"phase_gen/CLK", "port clk"}) in joined
+    assert frozenset({"bank_b_4/Q", "inner_delay_ab/A", "port dout[4]"}) in joined
+
+
+def test_d_pin_wired_past_its_fix_fails():
+    database = made_up_nets("fixed")
+    database["instances"]["bank_b_0"]["pins"]["D"] = net_of(database, "bank_a_0", "Q")
+    found = connection_problems(database, RTL.read_text(), VARIANT_DEFINES["fixed"])
+    assert len(found) == 2 and any("bank_a_0/Q, bank_b_0/D" not in line and "bank_b_0/D" in line
+                                   for line in found), found
+
+
+def test_flip_flop_on_the_wrong_phase_fails():
+    database = made_up_nets("bare")
+    database["instances"]["bank_d_3"]["pins"]["CLK"] = net_of(database, "bank_c_0", "CLK")
+    found = connection_problems(database, RTL.read_text(), VARIANT_DEFINES["bare"])
+    assert any("bank_d_3/CLK" in line and "phase_gen/PH4" in line for line in found), found
+
+
+def test_buffer_on_a_phase_net_fails():
+    database = made_up_nets("bare")
+    phase = net_of(database, "phase_gen", "PH2")
+    database["nets"]["buffered"] = {"type": "CLOCK", "drivers": [], "ports": []}
+    database["instances"]["bank_b_7"]["pins"]["CLK"] = "buffered"
+    found = connection_problems(database, RTL.read_text(), VARIANT_DEFINES["bare"])
+    assert found == [f"the RTL joins {', '.join(sorted(f'bank_b_{n}/CLK' for n in range(8)))}, phase_gen/PH2; "
+                     f"the database splits or extends them over buffered, {phase}"]
+
+
+def test_two_rtl_nets_joined_fail():
+    database = made_up_nets("bare")
+    database["instances"]["bank_a_6"]["pins"]["Q"] = net_of(database, "bank_a_7", "Q")
+    assert len(connection_problems(database, RTL.read_text(), VARIANT_DEFINES["bare"])) == 2
+
+
+def test_port_bits_of_the_rtl():
+    ports = rtl_ports(RTL.read_text())
+    assert ports[:5] == ["clk", "rst_a_n", "rst_b_n", "rst_c_n", "rst_d_n"]
+    assert len(ports) == 5 + 16 + 16 and "dout[15]" in ports
+
+
+# ------------------------------------------------------------------------------
 # Readers
 # ------------------------------------------------------------------------------
 
@@ -279,8 +475,8 @@ def test_garbled_database_fails(tmp_path):
 def test_rtl_variants():
     bare = rtl_instances(RTL.read_text(), VARIANT_DEFINES["bare"])
     fixed = rtl_instances(RTL.read_text(), VARIANT_DEFINES["fixed"])
-    assert sorted(set(fixed) - set(bare)) == [f"hold_fix_{index}" for index in range(4)]
-    assert [master for master, _ in bare.values()].count("sg13g2_dfrbpq_1") == 16
+    assert sorted(set(fixed) - set(bare)) == [f"hold_fix_{index}" for index in range(8)]
+    assert [master for master, _ in bare.values()].count("sg13g2_dfrbpq_1") == 32
 
 
 def test_preprocessor_refuses_open_and_unknown_directives():

@@ -26,7 +26,7 @@ def test_dly2_devices():
 
 def test_holdfix_devices():
     drawing, cell, _ = build.layout("jd_holdfix_1", LAYERS)
-    assert rowcheck.gates(cell, LAYERS) == sorted([("n", 130, 350), ("p", 130, 550), ("n", 130, 740), ("p", 130, 1120)])
+    assert rowcheck.gates(cell, LAYERS) == sorted([("n", 190, 150), ("p", 190, 450), ("n", 130, 740), ("p", 130, 1120)])
 
 
 def _written(tmp_path, name="jd_dly2_1"):

@@ -28,20 +28,27 @@ SLOW = "slow_1p08V_125C"
 
 
 def report(variant="bare", corner=TYPICAL, slacks=(-5.0,), spef="build/block/x.spef", unannotated=0,
-           cells="-", role="hold", summary=None):
-    """Text as hold_study.tcl prints it, one direct path to capture_N for each slack."""
+           cells="-", role="hold", summary=None, setup=900.0, duty=None):
+    """Text as hold_study.tcl prints it, one direct path to capture_N for each slack, and one
+    setup path to capture_0; `duty` is (rise, fall) of a phase generator's clock in a 1500 ps period."""
     lines = ["Warning: a line of the log", "study begin", f"study variant {variant}", f"study corner {corner}",
              f"study spef {spef}", f"study unannotated_drivers {unannotated} partial 0"]
     for number in range(len(slacks)):
-        lines += [f"study clock_pin launch_{number}/CLK instance launch_{number} early 1.000000 late 2.000000",
-                  f"study clock_pin capture_{number}/CLK instance capture_{number} early 275.000000 late 276.000000"]
+        lines += [f"study clock_pin launch_{number}/CLK instance launch_{number} source clk "
+                  "early 1.000000 late 2.000000",
+                  f"study clock_pin capture_{number}/CLK instance capture_{number} source late_clock/X "
+                  "early 275.000000 late 276.000000"]
+    if duty:
+        lines.append(f"study clock_duty gen/CLK period 1500.000000 rise {duty[0]:.6f} fall {duty[1]:.6f}")
     for number, slack in enumerate(slacks):
         lines.append(f"study endpoint capture_{number}/D role {role} slack {slack:.6f} launch launch_{number} "
                      f"capture capture_{number} cells {cells}")
+    lines.append(f"study endpoint capture_0/D role setup slack {setup:.6f} launch launch_0 capture capture_0 "
+                 f"cells {cells}")
     holds = [slack for slack in slacks if role == "hold"]
     worst = min(holds) if holds else ""
-    summary = summary or {"endpoints": len(slacks), "hold_endpoints": len(holds), "worst_hold_slack": worst,
-                          "violating_hold_endpoints": sum(slack < 0 for slack in holds)}
+    summary = summary or {"endpoints": len(slacks) + 1, "hold_endpoints": len(holds), "worst_hold_slack": worst,
+                          "violating_hold_endpoints": sum(slack < 0 for slack in holds), "setup_endpoints": 1}
     lines += [f"study {key} {value}" for key, value in summary.items()]
     lines.append("study end")
     return "\n".join(lines) + "\n"
@@ -53,6 +60,16 @@ def result(variant, corner, slacks, **options):
 
 
 FIX = "jd_holdfix_1=60.000"
+SIGMAS = {TYPICAL: 1.0, SLOW: 1.0}
+PASSED, OPEN, FAILED = hold_study.PASSED, hold_study.OPEN, hold_study.FAILED
+
+
+def summary(holds, endpoints=None, worst=None, violating=None, setups=1):
+    """Summary lines of a report whose endpoints are `holds` hold slacks and `setups` setup paths."""
+    return {"endpoints": endpoints if endpoints is not None else len(holds) + setups, "hold_endpoints": len(holds),
+            "worst_hold_slack": worst if worst is not None else min(holds),
+            "violating_hold_endpoints": violating if violating is not None else sum(s < 0 for s in holds),
+            "setup_endpoints": setups}
 
 
 def results(bare=(-5.0,), fixed=(3.0,), corners=(TYPICAL, SLOW)):
@@ -73,15 +90,13 @@ def test_worst_slack_is_the_least_in_either_order(slacks):
 
 
 def test_summary_that_is_not_the_least_listed_slack_fails():
-    text = report(slacks=(-5.0, 12.0), summary={"endpoints": 2, "hold_endpoints": 2, "worst_hold_slack": 12.0,
-                                                "violating_hold_endpoints": 1})
+    text = report(slacks=(-5.0, 12.0), summary=summary((-5.0, 12.0), worst=12.0))
     with pytest.raises(hold_study.StudyError, match="not the least"):
         hold_study.parse(text, "bare", TYPICAL)
 
 
 def test_violation_count_that_disagrees_with_the_listed_slacks_fails():
-    text = report(slacks=(-5.0, -1.0), summary={"endpoints": 2, "hold_endpoints": 2, "worst_hold_slack": -5.0,
-                                                "violating_hold_endpoints": 1})
+    text = report(slacks=(-5.0, -1.0), summary=summary((-5.0, -1.0), violating=1))
     with pytest.raises(hold_study.StudyError, match="violating endpoints"):
         hold_study.parse(text, "bare", TYPICAL)
 
@@ -93,11 +108,13 @@ def test_violation_count_that_disagrees_with_the_listed_slacks_fails():
     (report().replace("study spef build/block/x.spef\n", ""), "0 'spef' lines"),
     (report().replace("study worst_hold_slack", "study worst_hold_slack 1.0\nstudy worst_hold_slack"),
      "2 'worst_hold_slack' lines"),
-    (report().replace("study endpoints 1", "study endpoints 2"), "gives 2 endpoints"),
+    (report().replace("study endpoints 2", "study endpoints 3"), "gives 3 endpoints"),
+    (report().replace("study setup_endpoints 1", "study setup_endpoints 2"), "gives 2 setup endpoints"),
+    (report().replace(" source clk ", " "), "cannot read report line"),
     ("", "not complete"),
     ("study begin\nstudy error HOLD_SDC: no file x.sdc\n", "sta stopped: HOLD_SDC: no file x.sdc"),
-], ids=["garbled number", "no end", "no begin", "no spef line", "two summaries", "endpoint count", "empty",
-        "error line"])
+], ids=["garbled number", "no end", "no begin", "no spef line", "two summaries", "endpoint count",
+        "setup count", "clock source missing", "empty", "error line"])
 def test_garbled_or_short_report_fails(text, message):
     with pytest.raises(hold_study.StudyError, match=message):
         hold_study.parse(text, "bare", TYPICAL)
@@ -121,14 +138,11 @@ def test_path_through_other_cells_is_not_direct():
 
 def test_removal_check_is_no_hold_endpoint():
     with pytest.raises(hold_study.StudyError, match="hold endpoints"):
-        hold_study.parse(report(role="removal", summary={"endpoints": 1, "hold_endpoints": 1,
-                                                         "worst_hold_slack": -5.0,
-                                                         "violating_hold_endpoints": 1}), "bare", TYPICAL)
+        hold_study.parse(report(role="removal", summary=summary((-5.0,))), "bare", TYPICAL)
 
 
 def test_removal_and_output_hold_are_listed_apart():
-    text = report("fixed", slacks=(3.0,), summary={"endpoints": 3, "hold_endpoints": 1, "worst_hold_slack": 3.0,
-                                                   "violating_hold_endpoints": 0})
+    text = report("fixed", slacks=(3.0,), summary=summary((3.0,), endpoints=4))
     text = text.replace("study endpoints", "study endpoint capture_0/RESET_B role removal slack -9.0 launch - "
                         "capture capture_0 cells -\nstudy endpoint q role output_hold slack 400.0 launch capture_0 "
                         "capture - cells -\nstudy endpoints")
@@ -145,26 +159,46 @@ def test_direct_path_figures():
     assert path["fix_delay_ps"] == 60.0
     assert path["slack_share_of_fix"] == pytest.approx(10 / 60, abs=1e-3)
     assert path["halved_fix_slack_ps"] == -20.0
-    assert found["clock_arrival_ps"] == {"group_a": {"least": 1.0, "greatest": 2.0, "flip_flops": 1},
-                                         "group_b": {"least": 275.0, "greatest": 276.0, "flip_flops": 1}}
+    assert (path["launch_clock"], path["capture_clock"]) == ("clk", "late_clock/X")
+    assert found["clock_arrival_ps"] == {"clk": {"least": 1.0, "greatest": 2.0, "flip_flops": 1},
+                                         "late_clock/X": {"least": 275.0, "greatest": 276.0, "flip_flops": 1}}
+    assert found["phase_step_ps"] == {"clk to late_clock/X": {"least": 275.0, "greatest": 275.0}}
+    assert found["setup"] == {"endpoints": 1, "violating": 0, "worst_slack_ps": 900.0}
 
 
 def test_path_within_group_b_counts_but_is_not_direct():
-    text = report(slacks=(-5.0,), summary={"endpoints": 2, "hold_endpoints": 2, "worst_hold_slack": -7.0,
-                                           "violating_hold_endpoints": 2})
-    text = text.replace("study endpoints", "study clock_pin capture_9/CLK instance capture_9 early 270.0 late 271.0\n"
+    text = report(slacks=(-5.0,), summary=summary((-5.0, -7.0)))
+    text = text.replace("study endpoints", "study clock_pin capture_9/CLK instance capture_9 source late_clock/X "
+                        "early 270.0 late 271.0\n"
                         "study endpoint capture_9/D role hold slack -7.0 launch capture_0 capture capture_9 cells -\n"
                         "study endpoints")
     found = hold_study.summarise(hold_study.parse(text, "bare", TYPICAL), "bare", TYPICAL)
     assert (found["worst_hold_slack_ps"], found["violating_endpoints"]) == (-7.0, 2)
     assert [path["endpoint"] for path in found["direct_paths"]] == ["capture_0/D"]
-    assert found["clock_arrival_ps"]["group_b"]["flip_flops"] == 2
+    assert found["clock_arrival_ps"]["late_clock/X"]["flip_flops"] == 2
 
 
-def test_clock_without_a_phase_step_leaves_no_direct_path():
-    text = report().replace("early 275.000000 late 276.000000", "early 1.000000 late 2.000000")
-    with pytest.raises(hold_study.StudyError, match="no direct path from group A to group B .* 2.0 to 2.0 ps"):
+def test_flip_flops_on_one_clock_leave_no_direct_path():
+    text = report().replace("source late_clock/X", "source clk")
+    with pytest.raises(hold_study.StudyError, match=r"no direct path between flip-flops of two clock groups .*"
+                                                    r"\(clock sources clk\)"):
         hold_study.summarise(hold_study.parse(text, "bare", TYPICAL), "bare", TYPICAL)
+
+
+def test_clock_duty_is_read():
+    found = result("bare", TYPICAL, (-5.0,), duty=(0.2, 750.2))
+    assert found["clock_duty"]["gen/CLK"]["duty_pct"] == 50.0
+
+
+def test_phase_generator_without_a_clock_duty_fails():
+    parsed = hold_study.parse(report("bare", TYPICAL, (-5.0,)), "bare", TYPICAL)
+    with pytest.raises(hold_study.StudyError, match="0 of the netlist's 1 phase generators have a clock duty"):
+        hold_study.summarise(parsed, "bare", TYPICAL, generators=1)
+
+
+def test_generators_are_counted_in_a_netlist():
+    text = "module m (a);\n jd_ph4gen_1 phase_gen (.CLK(a));\n jd_holdfix_1 hold_fix_0 (.A(a));\nendmodule\n"
+    assert hold_study.generators(text) == 1
 
 
 # ------------------------------------------------------------------------------
@@ -172,8 +206,8 @@ def test_clock_without_a_phase_step_leaves_no_direct_path():
 # ------------------------------------------------------------------------------
 
 def test_bare_violating_and_fixed_holding_passes():
-    passed, lines = hold_study.verdict(results(), [TYPICAL, SLOW])
-    assert passed, lines
+    status, lines = hold_study.verdict(results(), [TYPICAL, SLOW], SIGMAS)
+    assert status == PASSED, lines
     assert lines[0].startswith(hold_study.PASSES)
 
 
@@ -184,36 +218,37 @@ def test_bare_violating_and_fixed_holding_passes():
     ((-5.0, -5.0), (3.0, -2.0), "fixed at"),
 ], ids=["bare at zero", "bare holding", "fixed just below zero", "fixed with one miss"])
 def test_bare_without_a_violation_or_fixed_with_one_fails(bare, fixed, failing):
-    passed, lines = hold_study.verdict(results(bare, fixed), [TYPICAL, SLOW])
-    assert not passed
+    status, lines = hold_study.verdict(results(bare, fixed), [TYPICAL, SLOW], {})
+    assert status == FAILED
+    lines = [line for line in lines if "mismatch sample" not in line]
     assert all(line.startswith(f"{hold_study.FAILS}: {failing}") for line in lines), lines
     assert any(TYPICAL in line for line in lines) and any(SLOW in line for line in lines)
 
 
 def test_bare_just_below_zero_and_fixed_at_zero_pass():
-    assert hold_study.verdict(results((-0.001,), (0.0,)), [TYPICAL, SLOW])[0]
+    assert hold_study.verdict(results((-0.001,), (0.0,)), [TYPICAL, SLOW], {TYPICAL: 0.0, SLOW: 0.0})[0] == PASSED
 
 
 def test_unequal_counts_of_direct_paths_fail():
-    passed, lines = hold_study.verdict(results((-5.0, -6.0), (3.0,)), [TYPICAL, SLOW])
-    assert not passed
+    status, lines = hold_study.verdict(results((-5.0, -6.0), (3.0,)), [TYPICAL, SLOW], SIGMAS)
+    assert status == FAILED
     assert any("unequal counts of direct paths" in line for line in lines), lines
 
 
 @pytest.mark.parametrize("bare", [(-5.0, 1.0), (1.0, -5.0)])
 def test_bare_path_that_holds_fails_in_either_order(bare):
-    passed, lines = hold_study.verdict(results(bare, (3.0, 3.0)), [TYPICAL, SLOW])
-    assert not passed
+    status, lines = hold_study.verdict(results(bare, (3.0, 3.0)), [TYPICAL, SLOW], SIGMAS)
+    assert status == FAILED
     assert any("holds with 1.0 ps, so it is no hold-critical path" in line for line in lines), lines
 
 
 @pytest.mark.parametrize("fixed, passing", [((20.4, 3.0), True), ((3.0, 20.4), True),
                                             ((21.6, 3.0), False), ((3.0, 21.6), False)])
 def test_fixed_slack_over_35_percent_of_the_fix_fails(fixed, passing):
-    passed, lines = hold_study.verdict(results((-5.0, -5.0), fixed), [TYPICAL, SLOW])
-    assert passed == passing, lines
+    status, lines = hold_study.verdict(results((-5.0, -5.0), fixed), [TYPICAL, SLOW], SIGMAS)
+    assert (status == PASSED) == passing, lines
     if not passing:
-        assert any("leaves 21.6 ps where it binds, over 35% of its 60.0 ps fix" in line for line in lines)
+        assert any("leaves 21.6 ps where it binds, 36% of its 60.0 ps fix, over 35%" in line for line in lines)
 
 
 @pytest.mark.parametrize("typical, slow, passing", [(3.0, 21.6, True), (21.6, 30.0, False)])
@@ -221,8 +256,8 @@ def test_fixed_slack_over_35_percent_of_the_fix_fails(fixed, passing):
 def test_share_of_the_fix_is_taken_where_the_path_binds(typical, slow, passing, order):
     found = results((-5.0,), (typical,))
     found["fixed"][SLOW] = result("fixed", SLOW, (slow,), cells=FIX)
-    passed, lines = hold_study.verdict(found, list(order))
-    assert passed == passing, lines
+    status, lines = hold_study.verdict(found, list(order), SIGMAS)
+    assert (status == PASSED) == passing, lines
     if not passing:
         assert any(f"fixed at {TYPICAL}, capture_0/D leaves 21.6 ps where it binds" in line for line in lines), lines
 
@@ -230,8 +265,8 @@ def test_share_of_the_fix_is_taken_where_the_path_binds(typical, slow, passing, 
 def test_fixed_path_without_a_fix_fails():
     found = results()
     found["fixed"][SLOW] = result("fixed", SLOW, (3.0,))
-    passed, lines = hold_study.verdict(found, [TYPICAL, SLOW])
-    assert not passed
+    status, lines = hold_study.verdict(found, [TYPICAL, SLOW], SIGMAS)
+    assert status == FAILED
     assert any(f"fixed at {SLOW}, capture_0/D has no hold fix" in line for line in lines), lines
 
 
@@ -251,29 +286,109 @@ def test_registers_are_counted_in_a_netlist():
 def test_missing_corner_fails():
     found = results()
     del found["fixed"][SLOW]
-    passed, lines = hold_study.verdict(found, [TYPICAL, SLOW])
-    assert not passed
+    status, lines = hold_study.verdict(found, [TYPICAL, SLOW], SIGMAS)
+    assert status == FAILED
     assert lines == [f"{hold_study.FAILS}: fixed at {SLOW} was not run"]
 
 
 def test_missing_variant_fails():
     found = results()
     del found["bare"]
-    passed, lines = hold_study.verdict(found, [TYPICAL, SLOW])
-    assert not passed
+    status, lines = hold_study.verdict(found, [TYPICAL, SLOW], SIGMAS)
+    assert status == FAILED
     assert lines == [f"{hold_study.FAILS}: variant bare was not run"]
 
 
 def test_error_of_one_run_fails():
     found = results()
     found["bare"][TYPICAL] = {"error": f"bare at {TYPICAL}: sta failed: exit 1"}
-    passed, lines = hold_study.verdict(found, [TYPICAL, SLOW])
-    assert not passed
+    status, lines = hold_study.verdict(found, [TYPICAL, SLOW], SIGMAS)
+    assert status == FAILED
     assert lines == [f"{hold_study.FAILS}: bare at {TYPICAL}: sta failed: exit 1"]
 
 
 def test_no_corner_fails():
-    assert not hold_study.verdict(results(), [])[0]
+    assert hold_study.verdict(results(), [], SIGMAS)[0] == FAILED
+
+
+@pytest.mark.parametrize("sigma, status", [(1.0, PASSED), (1.01, FAILED)])
+@pytest.mark.parametrize("order", [(TYPICAL, SLOW), (SLOW, TYPICAL)])
+def test_fixed_slack_under_three_sigma_fails(sigma, status, order):
+    status_found, lines = hold_study.verdict(results((-5.0,), (3.0,)), list(order), {TYPICAL: 0.5, SLOW: sigma})
+    assert status_found == status, lines
+    if status == FAILED:
+        assert lines == [f"{hold_study.FAILS}: fixed at {SLOW}, capture_0/D holds by 3.0 ps, under 3 standard "
+                         "deviations of the mismatch of d less the fix, 3.0 ps "
+                         f"(project:hold:ph4bank:margin:{SLOW}:capture_0/D)"]
+
+
+def test_corner_without_mismatch_samples_fails():
+    status, lines = hold_study.verdict(results(), [TYPICAL, SLOW], {TYPICAL: 1.0})
+    assert status == FAILED
+    assert lines == [f"{hold_study.FAILS}: no mismatch sample of d and the fix at {SLOW}"]
+
+
+@pytest.mark.parametrize("duty, status", [((0.0, 735.0), PASSED), ((0.0, 765.0), PASSED),
+                                          ((0.0, 733.5), FAILED), ((0.0, 766.5), FAILED)],
+                         ids=["49%", "51%", "48.9%", "51.1%"])
+def test_clock_duty_outside_49_to_51_percent_fails(duty, status):
+    found = results()
+    found["fixed"][SLOW] = result("fixed", SLOW, (3.0,), cells=FIX, duty=duty)
+    status_found, lines = hold_study.verdict(found, [TYPICAL, SLOW], SIGMAS)
+    assert status_found == status, lines
+    if status == FAILED:
+        assert f"fixed at {SLOW}: the clock at gen/CLK has a duty of" in lines[0]
+
+
+@pytest.mark.parametrize("setup, status", [(0.0, PASSED), (-0.001, FAILED)])
+def test_setup_violation_fails(setup, status):
+    found = results()
+    found["bare"][TYPICAL] = result("bare", TYPICAL, (-5.0,), setup=setup)
+    status_found, lines = hold_study.verdict(found, [TYPICAL, SLOW], SIGMAS)
+    assert status_found == status, lines
+    if status == FAILED:
+        assert lines == [f"{hold_study.FAILS}: bare at {TYPICAL} has 1 violating setup endpoints, worst slack -0.0 ps"]
+
+
+def test_listed_bound_leaves_the_study_open():
+    found = results((-5.0,), (30.0,))
+    found["fixed"][SLOW] = result("fixed", SLOW, (40.0,), cells=FIX)
+    row = f"project:hold:ph4bank:cap:{TYPICAL}:capture_*"
+    status, lines = hold_study.verdict(found, [TYPICAL, SLOW], SIGMAS, listed=[row])
+    assert status == OPEN, lines
+    assert lines == [f"{hold_study.OPENS}: fixed at {TYPICAL}, capture_0/D leaves 30.0 ps where it binds, 50% of "
+                     f"its 60.0 ps fix, over 35% (listed as {row})"]
+
+
+def test_listed_bound_does_not_cover_a_violation():
+    row = f"project:hold:ph4bank:*:{TYPICAL}:*"
+    status, lines = hold_study.verdict(results((-5.0,), (-1.0,)), [TYPICAL, SLOW], SIGMAS, listed=[row])
+    assert status == FAILED
+    assert any("violating hold endpoints" in line for line in lines), lines
+
+
+def test_listed_row_under_which_nothing_breaks_fails():
+    row = f"project:hold:ph4bank:cap:{SLOW}:capture_*"
+    status, lines = hold_study.verdict(results(), [TYPICAL, SLOW], SIGMAS, listed=[row])
+    assert status == FAILED
+    assert lines == [f"{hold_study.FAILS}: {row} is listed in signoff/pending, but nothing breaks under it"]
+    assert hold_study.verdict(results(), [TYPICAL], SIGMAS, listed=[row])[0] == PASSED
+    every = "project:hold:ph4bank:cap:*:capture_*"
+    assert hold_study.verdict(results(), [TYPICAL], SIGMAS, listed=[every])[0] == FAILED
+
+
+def test_listed_rows_are_read_from_a_pending_list():
+    text = ("# rows\nproject:hold:ph4bank:cap:fast_1p32V_m40C:bank_d_*   reason\n"
+            "project:hold:hold_case:cap:*:capture_*   reason\nproject:case:other   reason\njigdelay:spec:x   reason\n")
+    assert hold_study.listed_rows(text) == ["project:hold:ph4bank:cap:fast_1p32V_m40C:bank_d_*"]
+    assert hold_study.listed_rows(text, "hold_case") == ["project:hold:hold_case:cap:*:capture_*"]
+
+
+def test_stale_block_fails():
+    status, lines = hold_study.verdict(results(), [TYPICAL, SLOW], SIGMAS,
+                                       stale=["fixed is older than its inputs: block/ph4bank.v changed"])
+    assert status == FAILED
+    assert lines == [f"{hold_study.FAILS}: fixed is older than its inputs: block/ph4bank.v changed"]
 
 
 # ------------------------------------------------------------------------------
@@ -286,18 +401,31 @@ def study_of(folder, out, *options, root=ROOT):
                           capture_output=True, text=True)
 
 
-def test_case_passes_at_both_ci_corners(tmp_path):
-    done = study_of(CASE, tmp_path / "study.json")
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert done.stdout.splitlines()[-1].startswith(hold_study.PASSES)
+def case_copy(tmp_path):
+    """The small case in tmp_path/block, each variant with the digests of the project's inputs as they are."""
+    block = tmp_path / "block"
+    shutil.copytree(CASE, block)
+    for variant in hold_study.VARIANTS:
+        hold_study.digests.write(ROOT, block / variant)
+    return block
+
+
+def test_case_holds_at_both_ci_corners(tmp_path):
+    """The case's phase step is a chain of its own, not jd_ph4gen_1's d, for which the fix is sized, so
+    its fix holds but breaks the study's bounds, and only those."""
+    done = study_of(case_copy(tmp_path), tmp_path / "study.json")
+    failing = [line for line in done.stdout.splitlines() if line.startswith(hold_study.FAILS)]
+    assert failing and all("(project:hold:hold_case:" in line for line in failing), done.stdout
     found = json.loads((tmp_path / "study.json").read_text())
-    assert found["passed"]
+    assert found["status"] == FAILED
+    assert set(found["mismatch"]) == {TYPICAL, SLOW}
     for corner in (TYPICAL, SLOW):
         bare, fixed = found["results"]["bare"][corner], found["results"]["fixed"][corner]
         assert bare["violating_endpoints"] == 1 and fixed["violating_endpoints"] == 0
         assert (tmp_path / "study" / f"fixed_{corner}.log").is_file()
         assert fixed["direct_paths"][0]["fix_cells"] == ["jd_holdfix_1"]
-    assert 260 < found["results"]["bare"][TYPICAL]["phase_step_ps"]["greatest"] < 290
+    steps = found["results"]["bare"][TYPICAL]["phase_step_ps"]
+    assert list(steps) == ["clk to clkdly_2/X"] and 260 < steps["clk to clkdly_2/X"]["greatest"] < 290
 
 
 def test_missing_block_fails_naming_variant_and_corner(tmp_path):
@@ -307,8 +435,16 @@ def test_missing_block_fails_naming_variant_and_corner(tmp_path):
     assert f"{hold_study.FAILS}: fixed at {SLOW}: no file" in done.stdout
 
 
+def test_case_without_its_digests_fails(tmp_path):
+    block = case_copy(tmp_path)
+    (block / "bare" / hold_study.digests.LIST).unlink()
+    done = study_of(block, tmp_path / "study.json")
+    assert done.returncode == 1
+    assert f"{hold_study.FAILS}: bare: {block / 'bare' / hold_study.digests.LIST} is missing" in done.stdout
+
+
 def test_missing_spef_fails(tmp_path):
-    shutil.copytree(CASE, tmp_path / "block")
+    case_copy(tmp_path)
     (tmp_path / "block/fixed/6_final.spef").unlink()
     done = study_of(tmp_path / "block", tmp_path / "study.json")
     assert done.returncode == 1
@@ -316,13 +452,13 @@ def test_missing_spef_fails(tmp_path):
 
 
 def test_corner_without_kit_liberty_fails(tmp_path):
-    done = study_of(CASE, tmp_path / "study.json", "--corners", TYPICAL, "sf_1p20V_25C")
+    done = study_of(case_copy(tmp_path), tmp_path / "study.json", "--corners", TYPICAL, "sf_1p20V_25C")
     assert done.returncode == 1
     assert f"{hold_study.FAILS}: bare at sf_1p20V_25C: no file" in done.stdout
 
 
 def test_cell_without_liberty_fails_in_sta(tmp_path):
-    shutil.copytree(CASE, tmp_path / "block")
+    case_copy(tmp_path)
     netlist = tmp_path / "block/bare/6_final.v"
     netlist.write_text(netlist.read_text().replace("jd_dly2_1       long_dly", "jd_nocell_1     long_dly"))
     done = study_of(tmp_path / "block", tmp_path / "study.json")

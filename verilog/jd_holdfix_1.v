@@ -11,7 +11,7 @@ module jd_holdfix_1 (X, A);
 
 	// Timing
 	specify
-		(A => X) = (0.104, 0.105);
+		(A => X) = (0.126, 0.133);
 	endspecify
 
 endmodule
