@@ -366,22 +366,22 @@ A fresh review of jd_holdfix_1 and its sizing (finding H1) found the cases below
      - At the fast corner the flip-flop's clock-to-Q less hold scales by 0.654 and every jd chain by 0.68 to 0.76, so the fixed slack is +1.5 ps only if the chain of d scales as the fix does (0.686) and about -14 ps with jd_dly2_1's ratio.
      - high
      - The fast ratio of the chain of d is held at 0.69 or less, or the typical target is moved so that the fast corner stays at zero or more inside the typical cap.
-     - Pending (project:case:fast_corner_hold), with ``make corners`` and the hold study at fast.
+     - ``make corners`` runs the hold study at fast_1p32V_m40C. With the chain of d resized (3G4) and the fix resized for the four-group block (Q2), fixed holds there by 16.4 ps at least, past its margin of 13.3 ps (study at commit 7f73573).
    * - V4
      - At sf the flip-flop's hold time grows by about 13 ps in a transistor-level path bench, which OpenSTA cannot see, because the kit has no sf Liberty.
      - medium
      - The path bench of R3-2 reports sf and fs as shifts from typical, and the typical slack covers them.
-     - Pending (project:case:fast_corner_hold).
+     - Pending (project:case:fast_corner_hold): the bench is not built.
    * - V5
      - The band of d (260 to 275 ps, R2-3) is wider than the window of the fix (269.8 to 294.7 ps at the sizing point). At d = 260 ps the slack is 47% of the fix and the halved fix still passes at typical.
      - medium
      - One value of d with its tolerance, inside the window of the fix.
-     - Pending (project:case:fix_window_in_block).
+     - d is 247.1 ps at typical (3G4), and the fix is sized to it on the routed block with the mismatch margin (Q2). The cap of 35% stands open for six of eight paths (Q1).
    * - V6
      - Nothing tested the sizing, so a change of the first stage would go unseen until the block.
      - medium
      - A test of the window from both Liberty files.
-     - tests/test_liberty_figures.py holds the typical slack at d = 275 ps within 0 to 35% of the fix and below zero when halved, and the slow slack at zero or more for a chain ratio of 1.5.
+     - tests/test_liberty_figures.py holds the fix at the cell's own d from both Liberty files and the unfixed path below it; the window itself, the margin and the halved fix are judged by the hold study on the routed block (Q2).
    * - V7
      - Section 5 quotes jd_dly2_1's slow ratio at one point (1.40 at 0.1 ns and 6 fF); at the fix's own 30 ps and 5 fF it is 1.52 to 1.54. In the architecture d is a chain inside jd_ph4gen_1, not a string of library cells.
      - low
@@ -396,7 +396,7 @@ A fresh review of jd_holdfix_1 and its sizing (finding H1) found the cases below
 7. Review of the routed block
 =============================
 
-A fresh review of the first version of ph4bank and its hold study ran ``make``, ``make block``, the study and ``signoff run --only routed,faults`` on two cores, and tried the study on damaged inputs: SPEF files with nets removed, swapped and duplicated variants, a flip-flop without its clock, the other kit Liberty revision and a fast-corner Liberty. Block and study take about 2 min against the 10 min of the budget. The SPEF, variant and file checks held. The cases below were found. B1, B3, B8 and B10 are fixed, B5 is stated in the README, and the rest stand in signoff/pending.
+A fresh review of the first version of ph4bank and its hold study ran ``make``, ``make block``, the study and ``signoff run --only routed,faults`` on two cores, and tried the study on damaged inputs: SPEF files with nets removed, swapped and duplicated variants, a flip-flop without its clock, the other kit Liberty revision and a fast-corner Liberty. Block and study took about 2 min against the 10 min of the budget. The SPEF, variant and file checks held. The cases below were found. B5 is stated in the README, and the others are fixed, the last of them with the four-group block of section 12.
 
 .. list-table::
    :header-rows: 1
@@ -415,8 +415,8 @@ A fresh review of the first version of ph4bank and its hold study ran ``make``, 
    * - B2
      - The flow reads the platform's copy of the kit Liberty (revision 0.1.3) and the study the one under PDK_ROOT (0.1.4). Their flip-flop tables differ by up to 1.2 ps, and the step reads 231 to 233 ps against 236.5 to 237.4 ps.
      - medium
-     - Not fixed yet. The flow's Liberty is pointed at PDK_ROOT's, or each revision is recorded in the report.
-     - Pending (project:case:kit_liberty_revision).
+     - block/config.mk gives the flow the kit Liberty under PDK_ROOT, which the study reads, and the digests of the block's inputs include it.
+     - tests/test_block.py and the study refuse a block whose inputs, the kit Liberty among them, changed (B9).
    * - B3
      - The study read only lib/, so the fast corner could not be run from the repository. With a fast Liberty from ``make corners``, ``fixed`` holds by 7.2 ps (19% of a 37.9 ps fix) and ``bare`` misses by 41.1 ps.
      - medium
@@ -425,8 +425,8 @@ A fresh review of the first version of ph4bank and its hold study ran ``make``, 
    * - B4
      - The study holds ``fixed`` at zero slack with no margin for the mismatch of the chain of d, the fix (sigma 1.7 ps) and the flip-flop; the margin is 7.2 ps at fast and 12.6 ps at typical.
      - medium
-     - Not fixed yet. A hold uncertainty of the 3-sigma mismatch of chain and fix.
-     - Pending (project:case:hold_mismatch_margin).
+     - The study takes 30 fixed-seed samples of its own of both steps of the extracted jd_ph4gen_1 and of the extracted jd_holdfix_1 at each corner, and each fixed path must hold by three standard deviations of a step less the fix. The flip-flop is not sampled.
+     - tests/test_hold_study.py: a slack at and just under three standard deviations, in both orders of the corners; tests/test_hold_mismatch.py; the study at commit 7f73573 (Q2).
    * - B5
      - The resets are false paths. Without that, group B's removal check misses by 2 to 11 ps at typical and 191 ps at slow when rst_b_n follows clk by its input delay.
      - medium
@@ -435,13 +435,13 @@ A fresh review of the first version of ph4bank and its hold study ran ``make``, 
    * - B6
      - Group A is clocked from tree buffers (33 ps edge) and group B from jd_dly2_1 driving four pins (69 ps), unlike the like phase outputs of jd_ph4gen_1. That gap, not the cells, brings clock-to-Q less hold down to 189 ps and d down to 237 to 247 ps.
      - medium
-     - Not fixed yet. Group A gets a stand-in phase stage outside the tree, and d is built again at about 270 ps.
-     - Pending (project:case:fix_window_in_block).
+     - Both groups are clocked by phase stages of jd_ph4gen_1, and d is 247.1 ps at typical (3G4).
+     - The hold study at commit 7f73573.
    * - B7
      - The master count checks masters, not connectivity: a kit buffer on the step chain, a D pin wired past its fix or a flip-flop on the wrong clock keeps the counts.
      - low
-     - Not fixed yet. Each instance's pin-to-net map is compared with the RTL.
-     - Pending (project:case:block_connectivity).
+     - tests/test_block.py compares the set of instance pins and ports of every RTL net, assigns followed, with the nets of the final database.
+     - tests/test_block.py: both routed variants, and made-up databases with a D pin wired past its fix, a flip-flop on the wrong phase, a buffer on a phase net and two nets joined.
    * - B8
      - The fault's phrase "hold study fails" matched any failure of the study, such as a missing file.
      - low
@@ -450,8 +450,8 @@ A fresh review of the first version of ph4bank and its hold study ran ``make``, 
    * - B9
      - The study and the master count accept a block older than its RTL, configuration, LEF and Liberty.
      - low
-     - Not fixed yet. ``make block`` records a hash of its inputs, and the study compares it.
-     - Pending (project:case:stale_block).
+     - ``make block`` writes the SHA-256 digests of its inputs (block/digests.py), and the study and the master count refuse a variant whose inputs changed, appeared or went away.
+     - tests/test_block.py touches the RTL of a copy and expects the refusal from both, and refuses a new LEF, a removed hook and a garbled or missing list.
    * - B10
      - The cap of 35% of the fix (DR6) was not checked; any positive slack passed.
      - low
@@ -461,7 +461,7 @@ A fresh review of the first version of ph4bank and its hold study ran ``make``, 
      - The architecture's block has 32 flip-flops in four groups on the phases of jd_ph4gen_1, which this first version cannot have, and no pending row said so.
      - low
      - The four-group block follows jd_ph4gen_1.
-     - Pending (project:block:ph4bank_four_groups).
+     - ph4bank at commit 7f73573 (section 12).
 
 
 8. Primitives at the kit's density
@@ -807,3 +807,45 @@ The architecture's third review measured jd_ph4gen_1, the redrawn primitives and
      - low
      - The pairs after PH3 take d from the rise of PH3 to the rise of PH4.
      - tests/test_ph4gen_bench.py, a case where only that d binds; benches/ph4gen_second.py at commit 7b8d05f: within 3.87 ps at typical and 0.02 ps at slow, against 5 ps.
+
+
+12. The four-group block
+========================
+
+ph4bank was built again with 32 flip-flops in four groups on PH1 to PH4, and its hold study took the margin of mismatch from samples of its own, the duty of the clock at jd_ph4gen_1 and setup. The cases below came up on the way. Q2 and Q3 are fixed, and Q1 and Q4 stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - The step from PH3 to PH4 differs from the step from PH1 to PH2, in the cell's Liberty (227.6 against 247.1 ps at typical, 149.2 against 165.4 ps at fast, 383.9 against 378.2 ps at slow) and in the block, because the chain of d passes the two edges of CLK at different speeds. One jd_holdfix cell sized for the PH1 to PH2 paths leaves the PH3 to PH4 paths 63% to 65% of their fix where they bind, and no size keeps both pairs within the margin and the cap.
+     - medium
+     - None in this issue. The chain of d needs its rising and falling delays matched at every corner, which means a new size of jd_ph4gen_1 and its specification runs. The fix is sized for the pair that needs the most, so every path holds by its margin.
+     - Pending (project:case:ph4_step_asymmetry and the rows project:hold:ph4bank:cap); the study at commit 7f73573.
+   * - Q2
+     - The study's own mismatch samples give three standard deviations of d less the fix of 15.8 ps at typical, 29.3 ps at slow and 10.3 ps at fast, and with the fix of 60 ps the block held by 3.5 ps at typical and missed hold by 1.8 ps at fast.
+     - high
+     - The first stage of jd_holdfix_1 is narrower and longer (nmos 0.15 um, pmos 0.45 um, l 0.19 um), which brings the fix in the block to 84 to 95 ps at typical and 55 to 62 ps at fast, under 2 fF of input, with a spread of 5% over temperature. The sizes came from a sweep of 254 stand-ins of the extracted cell in a path bench between two extracted sg13g2_dfrbpq_1, outside the repository.
+     - The study at commit 7f73573: fixed holds by 30.7, 62.2 and 16.4 ps at typical, slow and fast against margins of 20.2, 36.6 and 13.3 ps. The slower first stage takes the output slew 19% past the kit's _1 gate (project:case:holdfix_output_slew, a listed miss in tests/test_liberty_figures.py).
+   * - Q3
+     - The study split the flip-flops into two groups at the middle of their clock arrivals, which cannot tell four groups apart, since PH3 and PH4 arrive half a period later.
+     - medium
+     - The study groups flip-flops by the pin that drives their clock net, and a direct path runs between two such groups.
+     - tests/test_hold_study.py: flip-flops on one clock leave no direct path; the study reports the steps per pair of groups.
+   * - Q4
+     - The hand figure of a direct path from the Liberty tables at the loads that OpenSTA reports lies up to 0.97 ps under OpenSTA on the SPEF, because OpenSTA drives each phase net at its effective capacitance.
+     - low
+     - None. The hand figure stays within the 1 ps of the check, and on pin loads the two agree within 0.001 ps.
+     - tests/test_hand_path.py at both CI corners in both variants.
+   * - Q5
+     - The study cannot see where a path binds when the corner that binds is not run: CI runs typ and slow, while every direct path binds at fast.
+     - low
+     - ``make corners`` runs the study at fast, and the open rows of the cap name the figures at fast; CI judges the cap at the corners that it runs.
+     - ``make corners``; the rows project:hold:ph4bank:cap in signoff/pending.
+

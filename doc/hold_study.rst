@@ -5,14 +5,14 @@ ph4bank hold study
 1. Study
 ========
 
-The block ph4bank clocks its group A flip-flops from PH1 and its group B flip-flops from PH2 of a jd_ph4gen_1 on the clock input, so group B sees the clock later by the phase step d. A direct path from group A to group B must then hold against d. The block is built in two variants. ``bare`` has direct wires on those paths and must miss hold at every corner that is run. ``fixed`` has a jd_holdfix cell on each direct path and must hold at every corner that is run.
+The block ph4bank clocks four groups of eight flip-flops from PH1 to PH4 of a jd_ph4gen_1 on the clock input. Group B follows group A and group D follows group C by the phase step d, so a direct path from group A to group B or from group C to group D must hold against d. The block is built in two variants. ``bare`` has direct wires on those paths and must miss hold at every corner that is run. ``fixed`` has a jd_holdfix_1 on each direct path and must hold at every corner that is run, with a slack of at least three standard deviations of the mismatch of d less the fix, and at most 35% of the fix at the corner where the path binds.
 
-The study times both variants with OpenSTA on the routed netlist and its extracted parasitics. Clocks are set to propagated by the study itself, because ideal clocks hide d and both variants would pass. The committed jigdelay Liberty is read, not the one just built, so the fault holdfix_halved (section 4) acts on what the study reads.
+The study times both variants with OpenSTA on the routed netlist and its extracted parasitics. Clocks are set to propagated by the study itself, because ideal clocks hide d and both variants would pass. The committed jigdelay Liberty is read, not the one just built, so the fault holdfix_halved (section 5) acts on what the study reads. The flow reads the same revision of the kit Liberty, the one under PDK_ROOT (block/config.mk).
 
 2. Running the study
 ====================
 
-``python3 block/hold_study.py`` runs one OpenSTA process (block/hold_study.tcl) for each variant and corner, two at a time, and reads every path relative to the project root. The corners are the CI corners, typ_1p20V_25C and slow_1p08V_125C, unless ``--corners`` names others. A corner needs Liberty from both the kit and the project, so sf and fs cannot be run. The inputs of one run are listed below.
+``python3 block/hold_study.py`` runs one OpenSTA process (block/hold_study.tcl) for each variant and corner, two at a time, and reads every path relative to the project root. The corners are the CI corners, typ_1p20V_25C and slow_1p08V_125C, unless ``--corners`` names others. A corner needs Liberty from both the kit and the project, so sf and fs cannot be run. ``--liberty build/lib`` takes the jigdelay Liberty that ``make corners`` writes, and ``make corners`` runs the study so at fast_1p32V_m40C. The inputs of one run are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -25,10 +25,14 @@ The study times both variants with OpenSTA on the routed netlist and its extract
      - build/block/VARIANT/6_final.spef
    * - Constraints
      - build/block/VARIANT/6_final.sdc
+   * - Digests of the block's inputs
+     - build/block/VARIANT/inputs.sha256
    * - Kit Liberty
      - $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_CORNER.lib
    * - jigdelay Liberty
      - lib/jigdelay_CORNER.lib
+   * - Extracted netlists of jd_ph4gen_1 and jd_holdfix_1, for the mismatch samples
+     - build/extracted/CELL.spice
 
 Each run writes its log to build/block/hold_study/VARIANT_CORNER.log, and the study writes the figures below to build/block/hold_study.json for each variant and corner.
 
@@ -41,25 +45,31 @@ Each run writes its log to build/block/hold_study/VARIANT_CORNER.log, and the st
      - least slack of the flip-flop hold checks
    * - violating_endpoints
      - flip-flop hold checks with a negative slack
+   * - setup
+     - count, violations and worst slack of the flip-flop setup checks at the block's period
    * - phase_step_ps
-     - late clock arrival at the capture flip-flop less the early arrival at the launch flip-flop, least and greatest over the direct paths
+     - for each pair of clock groups, late clock arrival at the capture flip-flop less the early arrival at the launch flip-flop, least and greatest over the direct paths
    * - clock_arrival_ps
-     - least and greatest clock arrival at the flip-flops of group A and of group B
+     - least and greatest clock arrival at the flip-flops of each clock group
+   * - clock_duty
+     - rise, fall and duty cycle of the clock at the CLK pin of each jd_ph4gen_1
    * - direct_paths
-     - for each direct path, its slack, phase step, fix cells and fix delay, the slack as a share of the fix delay, and the slack less half the fix delay
+     - for each direct path, its slack, clock groups, phase step, fix cells and fix delay, the slack as a share of the fix delay, and the slack less half the fix delay
    * - other_checks
-     - removal and output hold checks, which judge nothing
+     - removal, recovery and the checks at ports, which judge nothing
 
-The flip-flops are split into the two groups at the middle of their late clock arrivals. A direct path is a hold path from a group A flip-flop to a group B flip-flop with no cell on it other than jd_holdfix cells.
+A clock group is the set of flip-flops whose clock nets one pin drives, such as phase_gen/PH2. A direct path is a hold path between flip-flops of two clock groups with no cell on it other than jd_holdfix cells.
 
-The study passes when ``bare`` has at least one violating endpoint and ``fixed`` has none, at every corner that it runs, and its direct paths keep to three rules: every run times the same number of them, each one violates in ``bare``, and each one in ``fixed`` passes a hold fix that leaves at most 35% of its delay as slack at the corner where the path binds, where its slack is least. Every flip-flop of the netlist must have a clock arrival, so that one that lost its clock is not left untimed. Every other outcome prints one line for each cause, starting with "hold study fails", and exits with 1; a violation in ``fixed`` is named with the words "violating hold endpoints", which the fault holdfix_halved looks for. A missing file, variant or corner, a failed OpenSTA run, a report line that cannot be read, a summary that disagrees with the listed endpoints, a driver without parasitics and a run without a direct path are all failures.
+The study takes its own 30 mismatch samples at each corner that it runs (block/hold_mismatch.py). One deck holds the extracted jd_ph4gen_1, its phases at 42 fF and its clock at the block's period of 1.5 ns, and one jd_holdfix_1 with a 0.1 ns input edge and 6 fF, on the kit's mismatch models, with seeds 20261201 to 20261230 at every corner and one ngspice thread per run. Each sample gives both steps of the cell (PH1 to PH2 and PH3 to PH4) and both edges of the fix, and the margin is three times the largest standard deviation of a step less a fix edge. The samples of a corner are kept in build/block/hold_mismatch with the digest of the deck, the sampler and the netlists, and run again only when that digest changes. Two workers take about 40 s for both CI corners.
 
-``--liberty build/lib`` times the block with the Liberty that ``make corners`` writes, so the fast corner can be run as ``python3 block/hold_study.py --liberty build/lib --corners fast_1p32V_m40C``.
+The study passes when ``bare`` has at least one violating endpoint and ``fixed`` has none, at every corner that it runs, and when its direct paths keep to these rules: every run times the same number of them, each one violates in ``bare``, each one in ``fixed`` holds by the margin of its corner, and each one in ``fixed`` passes a hold fix that leaves at most 35% of its delay as slack at the corner where its slack is least. The clock at each jd_ph4gen_1 must have a duty cycle of 49% to 51%, and no flip-flop may miss setup. Every flip-flop of the netlist must have a clock arrival and every jd_ph4gen_1 a clock duty, so that neither is left untimed. A variant older than its inputs is refused, as are a missing file, variant or corner, a failed OpenSTA or ngspice run, a report line that cannot be read, a summary that disagrees with the listed endpoints, a driver without parasitics and a run without a direct path. Every failure prints one line starting with "hold study fails", and the study exits with 1. A violation in ``fixed`` is named with the words "violating hold endpoints", which the fault holdfix_halved looks for.
+
+A break of the margin or of the cap is named by a key such as project:hold:ph4bank:cap:fast_1p32V_m40C:bank_b_1/D. A row of signoff/pending whose key matches it, with * allowed, lists it as open: the study prints it with "hold study open" and exits with 0. A listed row of a corner that was run, under which nothing breaks, fails the study, so that a row outlives no miss.
 
 3. Last run
 ===========
 
-The figures below come from ``make`` and ``python3 block/hold_study.py`` at commit d173f1d on 2026-12-20 (build/block/hold_study.json), with OpenSTA 3.1.0, the kit's Liberty under PDK_ROOT and the committed lib/, with the resized jd_ph4gen_1 driving both groups. Each variant has eight flip-flops in each group and four direct paths. The fix delay and the slack less half of it are those of the worst direct path.
+The figures below come from ``make``, ``python3 block/hold_study.py`` and ``python3 block/hold_study.py --liberty build/lib --corners typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C`` at commit 7f73573 on 2026-12-20, with OpenSTA 3.1.0, the kit's Liberty under PDK_ROOT and the committed lib/ (build/lib for fast_1p32V_m40C). Each variant has eight flip-flops in each group and eight direct paths.
 
 .. list-table::
    :header-rows: 1
@@ -68,74 +78,98 @@ The figures below come from ``make`` and ``python3 block/hold_study.py`` at comm
      - Corner
      - Worst hold slack (ps)
      - Violating endpoints
-     - Phase step (ps)
+     - Three standard deviations (ps)
      - Fix delay (ps)
-     - Slack less half the fix (ps)
+     - Worst setup slack (ps)
    * - bare
      - typ_1p20V_25C
-     - -59.2
-     - 4
-     - 254.8 to 256.3
-     -
-     -
+     - -60.9
+     - 8
+     - 20.2
+     - -
+     - 510.5
    * - bare
      - slow_1p08V_125C
-     - -79.5
-     - 4
-     - 386.4 to 387.9
-     -
-     -
+     - -100.0
+     - 8
+     - 36.6
+     - -
+     - 534.8
+   * - bare
+     - fast_1p32V_m40C
+     - -42.7
+     - 8
+     - 13.3
+     - -
+     - 487.5
    * - fixed
      - typ_1p20V_25C
-     - 9.0
+     - 30.7
      - 0
-     - 250.0 to 251.2
-     - 59.8
-     - -20.8
+     - 20.2
+     - 84.2 to 94.5
+     - 512.8
    * - fixed
      - slow_1p08V_125C
-     - 30.6
+     - 62.2
      - 0
-     - 379.5 to 380.7
-     - 95.9
-     - -17.3
+     - 36.6
+     - 132.2 to 148.5
+     - 538.6
+   * - fixed
+     - fast_1p32V_m40C
+     - 16.4
+     - 0
+     - 13.3
+     - 55.3 to 62.1
+     - 489.0
 
-The study passes on these variants. Each direct path binds at typ_1p20V_25C, where the shares of the fix are 15% to 32%, under the 35% cap. At slow_1p08V_125C the shares are 32% to 48%, because the chain of d now slows by 1.53 from typical to slow and the fix by 1.60, and the cap is taken where the path binds, as Section 10 of the architecture states. With holdfix_halved applied to a copy of the committed Liberty, ``fixed`` has four violating endpoints at each corner, worst -20.7 ps at typ_1p20V_25C and -17.2 ps at slow_1p08V_125C, and the study fails (``signoff run --only faults`` at commit 38fc7b5). The phase step in the block lies 2.9 to 4.1 ps above the cell's own d in its Liberty (247.1 ps at typical) in ``fixed`` and 7.7 to 9.2 ps above it in ``bare``, and 1.3 to 2.5 ps above it (378.2 ps) at slow in ``fixed``.
-
-4. Hand check
-=============
-
-The study is checked without the block on its own small netlist, module hold_case in tests/cases/hold_study. Each variant has one direct path from launch_0 to capture_0 and one longer path through jd_dly2_1. The capture clock passes two jd_dly2_1 and one sg13g2_buf_1. The same run with a lumped 1 to 3 fF on each net gives the figures below (commit d435d84).
+The clock at phase_gen/CLK has a duty of 50.0% at every corner, because no tree buffer stands ahead of it. The mismatch samples give the figures below, each a mean and a standard deviation over 30 samples.
 
 .. list-table::
    :header-rows: 1
 
-   * - Variant
-     - Corner
-     - Worst hold slack (ps)
-     - Phase step (ps)
-   * - bare
-     - typ_1p20V_25C
-     - -48.3
-     - 277.2
-   * - bare
-     - slow_1p08V_125C
-     - -81.9
-     - 419.5
-   * - fixed
-     - typ_1p20V_25C
-     - 10.4
-     - 277.2
-   * - fixed
-     - slow_1p08V_125C
-     - 12.4
-     - 419.5
+   * - Corner
+     - PH1 to PH2 (ps)
+     - PH3 to PH4 (ps)
+     - Fix, rising output (ps)
+     - Fix, falling output (ps)
+     - Largest standard deviation of a step less the fix (ps)
+   * - typ_1p20V_25C
+     - 240.2, 4.65
+     - 227.2, 5.35
+     - 127.5, 4.33
+     - 134.5, 2.39
+     - 6.74
+   * - slow_1p08V_125C
+     - 366.1, 8.29
+     - 381.8, 9.99
+     - 191.7, 7.42
+     - 187.5, 4.01
+     - 12.19
+   * - fast_1p32V_m40C
+     - 161.6, 2.78
+     - 149.1, 3.19
+     - 90.3, 3.19
+     - 100.4, 1.62
+     - 4.42
 
-tests/test_hold_study.py computes the slack of the direct path from the Liberty tables on pin loads only, without OpenSTA. At typ_1p20V_25C the capture clock arrives after 115.7 + 79.2 + 67.7 = 262.6 ps with a 36.2 ps edge. The falling edge binds. In ``bare``, clock to Q is 194.0 ps and the hold time is -29.7 ps, so the slack is 194.0 - 262.6 + 29.7 = -38.9 ps, while the rising edge gives -9.9 ps. In ``fixed``, clock to Q is 195.0 ps, jd_holdfix_1 adds 56.8 ps and the hold time is -30.3 ps, so the slack is 19.5 ps. OpenSTA agrees within 0.001 ps in both variants at both CI corners, and the test holds it within 0.1 ps.
+The standard deviation of d at typical, 4.65 ps, agrees with the 4.5 ps of the mismatch samples of the ph4gen bench in ``signoff run`` at commit 38fc7b5, a second simulation at a 1.2 ns period.
+
+Every direct path binds at fast_1p32V_m40C and holds there by its margin of 13.3 ps. The fix is sized for the PH1 to PH2 paths, which keep 16.4 to 22.3 ps at fast, 29% to 38% of their fix, so bank_b_1 and bank_b_2 pass the cap of 35%. A smaller fix would leave bank_b_3 under its margin, because the wiring of the eight paths moves their slacks by 6 ps against a window of 7 ps. The PH3 to PH4 paths keep 37.1 to 39.2 ps at fast, 63% to 65% of their fix, because their step is 16 ps shorter there. No jd_holdfix cell meets both bounds on both pairs, and the breaks of the cap stand as open rows in signoff/pending (project:hold:ph4bank:cap). CI runs typ and slow alone, where the paths bind at typical with 36% to 67% of their fix, and the same rows cover them.
+
+With holdfix_halved applied to a copy of the committed Liberty, ``fixed`` has four violating endpoints at each CI corner, worst -12.0 ps at typ_1p20V_25C and -4.3 ps at slow_1p08V_125C, and the study fails (the study on the halved Liberty at commit 7f73573).
+
+4. Hand checks
+==============
+
+The study is checked without the block on its own small netlist, module hold_case in tests/cases/hold_study. Each variant has one direct path from launch_0 to capture_0 and one longer path through jd_dly2_1. The capture clock passes two jd_dly2_1 and one sg13g2_buf_1. tests/test_hold_study.py computes the slack of the direct path from the Liberty tables on pin loads only, without OpenSTA, and holds OpenSTA's within 0.1 ps. At typ_1p20V_25C the capture clock arrives after 265.4 ps, and the slack is -41.8 ps in ``bare`` and 43.7 ps in ``fixed`` (commit 7f73573). The case's step is its own, not d, so its fix breaks the study's bounds and the test expects only those breaks.
+
+On the routed block, block/hand_path.py recomputes the worst direct path of each variant from the Liberty tables at the slews and loads that OpenSTA reports for each point (block/hand_path.tcl), with the wire delays as OpenSTA gives them. tests/test_hand_path.py holds the hand figure within 1 ps of OpenSTA on the SPEF at both CI corners. On the SPEF the hand figure lies 0.97 ps under OpenSTA in ``bare`` at typical and 0.48 to 0.97 ps under it elsewhere, because OpenSTA drives each phase net at its effective capacitance (34.5 fF of 36.8 fF on PH2 at typical) and the hand figure at the whole load. On pin loads the two agree within 0.001 ps.
 
 5. Fault holdfix_halved
 =======================
 
 tests/faults/holdfix_halved.py halves every cell_rise and cell_fall value of each jd_holdfix cell in every committed Liberty, lib/jigdelay_*.lib, of the copy that signoff makes. It fails when no Liberty is found or one lacks jd_holdfix_1. The study of that copy must then fail on ``fixed``.
 
-The clock of group B must contain no jd_holdfix cell. The fault would shorten d by as much as the fix, and ``fixed`` would still hold.
+The clock of a capture group must contain no jd_holdfix cell. The fault would shorten d by as much as the fix, and ``fixed`` would still hold.

@@ -22,13 +22,14 @@ PHASES = ("PH1", "PH2", "PH3", "PH4")
 SLEW_NS, LOAD_PF = 0.1, 0.042
 
 # The band of d at typical, from two bounds of the architecture's Section 5 with
-# the measured figures. The least clock-to-Q less hold of a direct path of
-# ph4bank is 195.0 ps and jd_holdfix_1 gives 60.3 ps there (hold study at
-# commit 81b2204), so a fixed path keeps at most 35% of the fix as slack where
-# it binds for d of 234 ps and more. The slow overlap keeps 100 ps past the
-# budget's 91 ps of losses while d at slow is at most 409 ps, which is 267 ps
-# at typical at the measured slow ratio of 1.53. The third bound, the mismatch
-# margin of the hold fix, is the block's (project:case:hold_mismatch_margin).
+# the measured figures. With the least clock-to-Q less hold of a direct path of
+# ph4bank, 195.0 ps, and the fix of 60.3 ps that jd_holdfix_1 gave before its
+# resize (hold study at commit 81b2204), a fixed path keeps at most 35% of the
+# fix as slack where it binds for d of 234 ps and more. The slow overlap keeps
+# 100 ps past the budget's 91 ps of losses while d at slow is at most 409 ps,
+# which is 267 ps at typical at the measured slow ratio of 1.53. The third
+# bound, the mismatch margin, and the cap with today's fix are judged by the
+# hold study on the routed block.
 D_BAND_PS = (234.0, 267.0)
 SLOW_RATIO = (1.49, 1.57)
 

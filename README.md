@@ -93,30 +93,30 @@ All primitives are l 0.13 um except the stack of three in the chain of d of jd_p
 
 The cells and their state are listed in signoff/pending and in the design review (doc/design_review.rst). Layouts are written to build/gds and are never committed. The CDL schematics in cells/ are written from the circuit, and the LEF in lef/ comes from the LEF writer.
 
-The table below compares each built cell with the kit's nearest delay gate and its smallest buffer, as a timing tool sees them. Every figure is read from the typical Liberty of each library (lib/jigdelay_typ_1p20V_25C.lib and the kit's sg13g2_stdcell_typ_1p20V_25C.lib) at an input slew of 0.1 ns. Delay and energy (rise plus fall) are taken at a load of 6 fF, and the output slew at the inputs of four sg13g2_inv_1 (11.5 fF). The jigdelay figures come from the Liberty that `make` writes at commit b7fea8c, and the spreads from `signoff run` at commit f954324.
+The table below compares each built cell with the kit's nearest delay gate and its smallest buffer, as a timing tool sees them. Every figure is read from the typical Liberty of each library (lib/jigdelay_typ_1p20V_25C.lib and the kit's sg13g2_stdcell_typ_1p20V_25C.lib) at an input slew of 0.1 ns. Delay and energy (rise plus fall) are taken at a load of 6 fF, and the output slew at the inputs of four sg13g2_inv_1 (11.5 fF). The jigdelay figures come from the Liberty that `make` writes at commit b7fea8c, those of jd_holdfix_1 at commit 7f73573, and the spreads from `signoff run` at commit f954324 (jd_holdfix_1 at commit 7f73573).
 
 | Figure | jd_dly2_1 | jd_holdfix_1 | sg13g2_dlygate4sd1_1 | sg13g2_buf_1 |
 |---|---|---|---|---|
 | Width, area | 5 sites, 9.072 um2 | 5 sites, 9.072 um2 | 8 sites, 14.515 um2 | 4 sites, 7.258 um2 |
-| Delay rise / fall | 122 / 122 ps | 104 / 105 ps | 165 / 188 ps | 99 / 99 ps |
-| Output slew rise / fall | 58 / 48 ps | 57 / 46 ps | 58 / 44 ps | 59 / 47 ps |
-| Input capacitance | 4.5 fF | 1.8 fF | 1.5 fF | 2.3 fF |
-| Energy per cycle | 11.4 fJ | 9.8 fJ | 24.3 fJ | 11.0 fJ |
-| Leakage, mean of states | 103 pW | 85 pW | 187 pW | 110 pW |
+| Delay rise / fall | 122 / 122 ps | 126 / 133 ps | 165 / 188 ps | 99 / 99 ps |
+| Output slew rise / fall | 58 / 48 ps | 62 / 53 ps | 58 / 44 ps | 59 / 47 ps |
+| Input capacitance | 4.5 fF | 1.7 fF | 1.5 fF | 2.3 fF |
+| Energy per cycle | 11.4 fJ | 9.6 fJ | 24.3 fJ | 11.0 fJ |
+| Leakage, mean of states | 103 pW | 76 pW | 187 pW | 110 pW |
 | Delay spread, -40 C to 125 C | 1.3% | 2.8% | | |
 
 The drive suffix follows the kit, so the output stage of a cell named _1 has the devices of sg13g2_inv_1 (nmos 0.74 um, pmos 1.12 um). In jd_dly2_1 this stage is driven by a stack of two with nmos 0.60 um and pmos 1.10 um, all at l 0.13 um. A weaker first stage would slow the edge at the output stage's gate and take the output slew more than 10% past the kit gate's, so jd_dly2_1 is a buffer whose delay hardly moves with temperature, 23 ps slower than sg13g2_buf_1, rather than a long delay gate. Its delay is below the 150 ps target, and its input capacitance is three times the kit gate's. The LEF gives each signal pin the gate area (ANTENNAGATEAREA) and the diffusion area (ANTENNADIFFAREA) that its net reaches in the layout, as the kit's LEF does.
 
-benches/delay_corners.sh measures a cell on the netlist that `signoff extract` writes, hooked up by the port names of its subcircuit, so kit cells (ports X A VDD VSS) and jd cells (A X VDD VSS) need no wrapper. The input edge is a ramp of 0.1 ns from 20% to 80%, and the load is a capacitance or a number of sg13g2_inv_1 inputs (`--load 6f`, `--load 4inv`). It prints the delays at 50%, the output slews from 10% to 90% and the energy drawn from VDD over one rising and one falling edge, the load's C V2 included. The table below is one run of it at the typical corner (1.20 V, 25 C) on the netlists that `signoff extract` wrote at commit 01ca4f4.
+benches/delay_corners.sh measures a cell on the netlist that `signoff extract` writes, hooked up by the port names of its subcircuit, so kit cells (ports X A VDD VSS) and jd cells (A X VDD VSS) need no wrapper. The input edge is a ramp of 0.1 ns from 20% to 80%, and the load is a capacitance or a number of sg13g2_inv_1 inputs (`--load 6f`, `--load 4inv`). It prints the delays at 50%, the output slews from 10% to 90% and the energy drawn from VDD over one rising and one falling edge, the load's C V2 included. The table below is one run of it at the typical corner (1.20 V, 25 C) on the netlists that `signoff extract` wrote at commit 01ca4f4, and for jd_holdfix_1 at commit 7f73573.
 
 | Cell | Delay at 6 fF, rise / fall | Energy per cycle at 6 fF | Delay into four sg13g2_inv_1 | Output slew into four sg13g2_inv_1, 10% to 90% |
 |---|---|---|---|---|
 | jd_dly2_1 | 122.5 / 123.2 ps | 20.1 fJ | 136.8 / 134.9 ps | 113.9 / 91.3 ps |
-| jd_holdfix_1 | 104.2 / 106.1 ps | 18.5 fJ | 118.0 / 117.1 ps | 111.9 / 88.7 ps |
+| jd_holdfix_1 | 127.1 / 134.0 ps | 18.2 fJ | 142.2 / 146.7 ps | 119.6 / 98.6 ps |
 | sg13g2_dlygate4sd1_1 | 163.3 / 184.3 ps | 33.7 fJ | 177.2 / 194.7 ps | 112.4 / 85.0 ps |
 | sg13g2_buf_1 | 94.6 / 95.9 ps | 19.8 fJ | 108.2 / 106.5 ps | 111.1 / 86.7 ps |
 
-jd_holdfix_1 is the hold-fix buffer of the routed block. Its delay is set by the hold need of a path between flip-flops clocked a phase step apart (doc/design_review.rst, section 5): about 70 ps at the block's own input slew of 30 ps and load of 5 fF, under 2 fF of input capacitance. Its first stage is a single small inverter (nmos 0.35 um, pmos 0.55 um), not a stack, because no stacked first stage under 2 fF reaches that delay with the output slew of the _1 drive (finding H1).
+jd_holdfix_1 is the hold-fix buffer of the routed block. Its delay is set by the hold need of a path between flip-flops clocked a phase step apart, with three standard deviations of mismatch, at the fast corner where those paths bind (section 6 and doc/hold_study.rst): 84 to 94 ps at typical and 55 to 62 ps at fast in ph4bank, under 2 fF of input capacitance. Its first stage is a single narrow inverter of longer gate (nmos 0.15 um, pmos 0.45 um, l 0.19 um), not a stack, because no stacked first stage under 2 fF reaches that delay with the drive of _1 (finding H1). The slow edge of that stage slows the edge of the output stage as well, so into four sg13g2_inv_1 the output falls in 53 ps against the 44 ps of sg13g2_dlygate4sd1_1, past the 10% of the drive rule (project:case:holdfix_output_slew).
 
 jd_pdly2b_1 passes A to X through one of four taps of a delay line, chosen by S1 and S0 (code = 2 S1 + S0), and the delay rises with the code. Eight inverters of nmos 0.93 um and pmos 1.24 um make the line, with tap k at the output of inverter 2k + 1 and the eighth loading tap 3 as the others are loaded. Two levels of jd_tgate select the tap, each select input is buffered by two small inverters that drive EN and EN_N, and the output stage has the devices of sg13g2_inv_1. Each first-level leg follows its tap, and the line hops over it on Metal2. Seven Metal2 tracks run along the cell, which its LEF gives as obstructions, and the pad of S1 reaches down to a grid row that the tracks above it leave clear. The cell is 47 sites wide (85.28 um2). S0 and S1 may change only while A is steady (project:case:select_change). The table below gives its figures from the typical Liberty that `make` writes at commit b7fea8c, at an input slew of 0.1 ns and a load of 6 fF. The input capacitance is 3.6 fF on A, 1.2 fF on S0 and 1.4 fF on S1, and the leakage 711 pW.
 
@@ -259,39 +259,43 @@ tests/cases/userblock is such a design, with the flow's defaults beyond its floo
 
 The design's own POST_FLOORPLAN_TCL (tests/cases/userblock/placement.tcl) fixes every jd instance across a TopMetal1 stripe of the power grid, in rows of both orientations, so the grid's via stacks land on the cells in every run, as a placer may put them in any design. jd_ph4gen_1 is placed with its former tie via to VDD under the stripe. `make test` then runs `signoff run signoff/userblock.toml --only routed`, the kit's DRC and LVS of the final layout, and fails on SIGNOFF FAIL. With the layout of jd_ph4gen_1 at commit 5187905 the same placement fails with three V1.b errors at (71.34, 71.69) under the stripe, and with the redrawn cell it passes (doc/design_review.rst, section 11).
 
-The block of section 6 reads the same include and adds settings that serve its hold study alone, which a design of one's own does not need: GPL_TIMING_DRIVEN = 0, SKIP_CTS_REPAIR_TIMING = 1 and SKIP_INCREMENTAL_REPAIR = 1 keep the resizer off the hold paths, which it would otherwise fix with kit buffers, DONT_BUFFER_PORTS = 1 keeps port buffers out of its master count, and MAKE_TRACKS and FASTROUTE_TCL set its routing grid and layer adjustment. Its clock and phase nets are left to the include.
+The block of section 6 reads the same include and adds settings that serve its hold study alone, which a design of one's own does not need: GPL_TIMING_DRIVEN = 0, SKIP_CTS_REPAIR_TIMING = 1 and SKIP_INCREMENTAL_REPAIR = 1 keep the resizer off the hold paths, which it would otherwise fix with kit buffers, DONT_BUFFER_PORTS = 1 keeps port buffers out of its master count, the kit Liberty of PDK_ROOT gives the flow the revision that the study reads, and MAKE_TRACKS and FASTROUTE_TCL set its routing grid and layer adjustment. Its clock and phase nets are left to the include.
 
 ## 6. Routed block
 
-ph4bank is a bank of 16 sg13g2_dfrbpq_1 flip-flops in two groups of eight, placed and routed by OpenROAD-flow-scripts on its ihp-sg13g2 platform with the jigdelay LEF, typical Liberty and GDS added. The port clk drives CLK of phase_gen, a jd_ph4gen_1, with no clock tree between them. Group A is clocked by PH1 on the net clk_a and group B by PH2 on the net clk_b, one phase step d later. PH3 and PH4 leave on the ports ph3 and ph4 until the bank has groups of its own on them (project:block:ph4bank_four_groups). Four direct paths run from group A to group B. The variant `bare` has a plain wire on each and `fixed` one jd_holdfix_1. Longer paths run through jd_pdly2b_1, whose select inputs come from group A, and through jd_dly2_1 between and within the groups, so `fixed` uses every row cell of the library. Both variants are built from block/ph4bank.v, where the macro PH4BANK_FIXED adds the hold fixes, and block/config.mk, which takes the variant in BLOCK_VARIANT.
+ph4bank is a bank of 32 sg13g2_dfrbpq_1 flip-flops in four groups of eight, placed and routed by OpenROAD-flow-scripts on its ihp-sg13g2 platform with the jigdelay LEF, typical Liberty and GDS added. The port clk drives CLK of phase_gen, a jd_ph4gen_1, with no clock tree between them. Group A is clocked by PH1 on the net clk_a, group B by PH2 on clk_b, group C by PH3 on clk_c and group D by PH4 on clk_d, so group B follows group A and group D follows group C by the phase step d. Four direct paths run from group A to group B and four from group C to group D. The variant `bare` has a plain wire on each and `fixed` one jd_holdfix_1. Longer paths run through a jd_pdly2b_1 in each pair, whose select inputs come from the launching group, and through jd_dly2_1 between and within the groups, so `fixed` uses every row cell of the library. Both variants are built from block/ph4bank.v, where the macro PH4BANK_FIXED adds the hold fixes, and block/config.mk, which takes the variant in BLOCK_VARIANT.
 
     make block      # both variants, part of make; FLOW_HOME must hold the flow of OpenROAD-flow-scripts
     make study      # the hold study of both variants at the CI corners, part of make test
+    make picture    # doc/ph4bank.png from the fixed variant
 
-The flow's own results lie under build/block/VARIANT/results/ihp-sg13g2/ph4bank/base, and its logs and reports beside them. `make block` builds each variant from scratch and copies 6_final.odb, 6_final.gds, 6_final.v, 6_final.sdc and 6_final.spef (OpenRCX with the platform's rules) into build/block/VARIANT. `signoff run` takes the routed check from the `fixed` variant.
+The flow's own results lie under build/block/VARIANT/results/ihp-sg13g2/ph4bank/base, and its logs and reports beside them. `make block` builds each variant from scratch, writes the SHA-256 digests of its inputs to build/block/VARIANT/inputs.sha256 (block/digests.py) and copies 6_final.odb, 6_final.gds, 6_final.v, 6_final.sdc and 6_final.spef (OpenRCX with the platform's rules) into build/block/VARIANT. The inputs are the RTL, block/config.mk and the block's Tcl and SDC, the include and its hooks, the jd CDL, LEF and Liberty, and the kit Liberty of the three Liberty corners. The hold study and tests/test_block.py refuse a variant whose inputs changed, appeared or went away since it was built. `signoff run` takes the routed check from the `fixed` variant.
+
+The picture below shows the placed `fixed` variant (block/picture.py on the database of commit 7f73573). Each group's flip-flops and the routed wires of its phase net share a colour, phase_gen is black and the other jd cells grey.
+
+![ph4bank, placed and routed](doc/ph4bank.png)
 
 The table below lists the ports. The clock and the delays are set in block/constraint.sdc.
 
 | Port | Direction | Use |
 |---|---|---|
 | clk | input | clock, period 1.5 ns |
-| rst_a_n, rst_b_n | input | resets of group A and group B, active low, false paths; release them only while clk is stopped, because group B's removal check fails by up to 191 ps at slow when rst_b_n follows clk by its 0.3 ns input delay |
+| rst_a_n to rst_d_n | input | resets of groups A to D, active low, false paths; release them only while clk is stopped, because the removal checks against the late phases fail at slow when a reset follows clk by its 0.3 ns input delay |
 | din[7:0] | input | D of bank_a_0 to bank_a_7, 0.3 ns input delay |
+| din[15:8] | input | D of bank_c_0 to bank_c_7, 0.3 ns input delay |
 | dout[7:0] | output | Q of bank_b_0 to bank_b_7, 0.3 ns output delay |
-| ph3, ph4 | output | PH3 and PH4 of phase_gen, untimed |
+| dout[15:8] | output | Q of bank_d_0 to bank_d_7, 0.3 ns output delay |
 
 The direct paths are listed below with the names that they keep in the final databases. In `bare` the net direct_N runs on to the D pin, so held_N does not exist. Each launching Q drives nothing else.
 
-| Path | Launch | Launch net | Hold fix in `fixed` | Net to D | Capture |
+| Paths | Launch | Launch nets | Hold fixes in `fixed` | Nets to D | Capture |
 |---|---|---|---|---|---|
-| 0 | bank_a_0/Q | direct_0 | hold_fix_0 | held_0 | bank_b_0/D |
-| 1 | bank_a_1/Q | direct_1 | hold_fix_1 | held_1 | bank_b_1/D |
-| 2 | bank_a_2/Q | direct_2 | hold_fix_2 | held_2 | bank_b_2/D |
-| 3 | bank_a_3/Q | direct_3 | hold_fix_3 | held_3 | bank_b_3/D |
+| 0 to 3 | bank_a_0 to bank_a_3 (PH1) | direct_0 to direct_3 | hold_fix_0 to hold_fix_3 | held_0 to held_3 | bank_b_0 to bank_b_3 (PH2) |
+| 4 to 7 | bank_c_0 to bank_c_3 (PH3) | direct_4 to direct_7 | hold_fix_4 to hold_fix_7 | held_4 to held_7 | bank_d_0 to bank_d_3 (PH4) |
 
-The clock and the phase nets are left to the include (section 5). Every flip-flop of the bank runs on a phase, so no register is clocked from clk directly, no clock tree is built, and phase_gen/CLK stays on the net of the port clk. The phase nets clk_a and clk_b are dont_touch from floorplan on, so they stay unbuffered. The flow's default tree would buffer the phase nets and balance the latencies, which erases most of the step (review case V2).
+The clock and the phase nets are left to the include (section 5). Every flip-flop of the bank runs on a phase, so no register is clocked from clk directly, no clock tree is built, and phase_gen/CLK stays on the net of the port clk, whose duty the study reads at the pin (50.0% at both corners). The phase nets are dont_touch from floorplan on, so they stay unbuffered. The flow's default tree would buffer the phase nets and balance the latencies, which erases most of the step (review case V2).
 
-The settings below keep the resizer off the hold paths in both variants. tests/test_block.py counts the masters of each final database against the RTL and checks that every jd instance is dont_touch and that the clock pins of both groups are driven by their phase of phase_gen.
+The settings below keep the resizer off the hold paths in both variants. tests/test_block.py counts the masters of each final database against the RTL, checks that every jd instance is dont_touch and that the clock pins of every group are driven by their phase of phase_gen, and compares the nets of every instance pin and port with those of the RTL, assigns followed, so a buffer on a net, a D pin wired past its fix or a flip-flop on the wrong phase fails.
 
 | Setting | Value |
 |---|---|
@@ -299,17 +303,29 @@ The settings below keep the resizer off the hold paths in both variants. tests/t
 | DONT_USE_CELLS | the platform's list and every jd cell |
 | GPL_TIMING_DRIVEN, SKIP_CTS_REPAIR_TIMING, SKIP_INCREMENTAL_REPAIR | 0, 1, 1 |
 | DONT_BUFFER_PORTS | 1 |
+| TYP_LIB_FILES, SLOW_LIB_FILES, FAST_LIB_FILES | the kit Liberty under PDK_ROOT (revision 0.1.4), which the study reads, in place of the platform's older copy (0.1.3) |
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 (no decap) |
 | MAKE_TRACKS | pitch 0.48 um in x and 0.42 um in y on Metal1 to Metal5 |
 | FASTROUTE_TCL | layer adjustment 0.3 |
 | IO_CONSTRAINTS | inputs on the left edge, outputs on the right |
 
-In the routed block the hold study (doc/hold_study.rst, `make` and `python3 block/hold_study.py` at commit d173f1d) gives a step of 250.0 to 251.2 ps in `fixed` and 254.8 to 256.3 ps in `bare` at typical, and 379.5 to 387.9 ps at slow, against the cell's own d of 247.1 ps and 378.2 ps in its Liberty. Clock-to-Q less hold, the bare slack plus the step, is 195.5 to 204.3 ps on the direct paths at typical, so jd_holdfix_1 fixes every direct path at both corners. Each path binds at typical, with a slack of 15% to 32% of its fix there, and no margin for mismatch yet: the typical mismatch samples of the ph4gen bench give d a standard deviation of 4.5 ps (project:case:fix_window_in_block). The table below gives the study's worst hold slack of each variant.
+The hold study (doc/hold_study.rst) times both variants with OpenSTA on their SPEF and takes three standard deviations of the mismatch of d less the fix from 30 fixed-seed samples of its own. The table below gives the phase step at the flip-flops beside the cell's own d for each pair in its Liberty at 0.1 ns and 42 fF, from `make`, the study at the CI corners and the study at fast_1p32V_m40C with the Liberty of `make corners`, at commit 7f73573. The step in the block is the late clock arrival at the capture flip-flop less the early one at the launching flip-flop.
 
-| Variant | typ_1p20V_25C | slow_1p08V_125C |
-|---|---|---|
-| `bare` | -59.2 ps, 4 endpoints violate | -79.5 ps, 4 endpoints violate |
-| `fixed` | +9.0 ps, 15% of the fix | +30.6 ps, 32% of the fix |
+| Corner | d of the cell, PH1 to PH2 / PH3 to PH4 | PH1 to PH2 in `bare` | PH1 to PH2 in `fixed` | PH3 to PH4 in `bare` | PH3 to PH4 in `fixed` |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 247.1 / 227.6 ps | 257.6 to 258.9 ps | 253.4 to 254.8 ps | 241.6 to 242.5 ps | 233.0 to 234.4 ps |
+| slow_1p08V_125C | 378.2 / 383.9 ps | 391.6 to 392.9 ps | 384.9 to 386.3 ps | 403.4 to 404.3 ps | 390.0 to 391.3 ps |
+| fast_1p32V_m40C | 165.4 / 149.2 ps | 173.3 to 174.7 ps | 170.6 to 172.1 ps | 160.2 to 161.2 ps | 154.4 to 155.9 ps |
+
+The step from PH3 to PH4 is shorter than the step from PH1 to PH2 by about 20 ps at typical and 16 ps at fast, and longer by about 5 ps at slow, because the chain of d passes the two edges of CLK at different speeds, as the cell's own Liberty shows (project:case:ph4_step_asymmetry). jd_holdfix_1 is sized for the PH1 to PH2 paths, which need the most fix, at the fast corner where every path binds. The table below gives the study's worst hold slack of each variant and the margin of three standard deviations.
+
+| Variant | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
+|---|---|---|---|
+| `bare` | -60.9 ps, 8 endpoints violate | -100.0 ps, 8 endpoints violate | -42.7 ps, 8 endpoints violate |
+| `fixed` | +30.7 ps | +62.2 ps | +16.4 ps |
+| three standard deviations | 20.2 ps | 36.6 ps | 13.3 ps |
+
+Every fixed path holds by its margin at every corner. The PH1 to PH2 paths keep 29% to 38% of their fix at fast, so two of four pass the cap of 35%, and the PH3 to PH4 paths keep 63% to 65%, because their step is shorter. Both are listed as open bounds of the study (project:hold:ph4bank:cap rows in signoff/pending). Setup holds at the block's period of 1.5 ns by 510 ps or more at every corner.
 
 ## 7. Upkeep
 
