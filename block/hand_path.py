@@ -183,25 +183,10 @@ SINGLE = ("begin", "endpoint", "spef", "hold_time", "arrival", "required", "slac
 
 def parse(text):
     """Points and figures of one hand_path.tcl report; refuses any line or count that does not fit."""
-    lines = [line.strip()[len("hand "):] for line in text.splitlines() if line.strip().startswith("hand ")]
-    errors = [line[len("error "):] for line in lines if line.startswith("error ")]
-    if errors:
-        raise HandError(f"sta stopped: {errors[0]}")
-    if not lines or lines[0] != "begin" or lines[-1] != "end":
-        raise HandError("report is not complete (no 'hand begin' to 'hand end')")
-
-    found = {kind: [] for kind in LINES}
-    for line in lines:
-        for kind, pattern in LINES.items():
-            match = pattern.fullmatch(line)
-            if match:
-                found[kind].append(match.groups())
-                break
-        else:
-            raise HandError(f"cannot read report line 'hand {line}'")
-    for kind in SINGLE:
-        if len(found[kind]) != 1:
-            raise HandError(f"report has {len(found[kind])} '{kind}' lines, not one")
+    try:
+        found = hold_study.report_lines(text, "hand", LINES, SINGLE)
+    except ValueError as error:
+        raise HandError(str(error)) from None
     if len(found["crpr"]) > 1:
         raise HandError(f"report has {len(found['crpr'])} 'crpr' lines")
 

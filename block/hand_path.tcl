@@ -2,20 +2,7 @@
 # hand_path.tcl          points of one endpoint's worst hold path
 # ==============================================================================
 
-proc hand_input {name} {
-    if {![info exists ::env($name)]} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc hand_file {name} {
-    set path [hand_input $name]
-    if {![file isfile $path]} {
-        error "$name: no file $path"
-    }
-    return $path
-}
+source [file join [file dirname [info script]] sta_inputs.tcl]
 
 # One row of report_checks with the fields cap and slew: a pin, with its load
 # where it drives a net, or a label such as "library hold time".
@@ -54,15 +41,15 @@ proc hand_row {line section} {
 # loads only, and HAND_ENDPOINT names the pin. Report lines start with "hand",
 # in ps and fF.
 proc hand_run {} {
-    set top      [hand_input HOLD_TOP]
-    set kit_lib  [hand_file HOLD_KIT_LIB]
-    set jd_lib   [hand_file HOLD_JD_LIB]
-    set netlist  [hand_file HOLD_NETLIST]
-    set sdc      [hand_file HOLD_SDC]
-    set endpoint [hand_input HAND_ENDPOINT]
-    set spef     [hand_input HOLD_SPEF]
+    set top      [study_input HOLD_TOP]
+    set kit_lib  [study_file HOLD_KIT_LIB]
+    set jd_lib   [study_file HOLD_JD_LIB]
+    set netlist  [study_file HOLD_NETLIST]
+    set sdc      [study_file HOLD_SDC]
+    set endpoint [study_input HAND_ENDPOINT]
+    set spef     [study_input HOLD_SPEF]
     if {$spef ne ""} {
-        set spef [hand_file HOLD_SPEF]
+        set spef [study_file HOLD_SPEF]
     }
 
     # --------------------------------------------------------------------------

@@ -79,28 +79,39 @@ class StudyError(Exception):
 # Report of one sta run
 # ------------------------------------------------------------------------------
 
-def parse(text, variant, corner):
-    """Fields of one hold_study.tcl report; refuses any line, count or label that does not fit."""
-    where = f"{variant} at {corner}"
-    lines = [line.strip()[len("study "):] for line in text.splitlines() if line.strip().startswith("study ")]
+def report_lines(text, prefix, patterns, single):
+    """{kind: [groups]} of the lines of an sta report that start with prefix, each matched by one
+    of patterns, from 'PREFIX begin' to 'PREFIX end'; a kind in single must come once. Raises
+    ValueError on an error line, a short report, an unread line or a count that does not fit."""
+    lines = [line.strip()[len(prefix) + 1:] for line in text.splitlines() if line.strip().startswith(prefix + " ")]
     errors = [line[len("error "):] for line in lines if line.startswith("error ")]
     if errors:
-        raise StudyError(f"{where}: sta stopped: {errors[0]}")
+        raise ValueError(f"sta stopped: {errors[0]}")
     if not lines or lines[0] != "begin" or lines[-1] != "end":
-        raise StudyError(f"{where}: report is not complete (no 'study begin' to 'study end')")
+        raise ValueError(f"report is not complete (no '{prefix} begin' to '{prefix} end')")
 
-    found = {kind: [] for kind in LINES}
+    found = {kind: [] for kind in patterns}
     for line in lines:
-        for kind, pattern in LINES.items():
+        for kind, pattern in patterns.items():
             match = pattern.fullmatch(line)
             if match:
                 found[kind].append(match.groups())
                 break
         else:
-            raise StudyError(f"{where}: cannot read report line 'study {line}'")
-    for kind in SINGLE:
+            raise ValueError(f"cannot read report line '{prefix} {line}'")
+    for kind in single:
         if len(found[kind]) != 1:
-            raise StudyError(f"{where}: report has {len(found[kind])} '{kind}' lines, not one")
+            raise ValueError(f"report has {len(found[kind])} '{kind}' lines, not one")
+    return found
+
+
+def parse(text, variant, corner):
+    """Fields of one hold_study.tcl report; refuses any line, count or label that does not fit."""
+    where = f"{variant} at {corner}"
+    try:
+        found = report_lines(text, "study", LINES, SINGLE)
+    except ValueError as error:
+        raise StudyError(f"{where}: {error}") from None
 
     if found["variant"][0][0] != variant or found["corner"][0][0] != corner:
         raise StudyError(f"{where}: report is of {found['variant'][0][0]} at {found['corner'][0][0]}")

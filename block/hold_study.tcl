@@ -2,20 +2,7 @@
 # hold_study.tcl         hold slacks of one variant at one corner
 # ==============================================================================
 
-proc study_input {name} {
-    if {![info exists ::env($name)]} {
-        error "$name is not set"
-    }
-    return $::env($name)
-}
-
-proc study_file {name} {
-    set path [study_input $name]
-    if {![file isfile $path]} {
-        error "$name: no file $path"
-    }
-    return $path
-}
+source [file join [file dirname [info script]] sta_inputs.tcl]
 
 proc study_instance {pin} {
     if {[$pin is_top_level_port]} {

@@ -246,11 +246,16 @@ def test_variant_keeps_the_nets_of_the_rtl(variant, tmp_path):
     assert connection_problems(database, RTL.read_text(), VARIANT_DEFINES[variant]) == []
 
 
-def test_block_older_than_its_rtl_is_refused(tmp_path, monkeypatch):
+def copy_of_inputs(folder):
+    """The project's inputs of the block, copied into folder; the kit's stay under PDK_ROOT."""
     for name, path in digests.files(ROOT).items():
         if not name.startswith("$PDK_ROOT/"):
-            (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy(path, tmp_path / name)
+            (folder / name).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(path, folder / name)
+
+
+def test_block_older_than_its_rtl_is_refused(tmp_path):
+    copy_of_inputs(tmp_path)
     folder = tmp_path / "build/block/fixed"
     digests.write(tmp_path, folder)
     assert refusal(tmp_path, folder) == []
@@ -266,10 +271,7 @@ def test_block_older_than_its_rtl_is_refused(tmp_path, monkeypatch):
 
 
 def test_new_or_removed_input_is_refused(tmp_path):
-    for name, path in digests.files(ROOT).items():
-        if not name.startswith("$PDK_ROOT/"):
-            (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
-            shutil.copy(path, tmp_path / name)
+    copy_of_inputs(tmp_path)
     folder = tmp_path / "build/block/bare"
     digests.write(tmp_path, folder)
     shutil.copy(tmp_path / "lef/jd_dly2_1.lef", tmp_path / "lef/jd_nocell_1.lef")
