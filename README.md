@@ -103,7 +103,7 @@ The table below compares each built cell with the kit's nearest delay gate and i
 | Input capacitance | 4.5 fF | 1.7 fF | 1.5 fF | 2.3 fF |
 | Energy per cycle | 11.4 fJ | 9.6 fJ | 24.3 fJ | 11.0 fJ |
 | Leakage, mean of states | 103 pW | 76 pW | 187 pW | 110 pW |
-| Delay spread, -40 C to 125 C | 1.3% | 2.8% | | |
+| Delay spread, -40 C to 125 C | 1.3% | 5.1% | | |
 
 The drive suffix follows the kit, so the output stage of a cell named _1 has the devices of sg13g2_inv_1 (nmos 0.74 um, pmos 1.12 um). In jd_dly2_1 this stage is driven by a stack of two with nmos 0.60 um and pmos 1.10 um, all at l 0.13 um. A weaker first stage would slow the edge at the output stage's gate and take the output slew more than 10% past the kit gate's, so jd_dly2_1 is a buffer whose delay hardly moves with temperature, 23 ps slower than sg13g2_buf_1, rather than a long delay gate. Its delay is below the 150 ps target, and its input capacitance is three times the kit gate's. The LEF gives each signal pin the gate area (ANTENNAGATEAREA) and the diffusion area (ANTENNADIFFAREA) that its net reaches in the layout, as the kit's LEF does.
 
@@ -197,12 +197,12 @@ The delay spread over temperature is measured by benches/spread.py, which `signo
     signoff extract signoff/jigdelay.toml sg13g2_dlygate4sd3_1
     python3 benches/spread.py --netlist build/extracted/sg13g2_dlygate4sd3_1.spice sg13g2_dlygate4sd3_1
 
-The ports are read from the .subckt line, and `--ports` gives their order where the names are not A, X, VDD and VSS. The spreads below were printed by that script at the typical corner (1.20 V), for the jd cells through `signoff run` at commit f954324 and for the kit's gate on the netlist that `signoff extract` wrote at commit 5131fd4.
+The ports are read from the .subckt line, and `--ports` gives their order where the names are not A, X, VDD and VSS. The spreads below were printed by that script at the typical corner (1.20 V), for the jd cells through `signoff run` at commit f954324 (jd_holdfix_1 at commit 7f73573) and for the kit's gate on the netlist that `signoff extract` wrote at commit 5131fd4.
 
 | Cell | Rising edge | Falling edge | Figure (worse edge) |
 |---|---|---|---|
 | jd_dly2_1 | 0.2% | -1.3% | 1.3% |
-| jd_holdfix_1 | -1.5% | -2.8% | 2.8% |
+| jd_holdfix_1 | 5.1% | 3.2% | 5.1% |
 | sg13g2_dlygate4sd3_1 | 23.8% | 22.6% | 23.8% |
 
 ## 4. Views and characterisation
