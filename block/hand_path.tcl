@@ -41,35 +41,8 @@ proc hand_row {line section} {
 # loads only, and HAND_ENDPOINT names the pin. Report lines start with "hand",
 # in ps and fF.
 proc hand_run {} {
-    set top      [study_input HOLD_TOP]
-    set kit_lib  [study_file HOLD_KIT_LIB]
-    set jd_lib   [study_file HOLD_JD_LIB]
-    set netlist  [study_file HOLD_NETLIST]
-    set sdc      [study_file HOLD_SDC]
     set endpoint [study_input HAND_ENDPOINT]
-    set spef     [study_input HOLD_SPEF]
-    if {$spef ne ""} {
-        set spef [study_file HOLD_SPEF]
-    }
-
-    # --------------------------------------------------------------------------
-    # Design
-    # --------------------------------------------------------------------------
-
-    read_liberty $kit_lib
-    read_liberty $jd_lib
-    read_verilog $netlist
-    if {![link_design $top]} {
-        error "link_design $top failed"
-    }
-    read_sdc $sdc
-    if {[llength [all_clocks]] == 0} {
-        error "$sdc defines no clock"
-    }
-    set_propagated_clock [all_clocks]
-    if {$spef ne ""} {
-        read_spef $spef
-    }
+    set spef [study_design]
     set_cmd_units -time ps -capacitance fF
 
     set pin [get_pins -quiet $endpoint]

@@ -74,50 +74,7 @@ proc study_paths {kind} {
 proc study_run {} {
     set variant [study_input HOLD_VARIANT]
     set corner  [study_input HOLD_CORNER]
-    set top     [study_input HOLD_TOP]
-    set kit_lib [study_file HOLD_KIT_LIB]
-    set jd_lib  [study_file HOLD_JD_LIB]
-    set netlist [study_file HOLD_NETLIST]
-    set sdc     [study_file HOLD_SDC]
-    set spef    [study_input HOLD_SPEF]
-    if {$spef ne ""} {
-        set spef [study_file HOLD_SPEF]
-    }
-
-    # --------------------------------------------------------------------------
-    # Design
-    # --------------------------------------------------------------------------
-
-    read_liberty $kit_lib
-    read_liberty $jd_lib
-    read_verilog $netlist
-    if {![link_design $top]} {
-        error "link_design $top failed"
-    }
-
-    # A cell without Liberty is linked as a black box with a warning only.
-    # One without signal pins, such as a tap, times nothing and is left out.
-    set boxes {}
-    foreach instance [get_cells *] {
-        if {[$instance liberty_cell] eq "NULL" && [llength [get_pins -quiet -of_objects $instance]] > 0} {
-            lappend boxes [get_full_name $instance]
-        }
-    }
-    if {[llength $boxes] > 0} {
-        error "no Liberty cell for [llength $boxes] instances: [lrange $boxes 0 9]"
-    }
-
-    read_sdc $sdc
-    if {[llength [all_clocks]] == 0} {
-        error "$sdc defines no clock"
-    }
-
-    # Ideal clocks would hide the phase step of group B.
-    set_propagated_clock [all_clocks]
-
-    if {$spef ne ""} {
-        read_spef $spef
-    }
+    set spef    [study_design]
     set_cmd_units -time ps
 
     puts "study begin"

@@ -17,6 +17,7 @@ ROOT = Path(__file__).parent.parent
 sys.path.insert(0, str(ROOT / "block"))
 sys.path.insert(0, str(ROOT / "tests/faults"))
 
+import hand_path  # noqa: E402
 import hold_study  # noqa: E402
 import holdfix_halved  # noqa: E402
 
@@ -480,27 +481,12 @@ def capacitance(library, cell, pin, edge, bound):
     return float(group.value(f"{edge}_capacitance") or group.value("capacitance"))
 
 
-def lookup(table, slew, load):
-    """Bilinear value of a table; OpenSTA extrapolates from the end segments beyond its range."""
-    def segment(index, value):
-        position = min(max(sum(value > point for point in index) - 1, 0), len(index) - 2)
-        low, high = index[position], index[position + 1]
-        return position, (value - low) / (high - low)
-
-    row, across = segment(table.index_1, slew)
-    column, along = segment(table.index_2, load)
-    values = table.values
-    low = values[row][column] * (1 - along) + values[row][column + 1] * along
-    high = values[row + 1][column] * (1 - along) + values[row + 1][column + 1] * along
-    return low * (1 - across) + high * across
-
-
 def stage(library, cell, edge, slew, load, related="A", output="X"):
     """Delay and output slew in ns of one arc."""
     arcs = [arc for arc in liberty.timing_arcs(library, liberty.cell(library, cell), output)
             if arc.related_pin == related]
-    return (lookup(arcs[0].tables[f"cell_{edge}"], slew, load),
-            lookup(arcs[0].tables[f"{edge}_transition"], slew, load))
+    return (hand_path.lookup(arcs[0].tables[f"cell_{edge}"], slew, load),
+            hand_path.lookup(arcs[0].tables[f"{edge}_transition"], slew, load))
 
 
 def hold_time(library, edge, data_slew, clock_slew):
@@ -513,7 +499,7 @@ def hold_time(library, edge, data_slew, clock_slew):
     indexes = [liberty.floats((group if key in group.complex else template).arguments(key)[0], group.where)
                for key in ("index_1", "index_2")]
     rows = [liberty.floats(text, group.where) for text in group.arguments("values")]
-    return lookup(liberty.Table(indexes[0], indexes[1], rows, group.where), data_slew, clock_slew)
+    return hand_path.lookup(liberty.Table(indexes[0], indexes[1], rows, group.where), data_slew, clock_slew)
 
 
 def hand_slack(variant, corner):
