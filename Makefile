@@ -110,6 +110,7 @@ block-bare block-fixed: block-%: cells
 	  BLOCK_VARIANT=$* NUM_CORES=$(FLOW_CORES) > build/block/$*/flow.log 2>&1 \
 	  || { tail -n 30 build/block/$*/flow.log; exit 1; }
 	for file in $(BLOCK_FINAL); do cp build/block/$*/$(BLOCK_RESULT)/$$file build/block/$*/; done
+	python3 block/digests.py outputs build/block/$*
 
 # A user's small design, built through flow/jigdelay.mk with the flow's defaults
 # otherwise; tests/test_userblock.py reads its final database.

@@ -61,6 +61,8 @@ COUNT = 16
 EDGE_AGREEMENT_PS = 0.5
 SETTLED = 0.1
 PATH_AT_PS = 400.0
+
+# CLK edge from 0 to 100%, as in the deck
 RAMP_PS = 100 / 0.6
 
 # end of a run, as an expression of the deck
@@ -382,9 +384,9 @@ class Bench:
 
     def path(self):
         """Path measures in ps; the searches sit well after the edge and are not read."""
-        nominal = 200 + 1500 + RAMP_PS / 2 + 450.0
+        rough_edge = 200 + 1500 + RAMP_PS / 2 + 450.0
         where = f"corner {self.corner}, path run"
-        values = self.run(nominal, dict.fromkeys(SEARCHES, PATH_AT_PS), dict.fromkeys(SEARCHES, RAMP_PS),
+        values = self.run(rough_edge, dict.fromkeys(SEARCHES, PATH_AT_PS), dict.fromkeys(SEARCHES, RAMP_PS),
                           PATH_STOP, PATH_MEASURES)
         path = times_ps(values, where)
         self.edge_ps = path["ph2_cycle_1"]
@@ -403,6 +405,8 @@ def measure(root, corners, folder):
     root = Path(root)
     for corner in corners:
         corner_setting(corner)
+        if corners.count(corner) > 1:
+            raise HoldPathError(f"corner {corner}: given twice")
     if not corners:
         raise HoldPathError("no corner to run")
     kit = kit_root()

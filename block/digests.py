@@ -11,6 +11,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIST = "inputs.sha256"
+OUTPUT_LIST = "outputs.sha256"
+
+# Results of the flow that a variant's folder keeps; the study reads the first three.
+OUTPUTS = ("6_final.v", "6_final.spef", "6_final.sdc", "6_final.odb", "6_final.gds")
+READ = OUTPUTS[:3]
 
 # Files of the project, by pattern relative to its root
 PROJECT = (
@@ -25,6 +30,11 @@ PROJECT = (
     "cells/jd_*.cdl",
     "lef/jd_*.lef",
     "lib/jigdelay_*.lib",
+)
+
+# Inputs that the flow reads only where they exist, such as the fast corner of make corners
+OPTIONAL = (
+    "build/lib/jigdelay_fast_1p32V_m40C.lib",
 )
 
 # The kit Liberty that block/config.mk gives the flow, relative to PDK_ROOT
@@ -48,6 +58,9 @@ def files(root):
         if not matched:
             raise StaleError(f"no input file matches {pattern}")
         found.update({str(path.relative_to(root)): path for path in matched})
+    for name in OPTIONAL:
+        if (root / name).is_file():
+            found[name] = root / name
     kit = os.environ.get("PDK_ROOT")
     if not kit:
         raise StaleError("PDK_ROOT is not set")
@@ -66,9 +79,18 @@ def write(root, folder):
     (folder / LIST).write_text("\n".join(lines) + "\n")
 
 
-def read(folder):
-    """{name: digest} of a list; a missing list or an unreadable line is refused."""
-    path = folder / LIST
+def write_outputs(folder):
+    """The list of digests of the flow's results that folder holds."""
+    missing = [name for name in READ if not (folder / name).is_file()]
+    if missing:
+        raise StaleError(f"{folder} holds no {missing[0]}")
+    lines = [f"{digest(folder / name)}  {name}" for name in OUTPUTS if (folder / name).is_file()]
+    (folder / OUTPUT_LIST).write_text("\n".join(lines) + "\n")
+
+
+def read(folder, name=LIST):
+    """{name: digest} of a list; a missing list, an unreadable line or a name listed twice is refused."""
+    path = folder / name
     if not path.is_file():
         raise StaleError(f"{path} is missing; build the block with make block")
     listed = {}
@@ -76,6 +98,8 @@ def read(folder):
         words = line.split("  ", 1)
         if len(words) != 2 or len(words[0]) != 64 or any(char not in "0123456789abcdef" for char in words[0]):
             raise StaleError(f"{path}, line {number}: cannot read '{line}'")
+        if words[1] in listed:
+            raise StaleError(f"{path}, line {number}: {words[1]} is listed twice")
         listed[words[1]] = words[0]
     if not listed:
         raise StaleError(f"{path} lists no input")
@@ -97,16 +121,33 @@ def stale(root, folder):
     return changes
 
 
+def changed_outputs(folder):
+    """Results of the flow in folder that changed or went away since make block copied them."""
+    listed = read(folder, OUTPUT_LIST)
+    changes = [f"{name} is not listed" for name in READ if name not in listed]
+    for name, value in sorted(listed.items()):
+        if name not in OUTPUTS:
+            changes.append(f"{name} is no result of the flow")
+        elif not (folder / name).is_file():
+            changes.append(f"{name} is gone")
+        elif digest(folder / name) != value:
+            changes.append(f"{name} changed")
+    return changes
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Digests of the inputs of a routed block.")
-    parser.add_argument("action", choices=("write", "check"))
+    parser.add_argument("action", choices=("write", "outputs", "check"))
     parser.add_argument("folder", type=Path, help="folder of one routed variant, such as build/block/fixed")
     args = parser.parse_args(argv)
     try:
         if args.action == "write":
             write(ROOT, args.folder)
             return 0
-        changes = stale(ROOT, args.folder)
+        if args.action == "outputs":
+            write_outputs(args.folder)
+            return 0
+        changes = stale(ROOT, args.folder) + changed_outputs(args.folder)
     except StaleError as error:
         print(f"digests: {error}")
         return 1

@@ -7,6 +7,7 @@ import argparse
 import fnmatch
 import hashlib
 import json
+import math
 import os
 import re
 import subprocess
@@ -54,7 +55,8 @@ LINES = {
     "annotation": re.compile(r"unannotated_drivers (\d+) partial (\d+)"),
     "clock_pin": re.compile(rf"clock_pin ({_NAME}) instance ({_NAME}) source ({_NAME}) early ({_NUMBER}) "
                             rf"late ({_NUMBER})"),
-    "clock_duty": re.compile(rf"clock_duty ({_NAME}) period ({_NUMBER}) rise ({_NUMBER}) fall ({_NUMBER})"),
+    "clock_duty": re.compile(rf"clock_duty ({_NAME}) period ({_NUMBER}) rise ({_NUMBER}) ({_NUMBER}) "
+                             rf"fall ({_NUMBER}) ({_NUMBER})"),
     "endpoint": re.compile(rf"endpoint ({_NAME}) role (\w+) slack ({_NUMBER}) launch ({_NAME}) "
                            rf"capture ({_NAME}) cells (-|{_CELL}(?:,{_CELL})*)"),
     "endpoints": re.compile(r"endpoints (\d+)"),
@@ -120,13 +122,18 @@ def parse(text, variant, corner):
     for pin, instance, source, early, late in found["clock_pin"]:
         clocks[instance] = {"pin": pin, "source": source, "early_ps": float(early), "late_ps": float(late)}
 
+    # The high time runs from a rise to the fall after it, early and late.
     duties = {}
-    for pin, period, rise, fall in found["clock_duty"]:
-        period, rise, fall = float(period), float(rise), float(fall)
+    for pin, period, *edges in found["clock_duty"]:
+        period = float(period)
+        rise_early, rise_late, fall_early, fall_late = (float(edge) for edge in edges)
         if period <= 0:
             raise StudyError(f"{where}: clock at {pin} has a period of {period} ps")
-        duties[pin] = {"period_ps": period, "rise_ps": rise, "fall_ps": fall,
-                       "duty_pct": round(100 * (fall - rise) / period, 3)}
+        if fall_early < rise_late:
+            fall_early, fall_late = fall_early + period, fall_late + period
+        duties[pin] = {"period_ps": period, "rise_ps": [rise_early, rise_late], "fall_ps": [fall_early, fall_late],
+                       "duty_pct": [round(100 * (fall_early - rise_late) / period, 3),
+                                    round(100 * (fall_late - rise_early) / period, 3)]}
 
     endpoints = []
     for pin, role, slack, launch, capture, cells in found["endpoint"]:
@@ -182,6 +189,7 @@ def is_direct(endpoint, clocks):
 
 
 REGISTER = re.compile(r"^\s*(sg13g2_df\w+|sg13g2_dl\w+|sg13g2_sdf\w+)\s+\S+\s*\(", re.M)
+LIBRARY = re.compile(r'^\s*library\s*\(\s*"?([\w.]+)"?\s*\)', re.M)
 GENERATOR = re.compile(r"^\s*jd_ph4gen_\w+\s+\S+\s*\(", re.M)
 
 
@@ -205,6 +213,9 @@ def summarise(report, variant, corner, registers=None, generators=None):
     its clock duty reported.
     """
     where = f"{variant} at {corner}"
+    unclocked = sorted(name for name, clock in report["clocks"].items() if clock["source"] == "-")
+    if unclocked:
+        raise StudyError(f"{where}: {len(unclocked)} flip-flops have no clock net: {', '.join(unclocked[:8])}")
     if registers is not None and registers != len(report["clocks"]):
         raise StudyError(f"{where}: {len(report['clocks'])} of the netlist's {registers} flip-flops have a clock")
     if generators is not None and generators != len(report["clock_duty"]):
@@ -287,7 +298,7 @@ def direct_reasons(results, corners, sigmas, top=TOP):
     the corner that binds, where the path's slack is least, and every fixed slack at least
     MARGIN_SIGMAS standard deviations of the mismatch of d less the fix at its corner.
 
-    A break of the last two bounds comes as (key, line), with a key such as
+    A break of the cap comes as (key, line, share of the fix), with a key such as
     project:hold:ph4bank:cap:CORNER:ENDPOINT, so that a row of signoff/pending can list it
     as open."""
     reasons = []
@@ -311,15 +322,14 @@ def direct_reasons(results, corners, sigmas, top=TOP):
                 if least is None or path["slack_ps"] < least[2]["slack_ps"]:
                     binding[path["endpoint"]] = (name, corner, path)
                 if sigma is not None and path["slack_ps"] < MARGIN_SIGMAS * sigma:
-                    reasons.append((f"{OPEN_KEY}:{top}:margin:{corner}:{path['endpoint']}",
-                                    f"{name} holds by {path['slack_ps']:.1f} ps, under {MARGIN_SIGMAS} standard "
-                                    f"deviations of the mismatch of d less the fix, {MARGIN_SIGMAS * sigma:.1f} ps"))
+                    reasons.append(f"{name} holds by {path['slack_ps']:.1f} ps, under {MARGIN_SIGMAS} standard "
+                                   f"deviations of the mismatch of d less the fix, {MARGIN_SIGMAS * sigma:.1f} ps")
     for name, corner, path in binding.values():
         if path["slack_ps"] > FIX_SHARE * path["fix_delay_ps"]:
             reasons.append((f"{OPEN_KEY}:{top}:cap:{corner}:{path['endpoint']}",
                             f"{name} leaves {path['slack_ps']:.1f} ps where it binds, "
                             f"{path['slack_ps'] / path['fix_delay_ps']:.0%} of its {path['fix_delay_ps']:.1f} ps fix, "
-                            f"over {FIX_SHARE:.0%}"))
+                            f"over {FIX_SHARE:.0%}", path["slack_ps"] / path["fix_delay_ps"]))
     return reasons
 
 
@@ -330,9 +340,10 @@ def clock_reasons(results, corners):
         for corner in corners:
             result = runs.get(corner, {})
             for pin, duty in sorted(result.get("clock_duty", {}).items()):
-                if not DUTY_RANGE[0] <= duty["duty_pct"] <= DUTY_RANGE[1]:
-                    reasons.append(f"{variant} at {corner}: the clock at {pin} has a duty of {duty['duty_pct']:.2f}%, "
-                                   f"outside {DUTY_RANGE[0]:g}% to {DUTY_RANGE[1]:g}%")
+                low, high = duty["duty_pct"]
+                if low < DUTY_RANGE[0] or high > DUTY_RANGE[1]:
+                    reasons.append(f"{variant} at {corner}: the clock at {pin} has a duty of {low:.2f}% to "
+                                   f"{high:.2f}%, outside {DUTY_RANGE[0]:g}% to {DUTY_RANGE[1]:g}%")
             setup = result.get("setup")
             if setup and setup["violating"]:
                 reasons.append(f"{variant} at {corner} has {setup['violating']} violating setup endpoints, "
@@ -340,22 +351,55 @@ def clock_reasons(results, corners):
     return reasons
 
 
+def binding(results, corners):
+    """{endpoint: corner} where each fixed direct path has its least slack."""
+    least = {}
+    for corner in corners:
+        for path in results.get("fixed", {}).get(corner, {}).get("direct_paths", []):
+            if path["endpoint"] not in least or path["slack_ps"] < least[path["endpoint"]][1]:
+                least[path["endpoint"]] = (corner, path["slack_ps"])
+    return {endpoint: corner for endpoint, (corner, _) in least.items()}
+
+
+def row_judged(row, results, corners):
+    """Whether a listed row covers a path at the corner where that path binds in these runs."""
+    corner_pattern, endpoint_pattern = row.split(":")[4:6]
+    return any(fnmatch.fnmatchcase(corner, corner_pattern) and fnmatch.fnmatchcase(endpoint, endpoint_pattern)
+               for endpoint, corner in binding(results, corners).items())
+
+
 def listed_rows(text, top=TOP):
-    """Keys of the rows of a pending list that name bounds of this study on the module top."""
-    keys = []
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0].startswith(f"{OPEN_KEY}:{top}:"):
-            keys.append(words[0])
-    return keys
+    """{key: ceiling in %} of the rows of a pending list that list breaks of the cap on the module top.
+
+    A row reads project:hold:TOP:cap:CORNER:ENDPOINT, with * allowed in CORNER and
+    ENDPOINT, and its reason gives the share of the fix that it allows as "up to N%
+    of the fix". Any other row of this study on top is refused, since the margin
+    of mismatch is never listed."""
+    rows = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split(maxsplit=1)
+        if not words or not words[0].startswith(f"{OPEN_KEY}:{top}:"):
+            continue
+        key = words[0]
+        parts = key.split(":")
+        ceiling = re.search(r"\bup to (\d+(?:\.\d+)?)% of the fix\b", words[1] if len(words) > 1 else "")
+        if len(parts) != 6 or parts[3] != "cap" or not parts[4] or not parts[5] or ceiling is None:
+            raise StudyError(f"{PENDING}, line {number}: cannot read the row {key}; a row of this study reads "
+                             f"{OPEN_KEY}:{top}:cap:CORNER:ENDPOINT with 'up to N% of the fix' in its reason")
+        if key in rows:
+            raise StudyError(f"{PENDING}, line {number}: the row {key} is listed twice")
+        rows[key] = float(ceiling.group(1))
+    return rows
 
 
-def verdict(results, corners, sigmas, stale=(), listed=(), top=TOP):
+def verdict(results, corners, sigmas, stale=(), listed=None, top=TOP):
     """(status, lines): bare must violate and fixed must not, at every corner of every variant,
     with the margin of `sigmas` ({corner: ps}) on every fixed direct path, on a block that is
     not older than its inputs (`stale`, one line for each change). A broken bound whose key a
-    `listed` row matches leaves the study open; a listed row of a corner that was run, under
-    which nothing breaks, fails it. Status is PASSED, OPEN or FAILED."""
+    `listed` row ({key: ceiling in %}) matches, within its ceiling, leaves the study open; a
+    listed row that covers a path where it binds, under which nothing breaks, fails it.
+    Status is PASSED, OPEN or FAILED."""
+    listed = listed or {}
     reasons = list(stale)
     for variant in VARIANTS:
         if variant not in results:
@@ -385,17 +429,18 @@ def verdict(results, corners, sigmas, stale=(), listed=(), top=TOP):
         if isinstance(reason, str):
             reasons.append(reason)
             continue
-        key, line = reason
+        key, line, share = reason
         rows = [row for row in listed if fnmatch.fnmatchcase(key, row)]
-        if rows:
-            opened.append(f"{line} (listed as {rows[0]})")
-            used.update(rows)
-        else:
+        if not rows:
             reasons.append(f"{line} ({key})")
+        elif share > listed[rows[0]] / 100:
+            reasons.append(f"{line}, past the {listed[rows[0]]:g}% that {rows[0]} allows")
+            used.add(rows[0])
+        else:
+            opened.append(f"{line} (listed as {rows[0]})")
+            used.add(rows[0])
     for row in listed:
-        parts = row.split(":")
-        ran = len(parts) >= 6 and any(fnmatch.fnmatchcase(corner, parts[4]) for corner in corners)
-        if ran and row not in used:
+        if row not in used and row_judged(row, results, corners):
             reasons.append(f"{row} is listed in signoff/pending, but nothing breaks under it")
 
     if reasons:
@@ -431,6 +476,11 @@ def inputs(root, block, variant, corner, liberty=LIBERTY):
     for path in files.values():
         if not path.is_file():
             raise StudyError(f"{variant} at {corner}: no file {shown(path, root)}")
+    for key in ("HOLD_KIT_LIB", "HOLD_JD_LIB"):
+        name = LIBRARY.search(files[key].read_text()[:20000])
+        if name is None or not name.group(1).endswith(corner):
+            raise StudyError(f"{variant} at {corner}: {shown(files[key], root)} is the library "
+                             f"{name.group(1) if name else 'of no name'}, not one of {corner}")
     return {key: shown(path, root) for key, path in files.items()}
 
 
@@ -491,7 +541,7 @@ def printed(results, corners, sigmas):
             steps = result["phase_step_ps"].values()
             step = f"{min(s['least'] for s in steps):.1f}-{max(s['greatest'] for s in steps):.1f}"
             margin = f"{MARGIN_SIGMAS * sigmas[corner]:.1f}" if corner in sigmas else "-"
-            duties = [duty["duty_pct"] for duty in result["clock_duty"].values()]
+            duties = [value for duty in result["clock_duty"].values() for value in duty["duty_pct"]]
             duty = f"{min(duties):.2f}" if duties else "-"
             lines.append(f"{variant:<8} {corner:<18} {result['worst_hold_slack_ps']:>10.1f} "
                          f"{result['violating_endpoints']:>10d} {step:>13} {margin:>7} {duty:>8} "
@@ -500,12 +550,39 @@ def printed(results, corners, sigmas):
 
 
 def mismatch_key(root, corner):
-    """Digest of what one corner's samples depend on: deck, sampler, extracted netlists, corner and count."""
+    """Digest of what one corner's samples depend on: deck, sampler, extracted netlists, the kit's
+    models and start-up file, corner and count."""
     digest = hashlib.sha256(f"{corner} {hold_mismatch.COUNT} {hold_mismatch.FIRST_SEED}".encode())
+    kit = hold_mismatch.kit_root()
+    models = (kit / hold_mismatch.MODELS).parent
     for path in [root / hold_mismatch.DECK, root / "block/hold_mismatch.py",
-                 *sorted(hold_mismatch.netlists(root).values())]:
+                 *sorted(hold_mismatch.netlists(root).values()), kit / hold_mismatch.SPICEINIT,
+                 *sorted(models.glob("*moslv*.lib")), kit / hold_mismatch.MODELS]:
         digest.update(path.read_bytes())
     return digest.hexdigest()
+
+
+def kept_figures(path, corner):
+    """Figures of a corner's kept samples, reduced again from their values, so that a kept file with
+    too few samples, a value that is no positive number or a zero sigma is refused like a fresh run."""
+    try:
+        figures = json.loads(path.read_text())["figures"]
+        values = {name: figures[name]["values_ps"] for name in hold_mismatch.MEASURES}
+        first = int(figures["seeds"]["first"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise hold_mismatch.MismatchError(f"corner {corner}: cannot read the kept samples {path}: {error}") from None
+    draws = []
+    for index in range(max(len(found) for found in values.values())):
+        draw = {"seed": first + index}
+        for name, found in values.items():
+            if index < len(found):
+                value = found[index]
+                if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+                    raise hold_mismatch.MismatchError(f"corner {corner}, seed {first + index}, measure {name}: "
+                                                      f"kept value {value!r} is no positive number in {path}")
+                draw[name] = value
+        draws.append(draw)
+    return hold_mismatch.reduce(corner, draws)
 
 
 def mismatch(root, corners, folder=MISMATCH):
@@ -519,31 +596,40 @@ def mismatch(root, corners, folder=MISMATCH):
         for corner in corners:
             kept = root / folder / f"{corner}.json"
             if kept.is_file():
-                entry = json.loads(kept.read_text())
-                if entry.get("key") == keys[corner]:
-                    found[corner] = entry["figures"]
+                try:
+                    key = json.loads(kept.read_text()).get("key")
+                except (ValueError, AttributeError):
+                    key = None
+                if key == keys[corner]:
+                    found[corner] = kept_figures(kept, corner)
                     continue
             missing.append(corner)
         if missing:
-            fresh = hold_mismatch.sample(root, missing, Path(folder) / "runs")
+            # One folder of runs for each study, since tests may run several at once
+            fresh = hold_mismatch.sample(root, missing, Path(folder) / "runs" / str(os.getpid()))
             for corner, figures in fresh.items():
                 kept = root / folder / f"{corner}.json"
                 written = kept.with_suffix(f".{os.getpid()}.tmp")
                 written.write_text(json.dumps({"key": keys[corner], "figures": figures}, indent=1) + "\n")
                 os.replace(written, kept)
                 found[corner] = figures
-    except hold_mismatch.MismatchError as error:
+    except (hold_mismatch.MismatchError, OSError) as error:
         return {}, {}, [f"mismatch samples: {error}"]
     return {corner: figures["d_less_fix_sigma_ps"] for corner, figures in found.items()}, found, []
 
 
 def stale(root, block):
-    """One line for each input that changed since a variant was built, or why that is unknown."""
+    """One line for each input that changed since a variant was built and each result of the flow
+    that changed since, or why that is unknown."""
     lines = []
     for variant in VARIANTS:
+        folder = root / block / variant
         try:
-            lines += [f"{variant} is older than its inputs: {change}"
-                      for change in digests.stale(root, root / block / variant)]
+            lines += [f"{variant} is older than its inputs: {change}" for change in digests.stale(root, folder)]
+        except digests.StaleError as error:
+            lines.append(f"{variant}: {error}")
+        try:
+            lines += [f"{variant}: {change} since make block" for change in digests.changed_outputs(folder)]
         except digests.StaleError as error:
             lines.append(f"{variant}: {error}")
     return lines
@@ -564,7 +650,10 @@ def main(argv=None):
     results = study(ROOT, args.block, args.corners, args.top, out.with_suffix(""), args.liberty)
     sigmas, samples, failures = mismatch(ROOT, args.corners)
     pending = ROOT / PENDING
-    listed = listed_rows(pending.read_text(), args.top) if pending.is_file() else []
+    try:
+        listed = listed_rows(pending.read_text(), args.top) if pending.is_file() else {}
+    except StudyError as error:
+        listed, failures = {}, failures + [str(error)]
     status, lines = verdict(results, args.corners, sigmas, changes + failures, listed, args.top)
 
     out.parent.mkdir(parents=True, exist_ok=True)

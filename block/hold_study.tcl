@@ -115,12 +115,11 @@ proc study_run {} {
             error "[get_full_name $pin] has [llength $clocks] clocks, not one"
         }
         set period [get_property [lindex $clocks 0] period]
-        set rise [get_property $pin arrival_max_rise]
-        set fall [get_property $pin arrival_max_fall]
-        if {$fall < $rise} {
-            set fall [expr {$fall + $period}]
+        set edges {}
+        foreach edge {arrival_min_rise arrival_max_rise arrival_min_fall arrival_max_fall} {
+            lappend edges [get_property $pin $edge]
         }
-        puts [format "study clock_duty %s period %s rise %s fall %s" [get_full_name $pin] $period $rise $fall]
+        puts [format "study clock_duty %s period %s rise %s %s fall %s %s" [get_full_name $pin] $period {*}$edges]
     }
 
     # --------------------------------------------------------------------------

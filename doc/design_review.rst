@@ -812,7 +812,7 @@ The architecture's third review measured jd_ph4gen_1, the redrawn primitives and
 12. The four-group block
 ========================
 
-ph4bank was built again with 32 flip-flops in four groups on PH1 to PH4, and its hold study took the margin of mismatch from samples of its own, the duty of the clock at jd_ph4gen_1 and setup. The cases below came up on the way. Q2 and Q3 are fixed, and Q1 and Q4 stand in signoff/pending.
+ph4bank was built again with 32 flip-flops in four groups on PH1 to PH4, and its hold study took the margin of mismatch from samples of its own, the duty of the clock at jd_ph4gen_1 and setup. Q1 to Q5 came up on the way, and a fresh review of the change then ran the study on about 40 damaged copies of its inputs and found R1 to R8. Q1 stands in signoff/pending, Q4 needs no fix, Q5 is stated, and the rest are fixed or, where a row says so, left with their reason.
 
 .. list-table::
    :header-rows: 1
@@ -848,4 +848,44 @@ ph4bank was built again with 32 flip-flops in four groups on PH1 to PH4, and its
      - low
      - ``make corners`` runs the study at fast, and the open rows of the cap name the figures at fast; CI judges the cap at the corners that it runs.
      - ``make corners``; the rows project:hold:ph4bank:cap in signoff/pending.
+   * - R1
+     - A row of an open cap break hid a break of any size: with every delay of jd_holdfix_1 doubled the paths kept 68% to 84% of their fix and the study stayed open, so an oversized fix passed.
+     - high
+     - Each row gives the share that it allows ("up to N% of the fix"), and a share past it fails.
+     - tests/test_hold_study.py: 50% under rows of 50% and 49.9%.
+   * - R2
+     - A short or broad row (project:hold:ph4bank:*) hid breaks of the mismatch margin, and a row too short to name a corner was never found unused.
+     - high
+     - A row of the study must read project:hold:TOP:cap:CORNER:ENDPOINT with its ceiling, or the study fails; the margin is never listed; a row is unused when it covers a path where that path binds and nothing breaks.
+     - tests/test_hold_study.py: broad, short, margin, ceiling-less and doubled rows refused; a margin break under a listed cap row fails; a row of a corner where no path binds is not judged.
+   * - R3
+     - A flip-flop whose CLK was left open in the netlist passed, since the study counted clock pins, not clocked pins.
+     - high
+     - A flip-flop whose clock pin reaches no net fails the study.
+     - tests/test_hold_study.py: a clock pin with no source.
+   * - R4
+     - The study's inputs from the flow (6_final.v, .spef, .sdc) were not digested, so a SPEF with a phase net's capacitance cut to 1%, another design name or an SDC with an added clock latency passed.
+     - medium
+     - ``make block`` writes the digests of the copied results, and the study refuses any that changed or went away.
+     - tests/test_hold_study.py: one byte added to a SPEF; tests/test_block.py: a changed, a missing and an unlisted result.
+   * - R5
+     - The list of inputs took a name listed twice, left out the fast Liberty that the flow reads where it exists, and leaves out the layouts, the platform's files and the tool versions.
+     - medium
+     - A name listed twice is refused, and the fast Liberty of ``make corners`` is listed where it exists. The layouts are rebuilt by every ``make cells`` and the include holds them to the committed LEF, and the platform and tools change with the machine, so they are not listed (README section 6).
+     - tests/test_block.py: a name listed twice.
+   * - R6
+     - The mismatch cache was trusted: a kept sigma of zero or a negative one was taken, a garbled file stopped the study with a traceback, and the key left out the kit's models.
+     - medium
+     - Kept samples are reduced again from their values with the sampler's own checks, a garbled file is a failure line, and the key holds the kit's models and start-up file.
+     - tests/test_hold_study.py: a garbled, a short and a zero kept file.
+   * - R7
+     - The study's samples and ``--liberty build/lib`` are not tied to the committed views: an extracted netlist of the old fix was sampled without a word.
+     - low
+     - None. ``make`` and CI extract and characterise before the study, and doc/hold_study.rst says that the study trusts them.
+     - doc/hold_study.rst, section 2.
+   * - R8
+     - The duty was taken from the late rise to the late fall alone, and a Liberty of the wrong corner was caught only when ``bare`` stopped violating. In ph4bank the duty is 50.0% by construction.
+     - low
+     - The duty is taken from the late rise to the early fall and from the early rise to the late fall, and each Liberty must be the library of its corner by name. README section 6 says that the duty check cannot fail in ph4bank.
+     - tests/test_hold_study.py: both duty extremes just past 49% and 51%, and a slow Liberty given for typical.
 

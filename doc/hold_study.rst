@@ -60,11 +60,11 @@ Each run writes its log to build/block/hold_study/VARIANT_CORNER.log, and the st
 
 A clock group is the set of flip-flops whose clock nets one pin drives, such as phase_gen/PH2. A direct path is a hold path between flip-flops of two clock groups with no cell on it other than jd_holdfix cells.
 
-The study takes its own 30 mismatch samples at each corner that it runs (block/hold_mismatch.py). One deck holds the extracted jd_ph4gen_1, its phases at 42 fF and its clock at the block's period of 1.5 ns, and one jd_holdfix_1 with a 0.1 ns input edge and 6 fF, on the kit's mismatch models, with seeds 20261201 to 20261230 at every corner and one ngspice thread per run. Each sample gives both steps of the cell (PH1 to PH2 and PH3 to PH4) and both edges of the fix, and the margin is three times the largest standard deviation of a step less a fix edge. The samples of a corner are kept in build/block/hold_mismatch with the digest of the deck, the sampler and the netlists, and run again only when that digest changes. Two workers take about 40 s for both CI corners.
+The study takes its own 30 mismatch samples at each corner that it runs (block/hold_mismatch.py). One deck holds the extracted jd_ph4gen_1, its phases at 42 fF and its clock at the block's period of 1.5 ns, and one jd_holdfix_1 with a 0.1 ns input edge and 6 fF, on the kit's mismatch models, with seeds 20261201 to 20261230 at every corner and one ngspice thread per run. Each sample gives both steps of the cell (PH1 to PH2 and PH3 to PH4) and both edges of the fix, and the margin is three times the largest standard deviation of a step less a fix edge. The samples of a corner are kept in build/block/hold_mismatch with the digest of the deck, the sampler, the netlists and the kit's models, and run again only when that digest changes. Kept samples are reduced again from their values, so a kept file with too few samples, a value that is no positive number or no spread fails as a fresh run would. The extracted netlists are not compared with the CDL of the cells, so the study trusts ``make extract`` to be current, as ``make`` and CI run it first. Two workers take about 40 s for both CI corners.
 
-The study passes when ``bare`` has at least one violating endpoint and ``fixed`` has none, at every corner that it runs, and when its direct paths keep to these rules: every run times the same number of them, each one violates in ``bare``, each one in ``fixed`` holds by the margin of its corner, and each one in ``fixed`` passes a hold fix that leaves at most 35% of its delay as slack at the corner where its slack is least. The clock at each jd_ph4gen_1 must have a duty cycle of 49% to 51%, and no flip-flop may miss setup. Every flip-flop of the netlist must have a clock arrival and every jd_ph4gen_1 a clock duty, so that neither is left untimed. A variant older than its inputs is refused, as are a missing file, variant or corner, a failed OpenSTA or ngspice run, a report line that cannot be read, a summary that disagrees with the listed endpoints, a driver without parasitics and a run without a direct path. Every failure prints one line starting with "hold study fails", and the study exits with 1. A violation in ``fixed`` is named with the words "violating hold endpoints", which the fault holdfix_halved looks for.
+The study passes when ``bare`` has at least one violating endpoint and ``fixed`` has none, at every corner that it runs, and when its direct paths keep to these rules: every run times the same number of them, each one violates in ``bare``, each one in ``fixed`` holds by the margin of its corner, and each one in ``fixed`` passes a hold fix that leaves at most 35% of its delay as slack at the corner where its slack is least. The clock at each jd_ph4gen_1 must have a duty cycle of 49% to 51%, from its late rise to its early fall and from its early rise to its late fall, and no flip-flop may miss setup. Every flip-flop of the netlist must have a clock net and a clock arrival, and every jd_ph4gen_1 a clock duty, so that none is left untimed. Each Liberty must be the library of its corner by name. A variant older than its inputs, or whose copied results changed since ``make block``, is refused, as are a missing file, variant or corner, a failed OpenSTA or ngspice run, a report line that cannot be read, a summary that disagrees with the listed endpoints, a driver without parasitics and a run without a direct path. Every failure prints one line starting with "hold study fails", and the study exits with 1. A violation in ``fixed`` is named with the words "violating hold endpoints", which the fault holdfix_halved looks for.
 
-A break of the margin or of the cap is named by a key such as project:hold:ph4bank:cap:fast_1p32V_m40C:bank_b_1/D. A row of signoff/pending whose key matches it, with * allowed, lists it as open: the study prints it with "hold study open" and exits with 0. A listed row of a corner that was run, under which nothing breaks, fails the study, so that a row outlives no miss.
+A break of the cap is named by a key such as project:hold:ph4bank:cap:fast_1p32V_m40C:bank_b_1/D. A row of signoff/pending whose key matches it, with * allowed in the corner and the endpoint, lists it as open up to the share of the fix that its reason gives as "up to N% of the fix": the study prints it with "hold study open" and exits with 0, and a share past the row's ceiling fails. A row that covers a path at the corner where that path binds, under which nothing breaks, fails the study, so that a row outlives no miss. A row of this study in any other form is refused, and the margin of mismatch is never listed.
 
 3. Last run
 ===========
@@ -124,7 +124,7 @@ The figures below come from ``make``, ``python3 block/hold_study.py`` and ``pyth
      - 55.3 to 62.1
      - 489.0
 
-The clock at phase_gen/CLK has a duty of 50.0% at every corner, because no tree buffer stands ahead of it. The mismatch samples give the figures below, each a mean and a standard deviation over 30 samples.
+The clock at phase_gen/CLK has a duty of 50.0% at every corner, because no tree buffer stands ahead of it and the SDC clock is ideal, so in this block the duty check cannot fail. The mismatch samples give the figures below, each a mean and a standard deviation over 30 samples.
 
 .. list-table::
    :header-rows: 1
@@ -156,7 +156,7 @@ The clock at phase_gen/CLK has a duty of 50.0% at every corner, because no tree 
 
 The standard deviation of d at typical, 4.65 ps, agrees with the 4.5 ps of the mismatch samples of the ph4gen bench in ``signoff run`` at commit 38fc7b5, a second simulation at a 1.2 ns period.
 
-Every direct path binds at fast_1p32V_m40C and holds there by its margin of 13.3 ps. The fix is sized for the PH1 to PH2 paths, which keep 16.4 to 22.3 ps at fast, 29% to 38% of their fix, so bank_b_1 and bank_b_2 pass the cap of 35%. A smaller fix would leave bank_b_3 under its margin, because the wiring of the eight paths moves their slacks by 6 ps against a window of 7 ps. The PH3 to PH4 paths keep 37.1 to 39.2 ps at fast, 63% to 65% of their fix, because their step is 16 ps shorter there. No jd_holdfix cell meets both bounds on both pairs, and the breaks of the cap stand as open rows in signoff/pending (project:hold:ph4bank:cap). CI runs typ and slow alone, where the paths bind at typical with 36% to 67% of their fix, and the same rows cover them.
+Every direct path binds at fast_1p32V_m40C and holds there by its margin of 13.3 ps. The fix is sized for the PH1 to PH2 paths, which keep 16.4 to 22.3 ps at fast, 29% to 38% of their fix, so bank_b_1 and bank_b_2 pass the cap of 35%. A smaller fix would leave bank_b_3 under its margin, because the wiring of the four PH1 to PH2 paths moves their slacks by 6 ps against a window of 7 ps. The PH3 to PH4 paths keep 37.1 to 39.2 ps at fast, 63% to 65% of their fix, because their step is 16 ps shorter there. No jd_holdfix cell meets both bounds on both pairs, and the breaks of the cap stand as open rows in signoff/pending (project:hold:ph4bank:cap). CI runs typ and slow alone, where the paths bind at typical with 36% to 67% of their fix, and the same rows cover them.
 
 With holdfix_halved applied to a copy of the committed Liberty, ``fixed`` has four violating endpoints at each CI corner, worst -12.0 ps at typ_1p20V_25C and -4.3 ps at slow_1p08V_125C, and the study fails (the study on the halved Liberty at commit 7f73573).
 

@@ -265,9 +265,12 @@ def test_block_older_than_its_rtl_is_refused(tmp_path):
     assert refusal(tmp_path, folder) == ["fixed is older than its inputs: block/ph4bank.v changed"]
     sys.path.insert(0, str(ROOT / "block"))
     import hold_study
+    missing = " is missing; build the block with make block"
     assert hold_study.stale(tmp_path, "build/block") == [
-        "bare: " + str(tmp_path / "build/block/bare" / digests.LIST) + " is missing; build the block with make block",
-        "fixed is older than its inputs: block/ph4bank.v changed"]
+        "bare: " + str(tmp_path / "build/block/bare" / digests.LIST) + missing,
+        "bare: " + str(tmp_path / "build/block/bare" / digests.OUTPUT_LIST) + missing,
+        "fixed is older than its inputs: block/ph4bank.v changed",
+        "fixed: " + str(folder / digests.OUTPUT_LIST) + missing]
 
 
 def test_new_or_removed_input_is_refused(tmp_path):
@@ -278,6 +281,32 @@ def test_new_or_removed_input_is_refused(tmp_path):
     (tmp_path / "flow/lift.tcl").unlink()
     assert refusal(tmp_path, folder) == ["bare is older than its inputs: flow/lift.tcl is gone",
                                          "bare is older than its inputs: lef/jd_nocell_1.lef is new"]
+
+
+def test_digest_listed_twice_is_refused(tmp_path):
+    folder = tmp_path / "bare"
+    folder.mkdir()
+    line = "0" * 64 + "  block/ph4bank.v\n"
+    (folder / digests.LIST).write_text(line + line)
+    assert refusal(ROOT, folder) == [f"bare: {folder / digests.LIST}, line 2: block/ph4bank.v is listed twice"]
+
+
+def test_changed_or_missing_result_of_the_flow_is_refused(tmp_path):
+    folder = tmp_path / "fixed"
+    folder.mkdir()
+    for name in digests.OUTPUTS[:3]:
+        (folder / name).write_text(f"{name}\n")
+    digests.write_outputs(folder)
+    assert digests.changed_outputs(folder) == []
+    (folder / "6_final.sdc").write_text("set_clock_latency 0.05 [all_clocks]\n")
+    (folder / "6_final.v").unlink()
+    assert digests.changed_outputs(folder) == ["6_final.sdc changed", "6_final.v is gone"]
+    (folder / "6_final.v").write_text("6_final.v\n")
+    (folder / digests.OUTPUT_LIST).write_text("0" * 64 + "  6_final.sdc\n")
+    assert digests.changed_outputs(folder)[:2] == ["6_final.v is not listed", "6_final.spef is not listed"]
+    (folder / "6_final.spef").unlink()
+    with pytest.raises(digests.StaleError, match="holds no 6_final.spef"):
+        digests.write_outputs(folder)
 
 
 def test_garbled_or_missing_digest_list_is_refused(tmp_path):

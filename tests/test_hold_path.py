@@ -321,6 +321,11 @@ def test_unknown_corner_is_refused_before_a_run(tmp_path):
     assert not (tmp_path / "runs").exists()
 
 
+def test_corner_given_twice_is_refused_before_a_run(tmp_path):
+    assert "corner sf: given twice" in refused(hold_path.measure, ROOT, ["sf", "tt", "sf"], tmp_path / "runs")
+    assert not (tmp_path / "runs").exists()
+
+
 def test_command_line_fails_on_an_unknown_corner(tmp_path, capsys):
     out = tmp_path / "result.json"
     assert hold_path.main(["--corners", "nokit", "--out", str(out)]) == 1

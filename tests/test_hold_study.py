@@ -4,6 +4,7 @@
 
 import json
 import os
+import statistics
 import shutil
 import subprocess
 import sys
@@ -31,7 +32,8 @@ SLOW = "slow_1p08V_125C"
 def report(variant="bare", corner=TYPICAL, slacks=(-5.0,), spef="build/block/x.spef", unannotated=0,
            cells="-", role="hold", summary=None, setup=900.0, duty=None):
     """Text as hold_study.tcl prints it, one direct path to capture_N for each slack, and one
-    setup path to capture_0; `duty` is (rise, fall) of a phase generator's clock in a 1500 ps period."""
+    setup path to capture_0; `duty` is (early rise, late rise, early fall, late fall) of a phase
+    generator's clock in a 1500 ps period."""
     lines = ["Warning: a line of the log", "study begin", f"study variant {variant}", f"study corner {corner}",
              f"study spef {spef}", f"study unannotated_drivers {unannotated} partial 0"]
     for number in range(len(slacks)):
@@ -40,7 +42,7 @@ def report(variant="bare", corner=TYPICAL, slacks=(-5.0,), spef="build/block/x.s
                   f"study clock_pin capture_{number}/CLK instance capture_{number} source late_clock/X "
                   "early 275.000000 late 276.000000"]
     if duty:
-        lines.append(f"study clock_duty gen/CLK period 1500.000000 rise {duty[0]:.6f} fall {duty[1]:.6f}")
+        lines.append("study clock_duty gen/CLK period 1500.000000 rise {:.6f} {:.6f} fall {:.6f} {:.6f}".format(*duty))
     for number, slack in enumerate(slacks):
         lines.append(f"study endpoint capture_{number}/D role {role} slack {slack:.6f} launch launch_{number} "
                      f"capture capture_{number} cells {cells}")
@@ -186,9 +188,15 @@ def test_flip_flops_on_one_clock_leave_no_direct_path():
         hold_study.summarise(hold_study.parse(text, "bare", TYPICAL), "bare", TYPICAL)
 
 
-def test_clock_duty_is_read():
-    found = result("bare", TYPICAL, (-5.0,), duty=(0.2, 750.2))
-    assert found["clock_duty"]["gen/CLK"]["duty_pct"] == 50.0
+def test_clock_duty_is_read_from_its_early_and_late_edges():
+    found = result("bare", TYPICAL, (-5.0,), duty=(0.2, 3.2, 748.7, 751.7))
+    assert found["clock_duty"]["gen/CLK"]["duty_pct"] == [49.7, 50.1]
+
+
+def test_flip_flop_without_a_clock_net_fails():
+    text = report("bare", TYPICAL, (-5.0,)).replace("capture_0 source late_clock/X", "capture_0 source -")
+    with pytest.raises(hold_study.StudyError, match="1 flip-flops have no clock net: capture_0"):
+        hold_study.summarise(hold_study.parse(text, "bare", TYPICAL), "bare", TYPICAL)
 
 
 def test_phase_generator_without_a_clock_duty_fails():
@@ -319,8 +327,7 @@ def test_fixed_slack_under_three_sigma_fails(sigma, status, order):
     assert status_found == status, lines
     if status == FAILED:
         assert lines == [f"{hold_study.FAILS}: fixed at {SLOW}, capture_0/D holds by 3.0 ps, under 3 standard "
-                         "deviations of the mismatch of d less the fix, 3.0 ps "
-                         f"(project:hold:ph4bank:margin:{SLOW}:capture_0/D)"]
+                         "deviations of the mismatch of d less the fix, 3.0 ps"]
 
 
 def test_corner_without_mismatch_samples_fails():
@@ -329,9 +336,11 @@ def test_corner_without_mismatch_samples_fails():
     assert lines == [f"{hold_study.FAILS}: no mismatch sample of d and the fix at {SLOW}"]
 
 
-@pytest.mark.parametrize("duty, status", [((0.0, 735.0), PASSED), ((0.0, 765.0), PASSED),
-                                          ((0.0, 733.5), FAILED), ((0.0, 766.5), FAILED)],
-                         ids=["49%", "51%", "48.9%", "51.1%"])
+@pytest.mark.parametrize("duty, status", [((0.0, 0.0, 735.0, 735.0), PASSED), ((0.0, 0.0, 765.0, 765.0), PASSED),
+                                          ((0.0, 0.0, 733.5, 733.5), FAILED), ((0.0, 0.0, 766.5, 766.5), FAILED),
+                                          ((0.0, 1.5, 735.0, 750.0), FAILED), ((0.0, 0.0, 750.0, 766.5), FAILED)],
+                         ids=["49%", "51%", "48.9%", "51.1%", "late rise to early fall 48.9%",
+                              "early rise to late fall 51.1%"])
 def test_clock_duty_outside_49_to_51_percent_fails(duty, status):
     found = results()
     found["fixed"][SLOW] = result("fixed", SLOW, (3.0,), cells=FIX, duty=duty)
@@ -355,7 +364,7 @@ def test_listed_bound_leaves_the_study_open():
     found = results((-5.0,), (30.0,))
     found["fixed"][SLOW] = result("fixed", SLOW, (40.0,), cells=FIX)
     row = f"project:hold:ph4bank:cap:{TYPICAL}:capture_*"
-    status, lines = hold_study.verdict(found, [TYPICAL, SLOW], SIGMAS, listed=[row])
+    status, lines = hold_study.verdict(found, [TYPICAL, SLOW], SIGMAS, listed={row: 100.0})
     assert status == OPEN, lines
     assert lines == [f"{hold_study.OPENS}: fixed at {TYPICAL}, capture_0/D leaves 30.0 ps where it binds, 50% of "
                      f"its 60.0 ps fix, over 35% (listed as {row})"]
@@ -363,26 +372,114 @@ def test_listed_bound_leaves_the_study_open():
 
 def test_listed_bound_does_not_cover_a_violation():
     row = f"project:hold:ph4bank:*:{TYPICAL}:*"
-    status, lines = hold_study.verdict(results((-5.0,), (-1.0,)), [TYPICAL, SLOW], SIGMAS, listed=[row])
+    status, lines = hold_study.verdict(results((-5.0,), (-1.0,)), [TYPICAL, SLOW], SIGMAS, listed={row: 100.0})
     assert status == FAILED
     assert any("violating hold endpoints" in line for line in lines), lines
 
 
 def test_listed_row_under_which_nothing_breaks_fails():
     row = f"project:hold:ph4bank:cap:{SLOW}:capture_*"
-    status, lines = hold_study.verdict(results(), [TYPICAL, SLOW], SIGMAS, listed=[row])
+    found = results()
+    found["fixed"][SLOW] = result("fixed", SLOW, (2.0,), cells=FIX)
+    status, lines = hold_study.verdict(found, [TYPICAL, SLOW], {TYPICAL: 0.5, SLOW: 0.5}, listed={row: 100.0})
     assert status == FAILED
     assert lines == [f"{hold_study.FAILS}: {row} is listed in signoff/pending, but nothing breaks under it"]
-    assert hold_study.verdict(results(), [TYPICAL], SIGMAS, listed=[row])[0] == PASSED
+    assert hold_study.verdict(results(), [TYPICAL], SIGMAS, listed={row: 100.0})[0] == PASSED
     every = "project:hold:ph4bank:cap:*:capture_*"
-    assert hold_study.verdict(results(), [TYPICAL], SIGMAS, listed=[every])[0] == FAILED
+    assert hold_study.verdict(results(), [TYPICAL], SIGMAS, listed={every: 100.0})[0] == FAILED
 
 
 def test_listed_rows_are_read_from_a_pending_list():
-    text = ("# rows\nproject:hold:ph4bank:cap:fast_1p32V_m40C:bank_d_*   reason\n"
-            "project:hold:hold_case:cap:*:capture_*   reason\nproject:case:other   reason\njigdelay:spec:x   reason\n")
-    assert hold_study.listed_rows(text) == ["project:hold:ph4bank:cap:fast_1p32V_m40C:bank_d_*"]
-    assert hold_study.listed_rows(text, "hold_case") == ["project:hold:hold_case:cap:*:capture_*"]
+    text = ("# rows\nproject:hold:ph4bank:cap:fast_1p32V_m40C:bank_d_*   keeps up to 65% of the fix there\n"
+            "project:hold:hold_case:cap:*:capture_*   up to 50.5% of the fix\nproject:case:other   reason\n"
+            "jigdelay:spec:x   reason\n")
+    assert hold_study.listed_rows(text) == {"project:hold:ph4bank:cap:fast_1p32V_m40C:bank_d_*": 65.0}
+    assert hold_study.listed_rows(text, "hold_case") == {"project:hold:hold_case:cap:*:capture_*": 50.5}
+
+
+@pytest.mark.parametrize("row", [
+    "project:hold:ph4bank:*   up to 50% of the fix",
+    "project:hold:ph4bank:cap   up to 50% of the fix",
+    "project:hold:ph4bank:margin:*:bank_b_*   up to 50% of the fix",
+    "project:hold:ph4bank:cap:*:bank_b_*   over the cap",
+    "project:hold:ph4bank:cap:*:bank_b_*   up to 50% of the fix\nproject:hold:ph4bank:cap:*:bank_b_*   up to 9% of the fix",
+], ids=["broad", "short", "margin", "no ceiling", "twice"])
+def test_row_that_is_no_cap_row_with_a_ceiling_is_refused(row):
+    with pytest.raises(hold_study.StudyError, match="signoff/pending, line"):
+        hold_study.listed_rows(row + "\n")
+
+
+@pytest.mark.parametrize("ceiling, status", [(50.0, OPEN), (49.9, FAILED)])
+def test_break_past_the_ceiling_of_its_row_fails(ceiling, status):
+    found = results((-5.0,), (30.0,))
+    found["fixed"][SLOW] = result("fixed", SLOW, (40.0,), cells=FIX)
+    row = "project:hold:ph4bank:cap:*:capture_*"
+    status_found, lines = hold_study.verdict(found, [TYPICAL, SLOW], SIGMAS, listed={row: ceiling})
+    assert status_found == status, lines
+    if status == FAILED:
+        assert lines == [f"{hold_study.FAILS}: fixed at {TYPICAL}, capture_0/D leaves 30.0 ps where it binds, 50% of "
+                         f"its 60.0 ps fix, over 35%, past the 49.9% that {row} allows"]
+
+
+def test_margin_is_never_listed():
+    status, lines = hold_study.verdict(results((-5.0,), (3.0,)), [TYPICAL, SLOW], {TYPICAL: 0.5, SLOW: 2.0},
+                                       listed={"project:hold:ph4bank:cap:*:*": 100.0})
+    assert status == FAILED
+    assert any("under 3 standard deviations" in line for line in lines), lines
+
+
+def test_row_of_a_corner_where_no_path_binds_is_not_judged():
+    found = results((-5.0,), (30.0,))
+    found["fixed"][SLOW] = result("fixed", SLOW, (40.0,), cells=FIX)
+    rows = {f"project:hold:ph4bank:cap:{TYPICAL}:capture_*": 60.0, f"project:hold:ph4bank:cap:{SLOW}:capture_*": 60.0}
+    status, lines = hold_study.verdict(found, [TYPICAL, SLOW], SIGMAS, listed=rows)
+    assert status == OPEN, lines
+
+
+def kept(tmp_path, values, first=20261201):
+    """A kept file of samples whose measures take `values`, each measure's list turned by its place."""
+    figures = {"seeds": {"first": first}}
+    for number, name in enumerate(hold_study.hold_mismatch.MEASURES):
+        figures[name] = {"values_ps": values[number:] + values[:number]}
+    path = tmp_path / "kept.json"
+    path.write_text(json.dumps({"key": "x", "figures": figures}))
+    return path
+
+
+@pytest.mark.parametrize("values, message", [
+    ([100.0 + (index % 3) for index in range(29)], "29 good samples of 30"),
+    ([100.0] * 30, "every sample is equal"),
+    ([100.0 + (index % 3) for index in range(29)] + [-5.0], "no positive number"),
+    ([100.0 + (index % 3) for index in range(29)] + [float("nan")], "no positive number"),
+], ids=["short", "no spread", "negative", "not a number"])
+def test_kept_samples_that_a_fresh_run_would_refuse_fail(tmp_path, values, message):
+    with pytest.raises(hold_study.hold_mismatch.MismatchError, match=message):
+        hold_study.kept_figures(kept(tmp_path, values), TYPICAL)
+
+
+def test_kept_samples_reduce_like_a_fresh_run(tmp_path):
+    values = [100.0 + (index * 7 % 11) for index in range(30)]
+    found = hold_study.kept_figures(kept(tmp_path, values), TYPICAL)
+    assert found["samples"] == 30 and found["seeds"] == {"first": 20261201, "last": 20261230}
+    assert found["step_ph1_ph2"]["mean_ps"] == pytest.approx(sum(values) / 30)
+    assert found["step_ph1_ph2"]["sigma_ps"] == pytest.approx(statistics.stdev(values))
+
+
+def test_garbled_kept_samples_fail(tmp_path):
+    path = tmp_path / "kept.json"
+    path.write_text('{"key": "x", "figures": {"seeds": ')
+    with pytest.raises(hold_study.hold_mismatch.MismatchError, match="cannot read the kept samples"):
+        hold_study.kept_figures(path, TYPICAL)
+
+
+def test_garbled_kept_file_under_the_right_key_is_a_failure_line(tmp_path):
+    folder = tmp_path / "kept"
+    folder.mkdir()
+    key = hold_study.mismatch_key(ROOT, TYPICAL)
+    (folder / f"{TYPICAL}.json").write_text(json.dumps({"key": key, "figures": {"seeds": {"first": 1}}}))
+    sigmas, samples, reasons = hold_study.mismatch(ROOT, [TYPICAL], folder)
+    assert (sigmas, samples) == ({}, {})
+    assert len(reasons) == 1 and reasons[0].startswith(f"mismatch samples: corner {TYPICAL}: cannot read the kept")
 
 
 def test_stale_block_fails():
@@ -408,6 +505,7 @@ def case_copy(tmp_path):
     shutil.copytree(CASE, block)
     for variant in hold_study.VARIANTS:
         hold_study.digests.write(ROOT, block / variant)
+        hold_study.digests.write_outputs(block / variant)
     return block
 
 
@@ -442,6 +540,25 @@ def test_case_without_its_digests_fails(tmp_path):
     done = study_of(block, tmp_path / "study.json")
     assert done.returncode == 1
     assert f"{hold_study.FAILS}: bare: {block / 'bare' / hold_study.digests.LIST} is missing" in done.stdout
+
+
+def test_case_whose_parasitics_changed_since_make_block_fails(tmp_path):
+    block = case_copy(tmp_path)
+    spef = block / "fixed/6_final.spef"
+    spef.write_text(spef.read_text() + "\n")
+    done = study_of(block, tmp_path / "study.json")
+    assert done.returncode == 1
+    assert f"{hold_study.FAILS}: fixed: 6_final.spef changed since make block" in done.stdout
+
+
+def test_liberty_of_another_corner_fails(tmp_path):
+    liberty_folder = tmp_path / "lib"
+    liberty_folder.mkdir()
+    shutil.copy(ROOT / f"lib/jigdelay_{SLOW}.lib", liberty_folder / f"jigdelay_{TYPICAL}.lib")
+    shutil.copy(ROOT / f"lib/jigdelay_{SLOW}.lib", liberty_folder / f"jigdelay_{SLOW}.lib")
+    done = study_of(case_copy(tmp_path), tmp_path / "study.json", "--liberty", str(liberty_folder))
+    assert done.returncode == 1
+    assert f"is the library jigdelay_{SLOW}, not one of {TYPICAL}" in done.stdout
 
 
 def test_missing_spef_fails(tmp_path):

@@ -269,7 +269,7 @@ ph4bank is a bank of 32 sg13g2_dfrbpq_1 flip-flops in four groups of eight, plac
     make study      # the hold study of both variants at the CI corners, part of make test
     make picture    # doc/ph4bank.png from the fixed variant
 
-The flow's own results lie under build/block/VARIANT/results/ihp-sg13g2/ph4bank/base, and its logs and reports beside them. `make block` builds each variant from scratch, writes the SHA-256 digests of its inputs to build/block/VARIANT/inputs.sha256 (block/digests.py) and copies 6_final.odb, 6_final.gds, 6_final.v, 6_final.sdc and 6_final.spef (OpenRCX with the platform's rules) into build/block/VARIANT. The inputs are the RTL, block/config.mk and the block's Tcl and SDC, the include and its hooks, the jd CDL, LEF and Liberty, and the kit Liberty of the three Liberty corners. The hold study and tests/test_block.py refuse a variant whose inputs changed, appeared or went away since it was built. `signoff run` takes the routed check from the `fixed` variant.
+The flow's own results lie under build/block/VARIANT/results/ihp-sg13g2/ph4bank/base, and its logs and reports beside them. `make block` builds each variant from scratch, writes the SHA-256 digests of its inputs to build/block/VARIANT/inputs.sha256 (block/digests.py), copies 6_final.odb, 6_final.gds, 6_final.v, 6_final.sdc and 6_final.spef (OpenRCX with the platform's rules) into build/block/VARIANT and writes their digests to outputs.sha256. The inputs are the RTL, block/config.mk and the block's Tcl and SDC, the include and its hooks, the jd CDL, LEF and Liberty (the fast corner of `make corners` where it exists), and the kit Liberty of the three Liberty corners. The layouts in build/gds, the platform's files and the tool versions are not listed. The hold study and tests/test_block.py refuse a variant whose inputs changed, appeared or went away since it was built, and the study one whose copied results changed since. `signoff run` takes the routed check from the `fixed` variant.
 
 The picture below shows the placed `fixed` variant (block/picture.py on the database of commit 7f73573). Each group's flip-flops and the routed wires of its phase net share a colour, phase_gen is black and the other jd cells grey.
 
@@ -293,7 +293,7 @@ The direct paths are listed below with the names that they keep in the final dat
 | 0 to 3 | bank_a_0 to bank_a_3 (PH1) | direct_0 to direct_3 | hold_fix_0 to hold_fix_3 | held_0 to held_3 | bank_b_0 to bank_b_3 (PH2) |
 | 4 to 7 | bank_c_0 to bank_c_3 (PH3) | direct_4 to direct_7 | hold_fix_4 to hold_fix_7 | held_4 to held_7 | bank_d_0 to bank_d_3 (PH4) |
 
-The clock and the phase nets are left to the include (section 5). Every flip-flop of the bank runs on a phase, so no register is clocked from clk directly, no clock tree is built, and phase_gen/CLK stays on the net of the port clk, whose duty the study reads at the pin (50.0% at both corners). The phase nets are dont_touch from floorplan on, so they stay unbuffered. The flow's default tree would buffer the phase nets and balance the latencies, which erases most of the step (review case V2).
+The clock and the phase nets are left to the include (section 5). Every flip-flop of the bank runs on a phase, so no register is clocked from clk directly, no clock tree is built, and phase_gen/CLK stays on the net of the port clk, whose duty the study reads at the pin. With no buffer ahead of the pin and an ideal clock in the SDC it reads 50.0% at every corner, so in ph4bank the duty check cannot fail; tests/cases/userblock and the include's report cover a clock that passes tree buffers. The phase nets are dont_touch from floorplan on, so they stay unbuffered. The flow's default tree would buffer the phase nets and balance the latencies, which erases most of the step (review case V2).
 
 The settings below keep the resizer off the hold paths in both variants. tests/test_block.py counts the masters of each final database against the RTL, checks that every jd instance is dont_touch and that the clock pins of every group are driven by their phase of phase_gen, and compares the nets of every instance pin and port with those of the RTL, assigns followed, so a buffer on a net, a D pin wired past its fix or a flip-flop on the wrong phase fails.
 
@@ -317,7 +317,7 @@ The hold study (doc/hold_study.rst) times both variants with OpenSTA on their SP
 | slow_1p08V_125C | 378.2 / 383.9 ps | 391.6 to 392.9 ps | 384.9 to 386.3 ps | 403.4 to 404.3 ps | 390.0 to 391.3 ps |
 | fast_1p32V_m40C | 165.4 / 149.2 ps | 173.3 to 174.7 ps | 170.6 to 172.1 ps | 160.2 to 161.2 ps | 154.4 to 155.9 ps |
 
-The step from PH3 to PH4 is shorter than the step from PH1 to PH2 by about 20 ps at typical and 16 ps at fast, and longer by about 5 ps at slow, because the chain of d passes the two edges of CLK at different speeds, as the cell's own Liberty shows (project:case:ph4_step_asymmetry). jd_holdfix_1 is sized for the PH1 to PH2 paths, which need the most fix, at the fast corner where every path binds. The table below gives the study's worst hold slack of each variant and the margin of three standard deviations.
+The step from PH3 to PH4 is shorter than the step from PH1 to PH2 by about 20 ps at typical and 16 ps at fast, and longer at slow by about 5 ps in `fixed` and 12 ps in `bare`, because the chain of d passes the two edges of CLK at different speeds, as the cell's own Liberty shows (project:case:ph4_step_asymmetry). jd_holdfix_1 is sized for the PH1 to PH2 paths, which need the most fix, at the fast corner where every path binds. The table below gives the study's worst hold slack of each variant and the margin of three standard deviations.
 
 | Variant | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
@@ -325,7 +325,7 @@ The step from PH3 to PH4 is shorter than the step from PH1 to PH2 by about 20 ps
 | `fixed` | +30.7 ps | +62.2 ps | +16.4 ps |
 | three standard deviations | 20.2 ps | 36.6 ps | 13.3 ps |
 
-Every fixed path holds by its margin at every corner. The PH1 to PH2 paths keep 29% to 38% of their fix at fast, so two of four pass the cap of 35%, and the PH3 to PH4 paths keep 63% to 65%, because their step is shorter. Both are listed as open bounds of the study (project:hold:ph4bank:cap rows in signoff/pending). Setup holds at the block's period of 1.5 ns by 510 ps or more at every corner.
+Every fixed path holds by its margin at every corner. The PH1 to PH2 paths keep 29% to 38% of their fix at fast, so two of four pass the cap of 35%, and the PH3 to PH4 paths keep 63% to 65%, because their step is shorter. Both are listed as open bounds of the study (project:hold:ph4bank:cap rows in signoff/pending). Setup holds at the block's period of 1.5 ns by 487 ps or more at every corner.
 
 ## 7. Upkeep
 
