@@ -72,8 +72,8 @@ verilog: characterise
 views: cells extract characterise verilog
 
 # Every corner of the specification: the Liberty of each, the benches at the
-# three corners that CI leaves out and the hold study of the routed block at the
-# fast corner, into build/corners. Every corner runs, and a missed row or a
+# three corners that CI leaves out, the hold study of the routed block at the
+# fast corner and the transistor-level hold path at sf and fs, into build/corners. Every corner runs, and a missed row or a
 # failed run fails the target at the end.
 corners:
 	$(MAKE) --no-print-directory characterise CORNERS="$(ALL_CORNERS)"
@@ -90,6 +90,10 @@ corners:
 	  --out build/corners/hold_study.fast_1p32V_m40C.json > build/corners/hold_study.fast_1p32V_m40C.txt \
 	  || { echo "make: the hold study at fast_1p32V_m40C failed; see build/corners/hold_study.fast_1p32V_m40C.txt"; status=1; }; \
 	grep '^hold study' build/corners/hold_study.fast_1p32V_m40C.txt || true; \
+	python3 benches/hold_path.py --corners tt sf fs --out build/corners/hold_path.json \
+	  > build/corners/hold_path.txt \
+	  || { echo "make: the hold path bench at sf and fs failed; see build/corners/hold_path.txt"; status=1; }; \
+	cat build/corners/hold_path.txt; \
 	exit $$status
 
 # ------------------------------------------------------------------------------

@@ -5,9 +5,7 @@
 
 import argparse
 import json
-import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -16,13 +14,13 @@ from pathlib import Path
 from string import Template
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "block"))
+
+import kit_spice  # noqa: E402
+from kit_spice import KIT, MODELS, NETLISTS, SPICEINIT  # noqa: E402,F401
 
 DECK = "benches/hold_path.sp"
-NETLISTS = "build/extracted"
 REPORT = "build/hold_path/result.json"
-KIT = "ihp-sg13g2"
-MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 # corner  process  VDD (V)  temperature (C)
 CORNERS = {
@@ -69,9 +67,6 @@ RAMP_PS = 100 / 0.6
 PATH_STOP = "{cycle_2 + 1n}"
 SEARCH_STOP = "{edge + 750p}"
 
-_VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
-_FAILED = re.compile(r"^\s*error:?\s+measure\s+(\w+)\s*(.*)$", re.M | re.I)
-_ERROR = re.compile(r"^\s*error\b.*$", re.M | re.I)
 
 
 class HoldPathError(Exception):
@@ -90,30 +85,12 @@ def corner_setting(corner):
 
 
 def kit_root():
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise HoldPathError("PDK_ROOT is not set")
-    for part in (MODELS, SPICEINIT):
-        if not (Path(kit) / part).is_file():
-            raise HoldPathError(f"no {KIT} kit under PDK_ROOT: {Path(kit) / part} is missing")
-    return Path(kit)
+    return kit_spice.kit_root(HoldPathError)
 
 
 def netlists(root):
     """{cell: path} of the extracted netlists, each holding its cell with the deck's ports."""
-    found = {}
-    for cell, ports in CELLS.items():
-        path = Path(root) / NETLISTS / f"{cell}.spice"
-        if not path.is_file():
-            raise HoldPathError(f"no netlist {path}; run signoff extract first")
-        line = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", path.read_text(), re.I | re.M)
-        if not line:
-            raise HoldPathError(f"{path} holds no subcircuit {cell}")
-        given = tuple(port.upper() for port in line.group(1).split() if "=" not in port)
-        if given != ports:
-            raise HoldPathError(f"{path}: ports of {cell} are {' '.join(given)}, not {' '.join(ports)}")
-        found[cell] = path.resolve()
-    return found
+    return kit_spice.netlists(root, CELLS, HoldPathError)
 
 
 def seconds(ps):
@@ -141,33 +118,7 @@ def deck(template, corner, kit, cells, edge_ps, offsets_ps, ramps_ps, stop=PATH_
 
 def measures(text, names, where, log="log"):
     """{measure: value} of the named measures in a log; a missing, failed, repeated or garbled one is refused."""
-    failed = {name.lower(): detail.strip() for name, detail in _FAILED.findall(text)}
-    values = {}
-    for name, value in _VALUE.findall(text):
-        name = name.lower()
-        if name not in names:
-            continue
-        if name in values:
-            raise HoldPathError(f"{where}, measure {name}: given twice in {log}")
-        values[name] = value
-
-    found = {}
-    for name in names:
-        if name in failed:
-            raise HoldPathError(f"{where}, measure {name}: failed ({failed[name]}), see {log}")
-        if name not in values:
-            raise HoldPathError(f"{where}, measure {name}: not measured, see {log}")
-        try:
-            found[name] = float(values[name])
-        except ValueError:
-            raise HoldPathError(f"{where}, measure {name}: garbled value '{values[name]}' in {log}") from None
-        if not math.isfinite(found[name]):
-            raise HoldPathError(f"{where}, measure {name}: value {values[name]} is not finite in {log}")
-
-    errors = [line.strip() for line in _ERROR.findall(text) if not _FAILED.match(line)]
-    if errors:
-        raise HoldPathError(f"{where}: ngspice reports '{errors[0]}' in {log}")
-    return found
+    return kit_spice.measures(text, names, where, log, HoldPathError)
 
 
 def times_ps(values, where):

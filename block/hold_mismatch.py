@@ -5,9 +5,7 @@
 
 import argparse
 import json
-import math
 import os
-import re
 import shutil
 import statistics
 import subprocess
@@ -19,13 +17,13 @@ from pathlib import Path
 from string import Template
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "block"))
+
+import kit_spice  # noqa: E402
+from kit_spice import KIT, MODELS, NETLISTS, SPICEINIT  # noqa: E402,F401
 
 DECK = "block/hold_mismatch.sp"
-NETLISTS = "build/extracted"
 REPORT = "build/block/hold_mismatch.json"
-KIT = "ihp-sg13g2"
-MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 
 COUNT = 30
 WORKERS = 2
@@ -52,9 +50,6 @@ FIXES = ("fix_rise", "fix_fall")
 MEASURES = STEPS + FIXES
 PAIRS = tuple((step, fix) for step in STEPS for fix in FIXES)
 
-_VALUE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)", re.M)
-_FAILED = re.compile(r"^\s*error:?\s+measure\s+(\w+)\s*(.*)$", re.M | re.I)
-_ERROR = re.compile(r"^\s*error\b.*$", re.M | re.I)
 
 
 class MismatchError(Exception):
@@ -77,30 +72,12 @@ def corner_setting(corner):
 
 
 def kit_root():
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise MismatchError("PDK_ROOT is not set")
-    for part in (MODELS, SPICEINIT):
-        if not (Path(kit) / part).is_file():
-            raise MismatchError(f"no {KIT} kit under PDK_ROOT: {Path(kit) / part} is missing")
-    return Path(kit)
+    return kit_spice.kit_root(MismatchError)
 
 
 def netlists(root):
     """{cell: path} of the extracted netlists, each holding its cell with the deck's ports."""
-    found = {}
-    for cell, ports in CELLS.items():
-        path = Path(root) / NETLISTS / f"{cell}.spice"
-        if not path.is_file():
-            raise MismatchError(f"no netlist {path}; run signoff extract first")
-        line = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", path.read_text(), re.I | re.M)
-        if not line:
-            raise MismatchError(f"{path} holds no subcircuit {cell}")
-        given = tuple(port.upper() for port in line.group(1).split() if "=" not in port)
-        if given != ports:
-            raise MismatchError(f"{path}: ports of {cell} are {' '.join(given)}, not {' '.join(ports)}")
-        found[cell] = path.resolve()
-    return found
+    return kit_spice.netlists(root, CELLS, MismatchError)
 
 
 def deck(template, corner, seed, kit, cells):
@@ -121,34 +98,8 @@ def deck(template, corner, seed, kit, cells):
 def measures(text, corner, seed, log="log"):
     """{measure: ps} of one sample's log; a missing, failed, repeated or garbled measure is refused."""
     where = f"corner {corner}, seed {seed}"
-    failed = {name.lower(): detail.strip() for name, detail in _FAILED.findall(text)}
-    values = {}
-    for name, value in _VALUE.findall(text):
-        name = name.lower()
-        if name not in MEASURES:
-            continue
-        if name in values:
-            raise MismatchError(f"{where}, measure {name}: given twice in {log}")
-        values[name] = value
-
-    found = {}
-    for name in MEASURES:
-        if name in failed:
-            raise MismatchError(f"{where}, measure {name}: failed ({failed[name]}), see {log}")
-        if name not in values:
-            raise MismatchError(f"{where}, measure {name}: not measured, see {log}")
-        try:
-            seconds = float(values[name])
-        except ValueError:
-            raise MismatchError(f"{where}, measure {name}: garbled value '{values[name]}' in {log}") from None
-        if not math.isfinite(seconds) or seconds <= 0:
-            raise MismatchError(f"{where}, measure {name}: value {values[name]} is not a positive delay in {log}")
-        found[name] = seconds * 1e12
-
-    errors = [line.strip() for line in _ERROR.findall(text) if not _FAILED.match(line)]
-    if errors:
-        raise MismatchError(f"{where}, every measure: ngspice reports '{errors[0]}' in {log}")
-    return found
+    found = kit_spice.measures(text, MEASURES, where, log, MismatchError, positive=True)
+    return {name: seconds * 1e12 for name, seconds in found.items()}
 
 
 # ------------------------------------------------------------------------------

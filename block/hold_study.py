@@ -550,12 +550,12 @@ def printed(results, corners, sigmas):
 
 
 def mismatch_key(root, corner):
-    """Digest of what one corner's samples depend on: deck, sampler, extracted netlists, the kit's
-    models and start-up file, corner and count."""
+    """Digest of what one corner's samples depend on: deck, sampler and its log reader, extracted
+    netlists, the kit's models and start-up file, corner and count."""
     digest = hashlib.sha256(f"{corner} {hold_mismatch.COUNT} {hold_mismatch.FIRST_SEED}".encode())
     kit = hold_mismatch.kit_root()
     models = (kit / hold_mismatch.MODELS).parent
-    for path in [root / hold_mismatch.DECK, root / "block/hold_mismatch.py",
+    for path in [root / hold_mismatch.DECK, root / "block/hold_mismatch.py", root / "block/kit_spice.py",
                  *sorted(hold_mismatch.netlists(root).values()), kit / hold_mismatch.SPICEINIT,
                  *sorted(models.glob("*moslv*.lib")), kit / hold_mismatch.MODELS]:
         digest.update(path.read_bytes())

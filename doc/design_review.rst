@@ -371,7 +371,7 @@ A fresh review of jd_holdfix_1 and its sizing (finding H1) found the cases below
      - At sf the flip-flop's hold time grows by about 13 ps in a transistor-level path bench, which OpenSTA cannot see, because the kit has no sf Liberty.
      - medium
      - The path bench of R3-2 reports sf and fs as shifts from typical, and the typical slack covers them.
-     - Pending (project:case:fast_corner_hold): the bench is not built.
+     - benches/hold_path.py, run by ``make corners``, on the extracted jd_ph4gen_1, jd_holdfix_1 and sg13g2_dfrbpq_1 at commit 70ed537: the falling-data hold time grows by 12.6 ps at sf, and the worst fixed slack moves by -6.7 ps at sf and -11.8 ps at fs from typical, which the study's 30.7 ps at typical covers.
    * - V5
      - The band of d (260 to 275 ps, R2-3) is wider than the window of the fix (269.8 to 294.7 ps at the sizing point). At d = 260 ps the slack is 47% of the fix and the halved fix still passes at typical.
      - medium

@@ -160,6 +160,30 @@ Every direct path binds at fast_1p32V_m40C and holds there by its margin of 13.3
 
 With holdfix_halved applied to a copy of the committed Liberty, ``fixed`` has four violating endpoints at each CI corner, worst -12.0 ps at typ_1p20V_25C and -4.3 ps at slow_1p08V_125C, and the study fails (the study on the halved Liberty at commit 7f73573).
 
+The kit has no Liberty at sf_1p20V_25C and fs_1p20V_25C, so a transistor-level bench of one direct path, benches/hold_path.py, takes those corners (``make corners``). It runs the extracted jd_ph4gen_1 with 42 fF on each phase, two extracted sg13g2_dfrbpq_1 on PH1 and PH2 and the extracted jd_holdfix_1 between them, and finds the capture flip-flop's hold time by bisection to 0.5 ps, as the earliest data change after PH2 that leaves Q with its old value. Its slack is taken without wire and with that pass-or-fail hold time, which is 20 to 38 ps earlier than the kit's Liberty, so its figures stand above the study's and only their shifts from typical carry over. The table below gives the bench's worst slack of each variant (commit 70ed537).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``bare`` (ps)
+     - ``fixed`` (ps)
+     - Shift of ``fixed`` from typical (ps)
+   * - typ_1p20V_25C
+     - -6.2
+     - 79.3
+     - 0
+   * - sf_1p20V_25C
+     - -11.5
+     - 72.6
+     - -6.7
+   * - fs_1p20V_25C
+     - -14.6
+     - 67.5
+     - -11.8
+
+The study's worst fixed slack at typical, 30.7 ps, less these shifts leaves about 24 ps at sf and 19 ps at fs, so the fixed paths hold at every corner of the specification. The margin of mismatch is judged at the corners that the study runs.
+
 4. Hand checks
 ==============
 

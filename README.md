@@ -325,7 +325,7 @@ The step from PH3 to PH4 is shorter than the step from PH1 to PH2 by about 20 ps
 | `fixed` | +30.7 ps | +62.2 ps | +16.4 ps |
 | three standard deviations | 20.2 ps | 36.6 ps | 13.3 ps |
 
-Every fixed path holds by its margin at every corner. The PH1 to PH2 paths keep 29% to 38% of their fix at fast, so two of four pass the cap of 35%, and the PH3 to PH4 paths keep 63% to 65%, because their step is shorter. Both are listed as open bounds of the study (project:hold:ph4bank:cap rows in signoff/pending). Setup holds at the block's period of 1.5 ns by 487 ps or more at every corner.
+Every fixed path holds by its margin at every corner. The PH1 to PH2 paths keep 29% to 38% of their fix at fast, so two of four pass the cap of 35%, and the PH3 to PH4 paths keep 63% to 65%, because their step is shorter. Both are listed as open bounds of the study (project:hold:ph4bank:cap rows in signoff/pending). The kit has no Liberty at sf and fs, so `make corners` runs a transistor-level bench of one direct path there (benches/hold_path.py, doc/hold_study.rst), whose fixed slack moves by -6.7 ps at sf and -11.8 ps at fs from typical, which the 30.7 ps at typical covers. Setup holds at the block's period of 1.5 ns by 487 ps or more at every corner.
 
 ## 7. Upkeep
 
