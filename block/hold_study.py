@@ -308,7 +308,7 @@ def direct_reasons(results, corners, sigmas, top=TOP):
     if len(set(counts.values())) > 1:
         listed = ", ".join(f"{variant} at {corner} {count}" for (variant, corner), count in sorted(counts.items()))
         reasons.append(f"the runs time unequal counts of direct paths: {listed}")
-    binding = {}
+    bound = binding(results, [corner for corner in corners if ("fixed", corner) in counts])
     for (variant, corner) in sorted(counts):
         sigma = sigmas.get(corner)
         for path in results[variant][corner]["direct_paths"]:
@@ -318,18 +318,16 @@ def direct_reasons(results, corners, sigmas, top=TOP):
             if variant == "fixed" and path["fix_delay_ps"] <= 0:
                 reasons.append(f"{name} has no hold fix")
             elif variant == "fixed":
-                least = binding.get(path["endpoint"])
-                if least is None or path["slack_ps"] < least[2]["slack_ps"]:
-                    binding[path["endpoint"]] = (name, corner, path)
                 if sigma is not None and path["slack_ps"] < MARGIN_SIGMAS * sigma:
                     reasons.append(f"{name} holds by {path['slack_ps']:.1f} ps, under {MARGIN_SIGMAS} standard "
                                    f"deviations of the mismatch of d less the fix, {MARGIN_SIGMAS * sigma:.1f} ps")
-    for name, corner, path in binding.values():
-        if path["slack_ps"] > FIX_SHARE * path["fix_delay_ps"]:
-            reasons.append((f"{OPEN_KEY}:{top}:cap:{corner}:{path['endpoint']}",
-                            f"{name} leaves {path['slack_ps']:.1f} ps where it binds, "
-                            f"{path['slack_ps'] / path['fix_delay_ps']:.0%} of its {path['fix_delay_ps']:.1f} ps fix, "
-                            f"over {FIX_SHARE:.0%}", path["slack_ps"] / path["fix_delay_ps"]))
+                if bound.get(path["endpoint"]) == corner \
+                        and path["slack_ps"] > FIX_SHARE * path["fix_delay_ps"]:
+                    reasons.append((f"{OPEN_KEY}:{top}:cap:{corner}:{path['endpoint']}",
+                                    f"{name} leaves {path['slack_ps']:.1f} ps where it binds, "
+                                    f"{path['slack_ps'] / path['fix_delay_ps']:.0%} of its "
+                                    f"{path['fix_delay_ps']:.1f} ps fix, over {FIX_SHARE:.0%}",
+                                    path["slack_ps"] / path["fix_delay_ps"]))
     return reasons
 
 
