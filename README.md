@@ -228,6 +228,8 @@ The Liberty keeps the kit's conventions: ns, pF, delay at 50%, slew from 20% to 
     make characterise CORNERS="fast_1p32V_m40C sf_1p20V_25C"
     make corners                # all five
 
+`make corners` writes the Liberty of all five corners to build/lib, runs the pdly2b, ph4gen and ph4gen_range benches at ff, sf and fs, the hold study of the routed block at fast_1p32V_m40C and the hold path bench at sf and fs, into build/corners. Every part runs, and a missed row or a failed run fails the target at the end. It needs `make block` first.
+
 ## 5. Using the cells in a block
 
 A design built by OpenROAD-flow-scripts on its ihp-sg13g2 platform takes the library with one line of its config.mk, after its own settings:
