@@ -73,8 +73,9 @@ views: cells extract characterise verilog
 
 # Every corner of the specification: the Liberty of each, the benches at the
 # three corners that CI leaves out, the hold study of the routed block at the
-# fast corner and the transistor-level hold path at sf and fs, into build/corners. Every corner runs, and a missed row or a
-# failed run fails the target at the end.
+# fast corner and the transistor-level hold path at sf and fs, into
+# build/corners. Every corner runs, and a missed row or a failed run fails the
+# target at the end.
 corners:
 	$(MAKE) --no-print-directory characterise CORNERS="$(ALL_CORNERS)"
 	mkdir -p build/corners

@@ -359,11 +359,11 @@ def binding(results, corners):
     return {endpoint: corner for endpoint, (corner, _) in least.items()}
 
 
-def row_judged(row, results, corners):
-    """Whether a listed row covers a path at the corner where that path binds in these runs."""
+def row_judged(row, bound):
+    """Whether a listed row covers a path at the corner where that path binds ({endpoint: corner})."""
     corner_pattern, endpoint_pattern = row.split(":")[4:6]
     return any(fnmatch.fnmatchcase(corner, corner_pattern) and fnmatch.fnmatchcase(endpoint, endpoint_pattern)
-               for endpoint, corner in binding(results, corners).items())
+               for endpoint, corner in bound.items())
 
 
 def listed_rows(text, top=TOP):
@@ -437,8 +437,9 @@ def verdict(results, corners, sigmas, stale=(), listed=None, top=TOP):
         else:
             opened.append(f"{line} (listed as {rows[0]})")
             used.add(rows[0])
+    bound = binding(results, corners)
     for row in listed:
-        if row not in used and row_judged(row, results, corners):
+        if row not in used and row_judged(row, bound):
             reasons.append(f"{row} is listed in signoff/pending, but nothing breaks under it")
 
     if reasons:
@@ -560,11 +561,12 @@ def mismatch_key(root, corner):
     return digest.hexdigest()
 
 
-def kept_figures(path, corner):
+def kept_figures(path, corner, entry=None):
     """Figures of a corner's kept samples, reduced again from their values, so that a kept file with
-    too few samples, a value that is no positive number or a zero sigma is refused like a fresh run."""
+    too few samples, a value that is no positive number or a zero sigma is refused like a fresh run.
+    `entry` is the file's content where it was read already."""
     try:
-        figures = json.loads(path.read_text())["figures"]
+        figures = (entry if entry is not None else json.loads(path.read_text()))["figures"]
         values = {name: figures[name]["values_ps"] for name in hold_mismatch.MEASURES}
         first = int(figures["seeds"]["first"])
     except (ValueError, KeyError, TypeError) as error:
@@ -595,11 +597,12 @@ def mismatch(root, corners, folder=MISMATCH):
             kept = root / folder / f"{corner}.json"
             if kept.is_file():
                 try:
-                    key = json.loads(kept.read_text()).get("key")
+                    entry = json.loads(kept.read_text())
+                    key = entry.get("key")
                 except (ValueError, AttributeError):
-                    key = None
+                    entry, key = None, None
                 if key == keys[corner]:
-                    found[corner] = kept_figures(kept, corner)
+                    found[corner] = kept_figures(kept, corner, entry)
                     continue
             missing.append(corner)
         if missing:
