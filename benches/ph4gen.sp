@@ -1,18 +1,19 @@
-* ph4gen: phase edges of jd_ph4gen_1 from a 49% clock at T = 1.2 ns
+* ph4gen: phase edges of jd_ph4gen_1 at T = 1.2 ns
 * ==============================================================================
 * ph4gen.sp              phase edges of jd_ph4gen_1
 * ==============================================================================
 
-* The high time of CLK is 49% of T at 50% of VDD, so the pulse width leaves
-* out the half ramp on each edge. Every phase edge is taken after the third
-* rise of CLK, when the phases have settled.
-.param period=1.2n ramp={0.1n / 0.6} first=0.2n
+* The high time of CLK is duty times T at 50% of VDD, so the pulse width
+* leaves out the half ramp on each edge. Rows that set no duty run the low end
+* of the CLK duty range, 49%. Every phase edge is taken after the third rise
+* of CLK, when the phases have settled.
+.param period=1.2n ramp={0.1n / 0.6} first=0.2n duty=0.49
 .param start={first + 2 * period + ramp / 2}
 .options num_threads=1
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vclk clk 0 pulse(0 {vdd} {first} {ramp} {ramp} {0.49 * period - ramp} {period})
+vclk clk 0 pulse(0 {vdd} {first} {ramp} {ramp} {duty * period - ramp} {period})
 xdut clk ph1 ph2 ph3 ph4 vdd vss jd_ph4gen_1
 
 * loads

@@ -4,10 +4,11 @@
 * ==============================================================================
 
 * Each case has its own instance and clock in the one transient. The high
-* time of each CLK is 49% of T at 50% of VDD, so the pulse width leaves out
-* the half ramp on each edge. Every phase edge is taken after the third rise
-* of its own CLK, when the phases have settled.
-.param period=1.2n first=0.2n
+* time of each CLK is duty times T at 50% of VDD, so the pulse width leaves
+* out the half ramp on each edge. Rows that set no duty run the low end of the
+* CLK duty range, 49%. Every phase edge is taken after the third rise of its
+* own CLK, when the phases have settled.
+.param period=1.2n first=0.2n duty=0.49
 .param ramp={0.1n / 0.6} slow_ramp={0.15n / 0.6}
 .param start={first + 2 * period + ramp / 2}
 .param slow_start={first + 2 * period + slow_ramp / 2}
@@ -20,7 +21,7 @@ vss vss 0 0
 * odd_light: PH1 and PH3 at 20 fF, PH2 and PH4 at 60 fF
 * ------------------------------------------------------------------------------
 
-vclk_odd_light clk_odd_light 0 pulse(0 {vdd} {first} {ramp} {ramp} {0.49 * period - ramp} {period})
+vclk_odd_light clk_odd_light 0 pulse(0 {vdd} {first} {ramp} {ramp} {duty * period - ramp} {period})
 xodd_light clk_odd_light odd_light_ph1 odd_light_ph2 odd_light_ph3 odd_light_ph4 vdd vss jd_ph4gen_1
 cload_odd_light_ph1 odd_light_ph1 0 20f
 cload_odd_light_ph2 odd_light_ph2 0 60f
@@ -31,7 +32,7 @@ cload_odd_light_ph4 odd_light_ph4 0 60f
 * even_light: PH1 and PH3 at 60 fF, PH2 and PH4 at 20 fF
 * ------------------------------------------------------------------------------
 
-vclk_even_light clk_even_light 0 pulse(0 {vdd} {first} {ramp} {ramp} {0.49 * period - ramp} {period})
+vclk_even_light clk_even_light 0 pulse(0 {vdd} {first} {ramp} {ramp} {duty * period - ramp} {period})
 xeven_light clk_even_light even_light_ph1 even_light_ph2 even_light_ph3 even_light_ph4 vdd vss jd_ph4gen_1
 cload_even_light_ph1 even_light_ph1 0 60f
 cload_even_light_ph2 even_light_ph2 0 20f
@@ -42,7 +43,7 @@ cload_even_light_ph4 even_light_ph4 0 20f
 * slow_edge: CLK edges of 0.15 ns (20% to 80%), 42 fF on every phase
 * ------------------------------------------------------------------------------
 
-vclk_slow_edge clk_slow_edge 0 pulse(0 {vdd} {first} {slow_ramp} {slow_ramp} {0.49 * period - slow_ramp} {period})
+vclk_slow_edge clk_slow_edge 0 pulse(0 {vdd} {first} {slow_ramp} {slow_ramp} {duty * period - slow_ramp} {period})
 xslow_edge clk_slow_edge slow_edge_ph1 slow_edge_ph2 slow_edge_ph3 slow_edge_ph4 vdd vss jd_ph4gen_1
 cload_slow_edge_ph1 slow_edge_ph1 0 42f
 cload_slow_edge_ph2 slow_edge_ph2 0 42f

@@ -196,10 +196,11 @@ def test_deck_gives_each_case_its_instance_clock_and_loads():
                      **{(CASES[2], phase): "42f" for phase in ("ph1", "ph2", "ph3", "ph4")}}
     instances = deck_lines(r"^x(\w+) clk_\1 \1_ph1 \1_ph2 \1_ph3 \1_ph4 vdd vss jd_ph4gen_1$")
     clocks = dict(deck_lines(r"^vclk_(\w+) clk_\1 0 pulse\(0 \{vdd\} \{first\} \{(\w+)\} \{\2\} "
-                             r"\{0\.49 \* period - \2\} \{period\}\)$"))
+                             r"\{duty \* period - \2\} \{period\}\)$"))
     assert instances == list(CASES)
     assert clocks == {CASES[0]: "ramp", CASES[1]: "ramp", CASES[2]: "slow_ramp"}
     assert deck_lines(r"^\.param ramp=\{0\.1n / 0\.6\} slow_ramp=\{0\.15n / 0\.6\}$")
+    assert deck_lines(r"^\.param period=1\.2n first=0\.2n duty=0\.49$")
 
 
 def simulate(folder, waves):
