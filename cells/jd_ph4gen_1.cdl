@@ -12,19 +12,23 @@ MP0 clk_n CLK VDD VDD sg13_lv_pmos w=1.24u l=0.13u ng=1 m=1
 MN1 early clk_n VSS VSS sg13_lv_nmos w=2.22u l=0.13u ng=3 m=1
 MP1 early clk_n VDD VDD sg13_lv_pmos w=3.36u l=0.13u ng=3 m=1
 
-* chain of d: a stack of three, then a stage as the input stage
-MN2A d1 clk_n n2a VSS sg13_lv_nmos w=0.30u l=0.195u ng=1 m=1
-MN2B n2a clk_n n2b VSS sg13_lv_nmos w=0.30u l=0.195u ng=1 m=1
-MN2C n2b clk_n VSS VSS sg13_lv_nmos w=0.30u l=0.195u ng=1 m=1
-MP2A d1 clk_n p2a VDD sg13_lv_pmos w=0.74u l=0.195u ng=1 m=1
-MP2B p2a clk_n p2b VDD sg13_lv_pmos w=0.74u l=0.195u ng=1 m=1
-MP2C p2b clk_n VDD VDD sg13_lv_pmos w=0.74u l=0.195u ng=1 m=1
-MN3 d2 d1 VSS VSS sg13_lv_nmos w=0.93u l=0.13u ng=1 m=1
-MP3 d2 d1 VDD VDD sg13_lv_pmos w=1.24u l=0.13u ng=1 m=1
+* chain of d: a stack of three, two inverters, then a stage as the input stage
+MN2A d1 clk_n n2a VSS sg13_lv_nmos w=0.45u l=0.195u ng=1 m=1
+MN2B n2a clk_n n2b VSS sg13_lv_nmos w=0.45u l=0.195u ng=1 m=1
+MN2C n2b clk_n VSS VSS sg13_lv_nmos w=0.45u l=0.195u ng=1 m=1
+MP2A d1 clk_n p2a VDD sg13_lv_pmos w=0.89u l=0.195u ng=1 m=1
+MP2B p2a clk_n p2b VDD sg13_lv_pmos w=0.89u l=0.195u ng=1 m=1
+MP2C p2b clk_n VDD VDD sg13_lv_pmos w=0.89u l=0.195u ng=1 m=1
+MN3 d2 d1 VSS VSS sg13_lv_nmos w=0.79u l=0.13u ng=1 m=1
+MP3 d2 d1 VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 m=1
+MN4 d3 d2 VSS VSS sg13_lv_nmos w=0.53u l=0.13u ng=1 m=1
+MP4 d3 d2 VDD VDD sg13_lv_pmos w=1.07u l=0.13u ng=1 m=1
+MN5 d4 d3 VSS VSS sg13_lv_nmos w=0.93u l=0.13u ng=1 m=1
+MP5 d4 d3 VDD VDD sg13_lv_pmos w=1.24u l=0.13u ng=1 m=1
 
 * driver of the second splitter, as the first
-MN6 late d2 VSS VSS sg13_lv_nmos w=2.22u l=0.13u ng=3 m=1
-MP6 late d2 VDD VDD sg13_lv_pmos w=3.36u l=0.13u ng=3 m=1
+MN6 late d4 VSS VSS sg13_lv_nmos w=2.22u l=0.13u ng=3 m=1
+MP6 late d4 VDD VDD sg13_lv_pmos w=3.36u l=0.13u ng=3 m=1
 
 * first splitter: PH1 through two inverters, PH3 through an always-on
 * transmission gate and one inverter

@@ -20,11 +20,17 @@ PASS = {"wn": 0.84, "wp": 1.12, "l": 0.13}
 PHASE = {"stack": 1, "wn": 0.74, "wp": 1.12, "l": 0.13, "nf": 4}
 PHASE_PASS = {"stack": 1, "wn": 0.93, "wp": 1.24, "l": 0.13, "nf": 4}
 
-# The chain of d is one stack of three at a little over the least length,
-# whose delay slows less at the slow corner than that of a single device, and
-# a stage with the devices of the input stage, so that both splitter drivers
-# see the same edge.
-CHAIN = [{"stack": 3, "wn": 0.30, "wp": 0.74, "l": 0.195, "nf": 1}, INPUT]
+# The stack of three at a little over the least length holds the slow ratio
+# of d down, but passes the two CLK edges through devices that slow apart over
+# process, supply and temperature. The two inverters after it are sized so
+# that each edge also passes the other edge's kind of device, which brings the
+# rising and falling delays of the chain closer at every corner. The last
+# stage has the devices of the input stage, so both splitter drivers see the
+# same edge.
+CHAIN = [{"stack": 3, "wn": 0.45, "wp": 0.89, "l": 0.195, "nf": 1},
+         {"stack": 1, "wn": 0.79, "wp": 0.75, "l": 0.13, "nf": 1},
+         {"stack": 1, "wn": 0.53, "wp": 1.07, "l": 0.13, "nf": 1},
+         INPUT]
 
 # ------------------------------------------------------------------------------
 # Wiring, nm
