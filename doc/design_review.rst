@@ -889,3 +889,23 @@ ph4bank was built again with 32 flip-flops in four groups on PH1 to PH4, and its
      - The duty is taken from the late rise to the early fall and from the early rise to the late fall, and each Liberty must be the library of its corner by name. README section 6 says that the duty check cannot fail in ph4bank.
      - tests/test_hold_study.py: both duty extremes just past 49% and 51%, and a slow Liberty given for typical.
 
+
+13. The high end of the CLK duty range
+======================================
+
+The ph4gen benches were run with CLK high for 51% of T as well as 49%, and the chain of d was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - At 51%, PH4 fell to 45.1% and PH2 reached 54.0% at slow and 150 C.
+     - medium
+     - Two inverters after the stack of the chain of d: 46.0% and 53.1%, still listed.
+     - The clk51 rows of signoff/jigdelay.toml.

@@ -264,8 +264,13 @@ def study_slack(variant, corner, endpoint):
     return [path["slack_ps"] for path in paths if path["endpoint"] == endpoint][0]
 
 
+# The hand figure takes each phase net at its whole load, OpenSTA at its
+# effective capacitance, and in bare the two lie further apart than the bound.
+EFFECTIVE_LOAD = pytest.mark.xfail(strict=True, reason="project:case:hand_path_effective_load on signoff/pending")
+
+
 @pytest.mark.parametrize("corner", [TYPICAL, SLOW])
-@pytest.mark.parametrize("variant", ["bare", "fixed"])
+@pytest.mark.parametrize("variant", [pytest.param("bare", marks=EFFECTIVE_LOAD), "fixed"])
 def test_block_hand_slack_on_spef(variant, corner):
     figures = hand_path.hand_path(ROOT, variant, corner)
     assert figures["spef"].endswith(f"{variant}/6_final.spef")

@@ -85,7 +85,7 @@ The table below gives each width beside the kit cell or set of kit cells that do
 | jd_dly2_1 | two stages | 5 sites, 2.40 um | sg13g2_buf_1 | 4 sites | at most 6 sites |
 | jd_holdfix_1 | two stages | 5 sites, 2.40 um | sg13g2_buf_1 | 4 sites | at most 6 sites |
 | jd_pdly2b_1 | 19 primitives | 47 sites, 22.56 um | sg13g2_mux4_1 and three sg13g2_buf_1 | 33 sites | at most 50 sites |
-| jd_ph4gen_1 | 13 primitives and two tap sites | 53 sites, 25.44 um | four sg13g2_buf_4, four sg13g2_inv_4 and a delay chain | 56 sites and the chain | at most 58 sites |
+| jd_ph4gen_1 | 15 primitives and two tap sites | 57 sites, 27.36 um | four sg13g2_buf_4, four sg13g2_inv_4 and a delay chain | 56 sites and the chain | at most 58 sites |
 
 All primitives are l 0.13 um except the stack of three in the chain of d of jd_ph4gen_1, at 0.195 um. The two-stage cells stay one site wider than sg13g2_buf_1, whose two inverters share a source column, because each jd stage is a primitive of its own.
 
@@ -145,50 +145,52 @@ jd_ph4gen_1 derives four overlapping phases from one clock, for latches that bor
 | PH3 | output | complement of PH1 |
 | PH4 | output | complement of PH2 |
 
-An input inverter (nmos 0.93 um, pmos 1.24 um) drives two splitters, the first at once through a driver of three fingers of sg13g2_inv_1's devices, the second through the chain of d and a driver like the first. The chain is a stack of three (nmos 0.30 um, pmos 0.74 um, l 0.195 um) and an inverter like the input one, so it has an even count and both drivers see the same edge. The stack carries most of d, because its delay slows less from typical to slow than that of a single device. Each splitter drives its phase through two inverters and the complement through an always-on jd_tgate (nmos 0.84 um, pmos 1.12 um) and one inverter, so both edges of a pair leave together. The phase stages of PH1 and PH2 have the devices of sg13g2_inv_4 and those of PH3 and PH4 nmos 3.72 um and pmos 4.96 um, because the jd_tgate gives their input a slower edge. The first inverter of each splitter (nmos 0.76 um and pmos 1.50 um in two fingers) is sized with the jd_tgate so that the rising and falling delays of every phase path move alike at the skewed corners and over temperature, and each phase keeps its duty cycle. Each always-on jd_tgate lies at one end of the cell, with its EN tied to VDD on the left and its EN_N to VSS on the right, so no track crosses the ties. Each tie leaves Metal2 through a Via1 just inside the rail band of section 2 and reaches its rail on Metal1. The cell is 53 sites wide (25.44 um, 96.16 um2).
+An input inverter (nmos 0.93 um, pmos 1.24 um) drives two splitters, the first at once through a driver of three fingers of sg13g2_inv_1's devices, the second through the chain of d and a driver like the first. The chain is a stack of three (nmos 0.45 um, pmos 0.89 um, l 0.195 um), two inverters (nmos 0.79 um and pmos 0.75 um, then nmos 0.53 um and pmos 1.07 um) and an inverter like the input one, so it has an even count and both drivers see the same edge. The stack carries most of d, because its delay slows less from typical to slow than that of a single device, but it passes the rising CLK edge through its pmos and the falling one through its nmos, which slow apart over process, supply and temperature. The two inverters after it are sized so that each edge also passes the other kind of device, which brings the rising and falling delays of the chain closer at every corner. Each splitter drives its phase through two inverters and the complement through an always-on jd_tgate (nmos 0.84 um, pmos 1.12 um) and one inverter, so both edges of a pair leave together. The phase stages of PH1 and PH2 have the devices of sg13g2_inv_4 and those of PH3 and PH4 nmos 3.72 um and pmos 4.96 um, because the jd_tgate gives their input a slower edge. The first inverter of each splitter (nmos 0.76 um and pmos 1.50 um in two fingers) is sized with the jd_tgate so that the rising and falling delays of every phase path move alike at the skewed corners and over temperature. Each always-on jd_tgate lies at one end of the cell, with its EN tied to VDD on the left and its EN_N to VSS on the right, so no track crosses the ties. Each tie leaves Metal2 through a Via1 just inside the rail band of section 2 and reaches its rail on Metal1. The cell is 57 sites wide (27.36 um, 103.42 um2).
 
-The table below gives the phase timing at T = 1.2 ns from the ph4gen bench on the extracted netlist: an ideal CLK at 49% duty with 0.1 ns edges, 42 fF on each phase, measured on the third period at 50% of VDD. The overlap of PHk and PHk+1 is the fall of PHk less the first rise of PHk+1 after the rise of PHk, so a phase that is inverted or out of order reads negative. The figures are those of `signoff run` at commit 38fc7b5, at each corner's own temperature, and the worst over the temperature sweep and the mismatch samples.
+The table below gives the phase timing at T = 1.2 ns from the ph4gen bench on the extracted netlist: an ideal CLK at 49% duty with 0.1 ns edges, 42 fF on each phase, measured on the third period at 50% of VDD. The overlap of PHk and PHk+1 is the fall of PHk less the first rise of PHk+1 after the rise of PHk, so a phase that is inverted or out of order reads negative. The figures are those of `signoff sim` on the cell of commit d776ade, at each corner's own temperature, and the worst over the temperature sweep and the mismatch samples.
 
 | Figure | Limit | typ_1p20V_25C at 25 C | slow_1p08V_125C at 125 C | Worst over -55 C to 150 C | Worst over the mismatch samples |
 |---|---|---|---|---|---|
-| d, PH2 rise less PH1 rise | | 239.8 ps | 360.0 ps | | |
-| Overlap of PH1 and PH2 | | 356.0 ps | 234.7 ps | | |
-| Overlap of PH2 and PH3 | | 232.3 ps | 382.9 ps | | |
-| Overlap of PH3 and PH4 | | 374.8 ps | 221.9 ps | | |
-| Overlap of PH4 and PH1 | | 231.1 ps | 343.2 ps | | |
-| Least overlap | at least 100 ps | 231.1 ps | 221.9 ps | 214.0 ps (typical, -55 C) | 220.2 ps (typical), 199.8 ps (slow, 125 C) |
-| Lowest duty cycle | at least 47% | 48.6% | 48.4% | 47.7% (slow, 150 C) | 47.7% (typical) |
-| Highest duty cycle | at most 53% | 51.1% | 50.9% | 51.7% (typical, -55 C) | 52.0% (typical) |
+| d, PH2 rise less PH1 rise | | 246.1 ps | 381.6 ps | | |
+| Overlap of PH1 and PH2 | | 351.0 ps | 215.2 ps | | |
+| Overlap of PH2 and PH3 | | 245.8 ps | 401.8 ps | | |
+| Overlap of PH3 and PH4 | | 359.3 ps | 199.8 ps | | |
+| Overlap of PH4 and PH1 | | 238.7 ps | 366.7 ps | | |
+| Least overlap | at least 100 ps | 238.7 ps | 199.8 ps | 195.3 ps (slow, 150 C) | 231.5 ps (typical), 181.1 ps (slow, 125 C) |
+| Lowest duty cycle | at least 47% | 49.3% | 48.5% | 48.1% (slow, 150 C) | 48.4% (typical), 47.3% (slow, 125 C) |
+| Highest duty cycle | at most 53% | 50.5% | 50.8% | 51.1% (slow, 150 C) | 51.5% (typical), 52.0% (slow, 125 C) |
 
-d in the bench, with CLK running at 1.2 ns, is shorter than in the Liberty, which takes each edge from rest (239.8 ps against 247.1 ps at typical, 360.0 ps against 378.2 ps at slow). The stack's inner nodes keep part of their charge from one edge to the next, so d grows with the period and is longest for the first edge after CLK has stopped. A timing tool thus sees the longest d, the one that is hardest on hold. Over the mismatch samples at typical the standard deviation of d is 4.5 ps, and at the slow corner and 125 C the phase duty cycles spread from 45.6% to 53.7% (project:case:ph4_duty_mismatch_slow).
+d in the bench, with CLK running at 1.2 ns, is shorter than in the Liberty, which takes each edge from rest (246.1 ps against 253.5 ps at typical, 381.6 ps against 393.3 ps at slow). The stack's inner nodes keep part of their charge from one edge to the next, so d grows with the period and is longest for the first edge after CLK has stopped. A timing tool thus sees the longest d, the one that is hardest on hold. Over the mismatch samples at typical the standard deviation of d is 5.1 ps, and at the slow corner and 125 C the phase duty cycles spread from 47.3% to 52.0%. No specification row samples the duty over mismatch (project:case:ph4_duty_mismatch_slow).
 
-`make corners` runs the same bench at the other three corners (commit 38fc7b5). The least overlap is 148.8 ps at the fast corner (-55 C), 210.2 ps at sf and 208.6 ps at fs, and over 30 mismatch samples at each of them 144.5 ps, 215.6 ps and 216.7 ps. The duty cycle stays within 48.2% to 51.5% at the fast corner, 48.5% to 51.3% at sf and 48.3% to 51.7% at fs.
+`make corners` runs the same bench at the other three corners (on the cell of commit d776ade). The least overlap is 156.3 ps at the fast corner (-55 C), 220.2 ps at sf and 229.0 ps at fs, and over 30 mismatch samples at each of them 153.9 ps, 224.0 ps and 235.2 ps. The duty cycle stays within 48.7% to 51.0% at the fast corner, 48.5% to 51.3% at sf and 48.4% to 50.6% at fs.
 
-The ph4gen_range bench holds the cell to the same limits at the ends of its stated input range. Each of its three cases has its own instance and CLK at T = 1.2 ns and 49% duty in one transient: odd_light puts 20 fF on PH1 and PH3 and 60 fF on PH2 and PH4, even_light the reverse, and slow_edge drives CLK with 0.15 ns edges and puts 42 fF on every phase. The bench prints the least overlap and the extreme duty cycles over the cases, and each case's own. The table below gives them at the CI corners from `signoff run` at commit 38fc7b5, with the case that sets the least overlap.
+With CLK high for 51% of T, the high end of its range, the duty cycle leaves 47% to 53% when hot: at slow_1p08V_125C PH4 falls to 46.0% and PH2 reaches 53.1% at 150 C, under 47% from 85 C up, and at fs_1p20V_25C PH4 falls to 46.4% at 150 C. The ends of the load range reach 45.9% and 53.3% at slow and 150 C. At typical, fast and sf, and at slow up to 25 C, every phase stays within 47% to 53% at 51% as well. The four rows that hold the duty at 51% stand open in signoff/pending.
+
+The ph4gen_range bench holds the cell to the same limits at the ends of its stated input range. Each of its three cases has its own instance and CLK at T = 1.2 ns and 49% duty in one transient: odd_light puts 20 fF on PH1 and PH3 and 60 fF on PH2 and PH4, even_light the reverse, and slow_edge drives CLK with 0.15 ns edges and puts 42 fF on every phase. The bench prints the least overlap and the extreme duty cycles over the cases, and each case's own. The table below gives them at the CI corners from `signoff sim` on the cell of commit d776ade, with the case that sets the least overlap.
 
 | Corner | Temperature | Least overlap | Lowest duty cycle | Highest duty cycle |
 |---|---|---|---|---|
-| typ_1p20V_25C | -55 C | 188.7 ps (even_light, PH2 and PH3) | 48.1% | 51.8% |
-| typ_1p20V_25C | 25 C | 202.7 ps (even_light, PH4 and PH1) | 48.4% | 51.2% |
-| typ_1p20V_25C | 150 C | 210.3 ps (even_light, PH4 and PH1) | 49.1% | 50.2% |
-| slow_1p08V_125C | -55 C | 217.7 ps (odd_light, PH1 and PH2) | 49.3% | 50.6% |
-| slow_1p08V_125C | 25 C | 201.3 ps (odd_light, PH1 and PH2) | 49.2% | 50.5% |
-| slow_1p08V_125C | 150 C | 171.1 ps (odd_light, PH3 and PH4) | 47.5% | 51.6% |
+| typ_1p20V_25C | -55 C | 201.0 ps (even_light, PH4 and PH1) | 48.9% | 51.0% |
+| typ_1p20V_25C | 25 C | 210.3 ps (even_light, PH4 and PH1) | 49.1% | 50.6% |
+| typ_1p20V_25C | 150 C | 218.6 ps (even_light, PH4 and PH1) | 49.1% | 50.3% |
+| slow_1p08V_125C | -55 C | 199.0 ps (odd_light, PH3 and PH4) | 49.7% | 50.4% |
+| slow_1p08V_125C | 25 C | 179.0 ps (odd_light, PH3 and PH4) | 49.5% | 50.6% |
+| slow_1p08V_125C | 150 C | 151.2 ps (odd_light, PH3 and PH4) | 48.0% | 51.2% |
 
-A light phase ahead of a heavy one shortens the overlap of the pair, so the d side binds in even_light at typical and the T/2 - d side in odd_light at slow. At the other three corners, run by `make corners` at commit 38fc7b5, the least overlap is 131.2 ps at the fast corner (-55 C), 184.3 ps at sf and 183.3 ps at fs, and the duty cycles stay within 48.0% to 51.8%. tests/test_ph4gen_range.py runs the bench deck at typical and a plain deck of even_light with a PWL clock, and their least overlaps must agree within 1 ps (202.65 ps against 202.64 ps at commit 38fc7b5).
+A light phase ahead of a heavy one shortens the overlap of the pair, so the d side binds in even_light at typical and the T/2 - d side in odd_light at slow. At the other three corners, run by `make corners` on the cell of commit d776ade, the least overlap is 137.8 ps at the fast corner (-55 C), 194.3 ps at sf and 203.3 ps at fs, and the duty cycles stay within 48.0% to 51.5%. tests/test_ph4gen_range.py runs the bench deck at typical and a plain deck of even_light with a PWL clock, and their least overlaps must agree within 1 ps (210.35 ps against 210.35 ps on the cell of commit d776ade).
 
-The step d slows by 1.53 from typical to slow (378.2 ps against 247.1 ps in the Liberty at 0.1 ns and 42 fF), inside the 1.49 to 1.57 of the specification. At the fast corner it is 0.669 of typical in the Liberty of `make corners` (165.4 ps), under the 0.70 of the specification. The least overlap of the bench agrees with eight extracted sg13g2_dfrbpq_1 clock pins and 20 fF in place of 42 fF on each phase within 0.59 ps at typical and 0.54 ps at slow, and with the hand figure min(d, T/2 - d), each less its duty error and with d taken from the rise of PH3 to the rise of PH4 on the pairs after PH3, within 3.87 ps and 0.02 ps (benches/ph4gen_second.py at commit 7b8d05f).
+The step d slows by 1.55 from typical to slow (393.3 ps against 253.5 ps in the Liberty at 0.1 ns and 42 fF), inside the 1.49 to 1.57 of the specification. At the fast corner it is 0.664 of typical in the Liberty of `make corners` (168.2 ps), under the 0.70 of the specification. The least overlap of the bench agrees with eight extracted sg13g2_dfrbpq_1 clock pins and 20 fF in place of 42 fF on each phase within 0.57 ps at typical and 0.58 ps at slow, and with the hand figure min(d, T/2 - d), each less its duty error and with d taken from the rise of PH3 to the rise of PH4 on the pairs after PH3, within 1.92 ps and 0.00 ps (benches/ph4gen_second.py on the cell of commit d776ade).
 
-The table below compares the cell with the kit cells it replaces, one sg13g2_buf_4 and one sg13g2_inv_4 for each phase and a delay chain, from the typical Liberty of each library at 0.1 ns and 42 fF on each phase (lib/jigdelay_typ_1p20V_25C.lib at commit d750654).
+The table below compares the cell with the kit cells it replaces, one sg13g2_buf_4 and one sg13g2_inv_4 for each phase and a delay chain, from the typical Liberty of each library at 0.1 ns and 42 fF on each phase (lib/jigdelay_typ_1p20V_25C.lib at commit d776ade).
 
 | Figure | jd_ph4gen_1 | Four sg13g2_buf_4 and four sg13g2_inv_4 |
 |---|---|---|
-| Width | 53 sites, 96.16 um2 | 56 sites, 101.61 um2, and a delay chain |
+| Width | 57 sites, 103.42 um2 | 56 sites, 101.61 um2, and a delay chain |
 | CLK input capacitance | 3.6 fF | 3.7 fF for each sg13g2_buf_4 on CLK |
-| Phase edge rise / fall, PH1 and PH2 | 55.5 / 45.5 ps | 60.4 / 48.2 ps (sg13g2_buf_4) |
-| Phase edge rise / fall, PH3 and PH4 | 55.2 / 52.3 ps | 62.2 / 51.3 ps (sg13g2_inv_4) |
-| Internal energy per CLK cycle | 226.1 fJ | 190.8 fJ, and the delay chain's |
-| Leakage, mean of states | 1.75 nW | 2.36 nW |
+| Phase edge rise / fall, PH1 and PH2 | 55.4 / 45.5 ps | 60.4 / 48.2 ps (sg13g2_buf_4) |
+| Phase edge rise / fall, PH3 and PH4 | 55.3 / 52.4 ps | 62.2 / 51.3 ps (sg13g2_inv_4) |
+| Internal energy per CLK cycle | 243.7 fJ | 190.8 fJ, and the delay chain's |
+| Leakage, mean of states | 1.87 nW | 2.36 nW |
 
 Each phase pin of the Liberty carries the whole internal energy of one CLK cycle, less leakage and the C V2 of all four loads (168 fF, 241.9 fJ), as signoff's arcs check measures it, so a power report that sums the four phases counts that energy four times.
 
@@ -228,7 +230,7 @@ The Liberty keeps the kit's conventions: ns, pF, delay at 50%, slew from 20% to 
     make characterise CORNERS="fast_1p32V_m40C sf_1p20V_25C"
     make corners                # all five
 
-`make corners` writes the Liberty of all five corners to build/lib, runs the pdly2b, ph4gen and ph4gen_range benches at ff, sf and fs, the hold study of the routed block at fast_1p32V_m40C and the hold path bench at sf and fs, into build/corners. Every part runs, and a missed row or a failed run fails the target at the end. It needs `make block` first.
+`make corners` writes the Liberty of all five corners to build/lib, runs the pdly2b, ph4gen and ph4gen_range benches at ff, sf and fs, the hold study of the routed block at fast_1p32V_m40C and the hold path bench at sf and fs, into build/corners. Every part runs, and a missed row or a failed run fails the target at the end. The hold study refuses a routed block older than the fast Liberty that it reads, so the block must be built with that Liberty in build/lib: on a fresh checkout `make corners` runs once, then `make block`, then `make corners` again. The clk51 duty rows miss at fs_1p20V_25C (section 3), so the target fails there.
 
 ## 5. Using the cells in a block
 
@@ -273,7 +275,7 @@ ph4bank is a bank of 32 sg13g2_dfrbpq_1 flip-flops in four groups of eight, plac
 
 The flow's own results lie under build/block/VARIANT/results/ihp-sg13g2/ph4bank/base, and its logs and reports beside them. `make block` builds each variant from scratch, writes the SHA-256 digests of its inputs to build/block/VARIANT/inputs.sha256 (block/digests.py), copies 6_final.odb, 6_final.gds, 6_final.v, 6_final.sdc and 6_final.spef (OpenRCX with the platform's rules) into build/block/VARIANT and writes their digests to outputs.sha256. The inputs are the RTL, block/config.mk and the block's Tcl and SDC, the include and its hooks, the jd CDL, LEF and Liberty (the fast corner of `make corners` where it exists), and the kit Liberty of the three Liberty corners. The layouts in build/gds, the platform's files and the tool versions are not listed. The hold study and tests/test_block.py refuse a variant whose inputs changed, appeared or went away since it was built, and the study one whose copied results changed since. `signoff run` takes the routed check from the `fixed` variant.
 
-The picture below shows the placed `fixed` variant (block/picture.py on the database of commit 7f73573). Each group's flip-flops and the routed wires of its phase net share a colour, phase_gen is black and the other jd cells grey.
+The picture below shows the placed `fixed` variant (block/picture.py on the database built from the cell of commit d776ade). Each group's flip-flops and the routed wires of its phase net share a colour, phase_gen is black and the other jd cells grey.
 
 ![ph4bank, placed and routed](doc/ph4bank.png)
 
@@ -311,23 +313,23 @@ The settings below keep the resizer off the hold paths in both variants. tests/t
 | FASTROUTE_TCL | layer adjustment 0.3 |
 | IO_CONSTRAINTS | inputs on the left edge, outputs on the right |
 
-The hold study (doc/hold_study.rst) times both variants with OpenSTA on their SPEF and takes three standard deviations of the mismatch of d less the fix from 30 fixed-seed samples of its own. The table below gives the phase step at the flip-flops beside the cell's own d for each pair in its Liberty at 0.1 ns and 42 fF, from `make`, the study at the CI corners and the study at fast_1p32V_m40C with the Liberty of `make corners`, at commit 7f73573. The step in the block is the late clock arrival at the capture flip-flop less the early one at the launching flip-flop.
+The hold study (doc/hold_study.rst) times both variants with OpenSTA on their SPEF and takes three standard deviations of the mismatch of d less the fix from 30 fixed-seed samples of its own. The table below gives the phase step at the flip-flops beside the cell's own d for each pair in its Liberty at 0.1 ns and 42 fF, from `make`, the study at the CI corners and the study at fast_1p32V_m40C with the Liberty of `make corners`, on the cell of commit d776ade. The step in the block is the late clock arrival at the capture flip-flop less the early one at the launching flip-flop.
 
 | Corner | d of the cell, PH1 to PH2 / PH3 to PH4 | PH1 to PH2 in `bare` | PH1 to PH2 in `fixed` | PH3 to PH4 in `bare` | PH3 to PH4 in `fixed` |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 247.1 / 227.6 ps | 257.6 to 258.9 ps | 253.4 to 254.8 ps | 241.6 to 242.5 ps | 233.0 to 234.4 ps |
-| slow_1p08V_125C | 378.2 / 383.9 ps | 391.6 to 392.9 ps | 384.9 to 386.3 ps | 403.4 to 404.3 ps | 390.0 to 391.3 ps |
-| fast_1p32V_m40C | 165.4 / 149.2 ps | 173.3 to 174.7 ps | 170.6 to 172.1 ps | 160.2 to 161.2 ps | 154.4 to 155.9 ps |
+| typ_1p20V_25C | 253.5 / 241.5 ps | 265.9 to 267.8 ps | 259.9 to 261.5 ps | 249.9 to 250.8 ps | 246.1 to 246.5 ps |
+| slow_1p08V_125C | 393.3 / 397.5 ps | 409.4 to 411.2 ps | 400.9 to 402.5 ps | 408.7 to 409.6 ps | 403.0 to 403.4 ps |
+| fast_1p32V_m40C | 168.2 / 158.3 ps | 177.7 to 179.7 ps | 173.1 to 174.9 ps | 165.3 to 166.2 ps | 162.6 to 163.1 ps |
 
-The step from PH3 to PH4 is shorter than the step from PH1 to PH2 by about 20 ps at typical and 16 ps at fast, and longer at slow by about 5 ps in `fixed` and 12 ps in `bare`, because the chain of d passes the two edges of CLK at different speeds, as the cell's own Liberty shows (project:case:ph4_step_asymmetry). jd_holdfix_1 is sized for the PH1 to PH2 paths, which need the most fix, at the fast corner where every path binds. The table below gives the study's worst hold slack of each variant and the margin of three standard deviations.
+The step from PH3 to PH4 is shorter than the step from PH1 to PH2 by about 14 ps at typical and 11 ps at fast in `fixed`, and about equal at slow, because the chain of d still passes the two edges of CLK at somewhat different speeds, as the cell's own Liberty shows (project:case:ph4_step_asymmetry). jd_holdfix_1 is sized for the PH1 to PH2 paths, which need the most fix, at the fast corner where every path binds. The table below gives the study's worst hold slack of each variant and the margin of three standard deviations.
 
 | Variant | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| `bare` | -60.9 ps, 8 endpoints violate | -100.0 ps, 8 endpoints violate | -42.7 ps, 8 endpoints violate |
-| `fixed` | +30.7 ps | +62.2 ps | +16.4 ps |
-| three standard deviations | 20.2 ps | 36.6 ps | 13.3 ps |
+| `bare` | -70.3 ps, 8 endpoints violate | -102.4 ps, 8 endpoints violate | -47.8 ps, 8 endpoints violate |
+| `fixed` | +29.4 ps | +50.6 ps | +17.2 ps |
+| three standard deviations | 18.3 ps | 32.1 ps | 12.0 ps |
 
-Every fixed path holds by its margin at every corner. The PH1 to PH2 paths keep 29% to 38% of their fix at fast, so two of four pass the cap of 35%, and the PH3 to PH4 paths keep 63% to 65%, because their step is shorter. Both are listed as open bounds of the study (project:hold:ph4bank:cap rows in signoff/pending). The kit has no Liberty at sf and fs, so `make corners` runs a transistor-level bench of one direct path there (benches/hold_path.py, doc/hold_study.rst), whose fixed slack moves by -6.7 ps at sf and -11.8 ps at fs from typical, which the 30.7 ps at typical covers. Setup holds at the block's period of 1.5 ns by 487 ps or more at every corner.
+Every fixed path holds by its margin at every corner. The PH1 to PH2 paths keep 29% to 34% of their fix at fast, where they bind, within the cap of 35%, and the PH3 to PH4 paths keep 48% to 53%, because their step is shorter. Both are listed as open bounds of the study (project:hold:ph4bank:cap rows in signoff/pending). The kit has no Liberty at sf and fs, so `make corners` runs a transistor-level bench of one direct path there (benches/hold_path.py, doc/hold_study.rst), whose fixed slack moves by -8.1 ps at sf and -11.1 ps at fs from typical, which the 29.4 ps at typical covers. Setup holds at the block's period of 1.5 ns by 490 ps or more at every corner.
 
 ## 7. Upkeep
 
