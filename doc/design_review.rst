@@ -909,3 +909,23 @@ The ph4gen benches were run with CLK high for 51% of T as well as 49%, and the c
      - medium
      - Two inverters after the stack of the chain of d: 46.0% and 53.1%, still listed.
      - The clk51 rows of signoff/jigdelay.toml.
+
+14. Statements of the README
+============================
+
+Two statements of the README claimed more than holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D2
+     - Setup was claimed at every endpoint, but dout[15:8] miss it, and no load range of the phases was stated.
+     - low
+     - Sections 3, 5 and 6 narrowed.
+     - OpenSTA on the SPEF of both variants.

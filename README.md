@@ -145,6 +145,8 @@ jd_ph4gen_1 derives four overlapping phases from one clock, for latches that bor
 | PH3 | output | complement of PH1 |
 | PH4 | output | complement of PH2 |
 
+Each phase is specified for a load of 20 fF to 60 fF (42 fF reference), or may be left open. The overlap and duty figures hold only there, although the Liberty tables reach 0.3 pF.
+
 An input inverter (nmos 0.93 um, pmos 1.24 um) drives two splitters, the first at once through a driver of three fingers of sg13g2_inv_1's devices, the second through the chain of d and a driver like the first. The chain is a stack of three (nmos 0.45 um, pmos 0.89 um, l 0.195 um), two inverters (nmos 0.79 um and pmos 0.75 um, then nmos 0.53 um and pmos 1.07 um) and an inverter like the input one, so it has an even count and both drivers see the same edge. The stack carries most of d, because its delay slows less from typical to slow than that of a single device, but it passes the rising CLK edge through its pmos and the falling one through its nmos, which slow apart over process, supply and temperature. The two inverters after it are sized so that each edge also passes the other kind of device, which brings the rising and falling delays of the chain closer at every corner. Each splitter drives its phase through two inverters and the complement through an always-on jd_tgate (nmos 0.84 um, pmos 1.12 um) and one inverter, so both edges of a pair leave together. The phase stages of PH1 and PH2 have the devices of sg13g2_inv_4 and those of PH3 and PH4 nmos 3.72 um and pmos 4.96 um, because the jd_tgate gives their input a slower edge. The first inverter of each splitter (nmos 0.76 um and pmos 1.50 um in two fingers) is sized with the jd_tgate so that the rising and falling delays of every phase path move alike at the skewed corners and over temperature. Each always-on jd_tgate lies at one end of the cell, with its EN tied to VDD on the left and its EN_N to VSS on the right, so no track crosses the ties. Each tie leaves Metal2 through a Via1 just inside the rail band of section 2 and reaches its rail on Metal1. The cell is 57 sites wide (27.36 um, 103.42 um2).
 
 The table below gives the phase timing at T = 1.2 ns from the ph4gen bench on the extracted netlist: an ideal CLK at 49% duty with 0.1 ns edges, 42 fF on each phase, measured on the third period at 50% of VDD. The overlap of PHk and PHk+1 is the fall of PHk less the first rise of PHk+1 after the rise of PHk, so a phase that is inverted or out of order reads negative. The figures are those of `signoff sim` on the cell of commit d776ade, at each corner's own temperature, and the worst over the temperature sweep and the mismatch samples.
@@ -255,7 +257,7 @@ JIGDELAY_HOME is an absolute path, or one relative to FLOW_HOME, because the flo
 
 A design's own PRE_FLOORPLAN_TCL, PRE_GLOBAL_PLACE_TCL, PRE_CTS_TCL or POST_FINAL_REPORT_TCL must be set with = in config.mk before the include line, and it then runs after the include's hook of that step. Set on the make command line, it stops the flow with a message. Set after the include line, it replaces the include's hook. The include cannot see that assignment, but the clock tree hook then finds the jd instances that floorplan or placement removed and stops the flow with their names. The lists (ADDITIONAL_LEFS, DONT_USE_CELLS and the others) may be set before the include or added to with += after it.
 
-A design with jd_ph4gen_1 needs no clock setting of its own. Its SDC defines one clock on the root (create_clock on the clock port), and the clock propagates through the arcs of the cell, so OpenSTA sees PH2 a step d after PH1 and PH3 and PH4 half a period later, and times and repairs hold between the phase groups once the tree is built and clocks are propagated. No generated clock is needed on a phase. The tree is built on the root clock for the registers that it clocks directly, and CLK of jd_ph4gen_1 is put back on the root net ahead of the tree's buffers, so the duty cycle at the pin is that of the root. Where the design itself drives CLK through logic, CLK stays on that net. The phase nets get no tree and no buffer, so each phase should carry a load near its reference of eight sg13g2_dfrbpq_1 clock pins and 20 fF of wire (42 fF). A phase that is not used may be left open. OpenSTA then reports that output under the pin's min_capacitance of 1 fF, where the cell's tables begin, and the other phases are timed as usual.
+A design with jd_ph4gen_1 needs no clock setting of its own. Its SDC defines one clock on the root (create_clock on the clock port), and the clock propagates through the arcs of the cell, so OpenSTA sees PH2 a step d after PH1 and PH3 and PH4 half a period later, and times and repairs hold between the phase groups once the tree is built and clocks are propagated. No generated clock is needed on a phase. The tree is built on the root clock for the registers that it clocks directly, and CLK of jd_ph4gen_1 is put back on the root net ahead of the tree's buffers, so the duty cycle at the pin is that of the root. Where the design itself drives CLK through logic, CLK stays on that net. The phase nets get no tree and no buffer, so each phase must carry a load within the 20 fF to 60 fF of section 3, such as its reference of eight sg13g2_dfrbpq_1 clock pins and 20 fF of wire (42 fF). A phase that is not used may be left open. OpenSTA then reports that output under the pin's min_capacitance of 1 fF, where the cell's tables begin, and the other phases are timed as usual.
 
 The flow times and repairs at the typical corner, from the platform's LIB_FILES, which the include's typical Liberty joins. A design that sets CORNERS (for example `CORNERS = slow fast`) is timed at those corners too, with the slow Liberty and with the fast one once `make corners` has written it. The platform's power grid puts TopMetal2 straps over the core, and a core narrower than about 54 um leaves no room for them, so a small design fixes its floorplan with DIE_AREA and CORE_AREA, as tests/cases/userblock does (an 80 um core in a 120 um die).
 
@@ -329,7 +331,7 @@ The step from PH3 to PH4 is shorter than the step from PH1 to PH2 by about 14 ps
 | `fixed` | +29.4 ps | +50.6 ps | +17.2 ps |
 | three standard deviations | 18.3 ps | 32.1 ps | 12.0 ps |
 
-Every fixed path holds by its margin at every corner. The PH1 to PH2 paths keep 29% to 34% of their fix at fast, where they bind, within the cap of 35%, and the PH3 to PH4 paths keep 48% to 53%, because their step is shorter. Both are listed as open bounds of the study (project:hold:ph4bank:cap rows in signoff/pending). The kit has no Liberty at sf and fs, so `make corners` runs a transistor-level bench of one direct path there (benches/hold_path.py, doc/hold_study.rst), whose fixed slack moves by -8.1 ps at sf and -11.1 ps at fs from typical, which the 29.4 ps at typical covers. Setup holds at the block's period of 1.5 ns by 490 ps or more at every corner.
+Every fixed path holds by its margin at every corner. The PH1 to PH2 paths keep 29% to 34% of their fix at fast, where they bind, within the cap of 35%, and the PH3 to PH4 paths keep 48% to 53%, because their step is shorter. Both are listed as open bounds of the study (project:hold:ph4bank:cap rows in signoff/pending). The kit has no Liberty at sf and fs, so `make corners` runs a transistor-level bench of one direct path there (benches/hold_path.py, doc/hold_study.rst), whose fixed slack moves by -8.1 ps at sf and -11.1 ps at fs from typical, which the 29.4 ps at typical covers. Setup holds at every flip-flop at the block's period of 1.5 ns by 490 ps or more at every corner. The outputs dout[15:8], launched by group D on PH4 half a period late, fail setup against the 0.3 ns output delay of the SDC, by up to 179 ps at typical and 558 ps at slow in `fixed` (OpenSTA on the routed netlist and its SPEF, on the cell of commit d776ade).
 
 ## 7. Upkeep
 
