@@ -331,7 +331,7 @@ The step from PH3 to PH4 is shorter than the step from PH1 to PH2 by about 14 ps
 | `fixed` | +29.4 ps | +50.6 ps | +17.2 ps |
 | three standard deviations | 18.3 ps | 32.1 ps | 12.0 ps |
 
-Every fixed path holds by its margin at every corner. The PH1 to PH2 paths keep 29% to 34% of their fix at fast, where they bind, within the cap of 35%, and the PH3 to PH4 paths keep 48% to 53%, because their step is shorter. Both are listed as open bounds of the study (project:hold:ph4bank:cap rows in signoff/pending). The kit has no Liberty at sf and fs, so `make corners` runs a transistor-level bench of one direct path there (benches/hold_path.py, doc/hold_study.rst), whose fixed slack moves by -8.1 ps at sf and -11.1 ps at fs from typical, which the 29.4 ps at typical covers. Setup holds at every flip-flop at the block's period of 1.5 ns by 490 ps or more at every corner. The outputs dout[15:8], launched by group D on PH4 half a period late, fail setup against the 0.3 ns output delay of the SDC, by up to 179 ps at typical and 558 ps at slow in `fixed` (OpenSTA on the routed netlist and its SPEF, on the cell of commit d776ade).
+Every fixed path holds by its margin at every corner. The PH1 to PH2 paths keep 29% to 34% of their fix at fast, where they bind, within the cap of 35%, and the PH3 to PH4 paths keep 48% to 53%, because their step is shorter. The PH3 to PH4 paths at both corners and the PH1 to PH2 paths at typical, where CI runs the study, stand as open bounds of the study (project:hold:ph4bank:cap rows in signoff/pending). The kit has no Liberty at sf and fs, so `make corners` runs a transistor-level bench of one direct path there (benches/hold_path.py, doc/hold_study.rst), whose fixed slack moves by -8.1 ps at sf and -11.1 ps at fs from typical, which the 29.4 ps at typical covers. Setup holds at every flip-flop at the block's period of 1.5 ns by 490 ps or more at every corner. The outputs dout[15:8], launched by group D on PH4 half a period late, fail setup against the 0.3 ns output delay of the SDC, by up to 179 ps at typical and 558 ps at slow in `fixed` (OpenSTA on the routed netlist and its SPEF, on the cell of commit d776ade).
 
 ## 7. Upkeep
 
