@@ -166,7 +166,7 @@ d in the bench, with CLK running at 1.2 ns, is shorter than in the Liberty, whic
 
 `make corners` runs the same bench at the other three corners (on the cell of commit d776ade). The least overlap is 156.3 ps at the fast corner (-55 C), 220.2 ps at sf and 229.0 ps at fs, and over 30 mismatch samples at each of them 153.9 ps, 224.0 ps and 235.2 ps. The duty cycle stays within 48.7% to 51.0% at the fast corner, 48.5% to 51.3% at sf and 48.4% to 50.6% at fs.
 
-With CLK high for 51% of T, the high end of its range, the duty cycle leaves 47% to 53% when hot: at slow_1p08V_125C PH4 falls to 46.0% and PH2 reaches 53.1% at 150 C, under 47% from 85 C up, and at fs_1p20V_25C PH4 falls to 46.4% at 150 C. The ends of the load range reach 45.9% and 53.3% at slow and 150 C. At typical, fast and sf, and at slow up to 25 C, every phase stays within 47% to 53% at 51% as well. The four rows that hold the duty at 51% stand open in signoff/pending.
+With CLK high for 51% of T, the high end of its range, the duty cycle leaves 47% to 53% when hot: at slow_1p08V_125C PH4 falls to 46.0% and PH2 reaches 53.1% at 150 C, under 47% from 85 C up, and at fs_1p20V_25C PH4 falls to 46.4% at 150 C and PH3 under 47% at 25 C with 0.15 ns CLK edges. The ends of the load range reach 45.9% and 53.3% at slow and 150 C. At typical, fast and sf, and at slow up to 25 C, every phase stays within 47% to 53% at 51% without mismatch, but at typical and 125 C one mismatch sample of 30 drops PH4 to 46.8%. The four rows that hold the duty at 51% stand open in signoff/pending.
 
 The ph4gen_range bench holds the cell to the same limits at the ends of its stated input range. Each of its three cases has its own instance and CLK at T = 1.2 ns and 49% duty in one transient: odd_light puts 20 fF on PH1 and PH3 and 60 fF on PH2 and PH4, even_light the reverse, and slow_edge drives CLK with 0.15 ns edges and puts 42 fF on every phase. The bench prints the least overlap and the extreme duty cycles over the cases, and each case's own. The table below gives them at the CI corners from `signoff sim` on the cell of commit d776ade, with the case that sets the least overlap.
 
