@@ -14,10 +14,10 @@ module jd_ph4gen_1 (PH1, PH2, PH3, PH4, CLK);
 
 	// Timing
 	specify
-		(CLK => PH1) = (0.187, 0.200);
-		(CLK => PH2) = (0.441, 0.441);
-		(CLK => PH3) = (0.191, 0.180);
-		(CLK => PH4) = (0.433, 0.434);
+		(CLK => PH1) = (0.195, 0.196);
+		(CLK => PH2) = (0.445, 0.433);
+		(CLK => PH3) = (0.187, 0.185);
+		(CLK => PH4) = (0.424, 0.435);
 	endspecify
 
 endmodule
