@@ -893,7 +893,7 @@ ph4bank was built again with 32 flip-flops in four groups on PH1 to PH4, and its
 13. The high end of the CLK duty range
 ======================================
 
-The ph4gen benches were run with CLK high for 51% of T as well as 49%, and the chain of d was changed.
+The ph4gen benches were run with CLK high for 51% of T as well as 49%, and the chain of d and the splitters were resized.
 
 .. list-table::
    :header-rows: 1
@@ -907,7 +907,7 @@ The ph4gen benches were run with CLK high for 51% of T as well as 49%, and the c
    * - D1
      - At 51%, PH4 fell to 45.1% and PH2 reached 54.0% at slow and 150 C.
      - medium
-     - Two inverters after the stack of the chain of d: 46.0% and 53.1%, still listed.
+     - Two inverters after the stack of d, weaker driver pmos, wider gate pmos: 47.0% to 51.8% at every corner.
      - The clk51 rows of signoff/jigdelay.toml.
 
 14. Statements of the README

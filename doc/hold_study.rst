@@ -69,7 +69,7 @@ A break of the cap is named by a key such as project:hold:ph4bank:cap:fast_1p32V
 3. Last run
 ===========
 
-The figures below come from ``make``, ``python3 block/hold_study.py`` and ``python3 block/hold_study.py --liberty build/lib --corners typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C`` on the cell of commit d776ade on 2026-12-21, with OpenSTA 3.1.0, the kit's Liberty under PDK_ROOT and the committed lib/ (build/lib for fast_1p32V_m40C). Each variant has eight flip-flops in each group and eight direct paths.
+The figures below come from ``make``, ``python3 block/hold_study.py`` and ``python3 block/hold_study.py --liberty build/lib --corners typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C`` on the cell of commit 1c01919 on 2026-12-21, with OpenSTA 3.1.0, the kit's Liberty under PDK_ROOT and the committed lib/ (build/lib for fast_1p32V_m40C). Each variant has eight flip-flops in each group and eight direct paths.
 
 .. list-table::
    :header-rows: 1
@@ -83,46 +83,46 @@ The figures below come from ``make``, ``python3 block/hold_study.py`` and ``pyth
      - Worst setup slack (ps)
    * - bare
      - typ_1p20V_25C
-     - -70.3
+     - -67.0
      - 8
-     - 18.3
+     - 18.9
      - -
-     - 515.6
+     - 510.9
    * - bare
      - slow_1p08V_125C
-     - -102.4
+     - -96.9
      - 8
-     - 32.1
+     - 33.2
      - -
-     - 542.8
+     - 535.6
    * - bare
      - fast_1p32V_m40C
-     - -47.8
+     - -45.5
      - 8
-     - 12.0
+     - 12.5
      - -
-     - 490.8
+     - 487.8
    * - fixed
      - typ_1p20V_25C
-     - 29.4
+     - 32.7
      - 0
-     - 18.3
+     - 18.9
      - 86.8 to 95.4
-     - 517.5
+     - 512.8
    * - fixed
      - slow_1p08V_125C
-     - 50.6
+     - 44.1
      - 0
-     - 32.1
+     - 33.2
      - 136.2 to 150.1
-     - 546.0
+     - 538.9
    * - fixed
      - fast_1p32V_m40C
-     - 17.2
+     - 19.6
      - 0
-     - 12.0
+     - 12.5
      - 57.0 to 62.8
-     - 491.9
+     - 488.9
 
 The clock at phase_gen/CLK has a duty of 50.0% at every corner, because no tree buffer stands ahead of it and the SDC clock is ideal, so in this block the duty check cannot fail. The mismatch samples give the figures below, each a mean and a standard deviation over 30 samples.
 
@@ -136,31 +136,31 @@ The clock at phase_gen/CLK has a duty of 50.0% at every corner, because no tree 
      - Fix, falling output (ps)
      - Largest standard deviation of a step less the fix (ps)
    * - typ_1p20V_25C
-     - 245.7, 4.83
-     - 243.2, 3.24
+     - 245.1, 4.53
+     - 238.4, 4.62
      - 126.6, 4.00
      - 133.7, 2.27
-     - 6.09
+     - 6.29
    * - slow_1p08V_125C
-     - 380.3, 8.68
-     - 400.2, 5.94
+     - 379.8, 8.19
+     - 392.8, 8.54
      - 190.0, 6.89
      - 186.2, 3.86
-     - 10.70
+     - 11.07
    * - fast_1p32V_m40C
-     - 164.2, 2.84
-     - 159.6, 1.95
+     - 163.3, 2.64
+     - 156.7, 2.71
      - 89.6, 2.95
      - 100.0, 1.48
-     - 4.00
+     - 4.16
 
-The standard deviation of d at typical, 4.83 ps, agrees with the 5.1 ps of the mismatch samples of the ph4gen bench in ``signoff sim`` on the cell of commit d776ade, a second simulation at a 1.2 ns period.
+The standard deviation of d at typical, 4.53 ps, lies near the 5.9 ps of the mismatch samples of the ph4gen bench in ``signoff sim`` on the cell of commit 1c01919, a second simulation with other seeds at a 1.2 ns period.
 
-Every direct path binds at fast_1p32V_m40C and holds there by its margin of 12.0 ps. The fix is sized for the PH1 to PH2 paths, which keep 17.2 to 21.1 ps at fast, 29% to 34% of their fix, within the cap of 35%. The PH3 to PH4 paths keep 27.5 to 33.2 ps at fast, 48% to 53% of their fix, because their step is 11 ps shorter there. No jd_holdfix cell meets both bounds on both pairs, and the breaks of the cap stand as open rows in signoff/pending (project:hold:ph4bank:cap). CI runs typ and slow alone, where the paths bind at typical with 33% to 54% of their fix, and the same rows cover them.
+Every direct path binds at fast_1p32V_m40C and holds there by its margin of 12.5 ps. The fix is sized for the PH1 to PH2 paths, which keep 19.6 to 23.5 ps at fast, 33% to 38% of their fix, so three of four pass the cap of 35%. The PH3 to PH4 paths keep 30.0 to 35.8 ps at fast, 53% to 57% of their fix, because their step is 12 ps shorter there. No jd_holdfix cell meets both bounds on both pairs, and the breaks of the cap stand as open rows in signoff/pending (project:hold:ph4bank:cap). CI runs typ and slow alone, where the paths bind at typical with 36% to 58% of their fix, and the same rows cover them.
 
-With holdfix_halved applied to a copy of the committed Liberty, ``fixed`` has five violating endpoints at typ_1p20V_25C, worst -15.7 ps, and eight at slow_1p08V_125C, worst -17.3 ps, and the study fails (the study on the halved Liberty, on the cell of commit d776ade).
+With holdfix_halved applied to a copy of the committed Liberty, ``fixed`` has four violating endpoints at typ_1p20V_25C, worst -12.4 ps, and eight at slow_1p08V_125C, worst -11.3 ps, and the study fails (the study on the halved Liberty, on the cell of commit 1c01919).
 
-The kit has no Liberty at sf_1p20V_25C and fs_1p20V_25C, so a transistor-level bench of one direct path, benches/hold_path.py, takes those corners (``make corners``). It runs the extracted jd_ph4gen_1 with 42 fF on each phase, two extracted sg13g2_dfrbpq_1 on PH1 and PH2 and the extracted jd_holdfix_1 between them, and finds the capture flip-flop's hold time by bisection to 0.5 ps, as the earliest data change after PH2 that leaves Q with its old value. Its slack is taken without wire and with that pass-or-fail hold time, which is 20 to 38 ps earlier than the kit's Liberty, so its figures stand above the study's and only their shifts from typical carry over. The table below gives the bench's worst slack of each variant (``make corners`` on the cell of commit d776ade).
+The kit has no Liberty at sf_1p20V_25C and fs_1p20V_25C, so a transistor-level bench of one direct path, benches/hold_path.py, takes those corners (``make corners``). It runs the extracted jd_ph4gen_1 with 42 fF on each phase, two extracted sg13g2_dfrbpq_1 on PH1 and PH2 and the extracted jd_holdfix_1 between them, and finds the capture flip-flop's hold time by bisection to 0.5 ps, as the earliest data change after PH2 that leaves Q with its old value. Its slack is taken without wire and with that pass-or-fail hold time, which is 20 to 38 ps earlier than the kit's Liberty, so its figures stand above the study's and only their shifts from typical carry over. The table below gives the bench's worst slack of each variant (``make corners`` on the cell of commit 1c01919).
 
 .. list-table::
    :header-rows: 1
@@ -170,26 +170,26 @@ The kit has no Liberty at sf_1p20V_25C and fs_1p20V_25C, so a transistor-level b
      - ``fixed`` (ps)
      - Shift of ``fixed`` from typical (ps)
    * - typ_1p20V_25C
-     - -12.6
-     - 73.0
+     - -9.3
+     - 76.3
      - 0
    * - sf_1p20V_25C
-     - -19.3
-     - 64.9
-     - -8.1
+     - -15.8
+     - 68.7
+     - -7.6
    * - fs_1p20V_25C
-     - -20.2
-     - 61.9
-     - -11.1
+     - -17.2
+     - 64.9
+     - -11.4
 
-The study's worst fixed slack at typical, 29.4 ps, less these shifts leaves about 21 ps at sf and 18 ps at fs, so the fixed paths hold at every corner of the specification. The margin of mismatch is judged at the corners that the study runs.
+The study's worst fixed slack at typical, 32.7 ps, less these shifts leaves about 25 ps at sf and 21 ps at fs, so the fixed paths hold at every corner of the specification. The margin of mismatch is judged at the corners that the study runs.
 
 4. Hand checks
 ==============
 
 The study is checked without the block on its own small netlist, module hold_case in tests/cases/hold_study. Each variant has one direct path from launch_0 to capture_0 and one longer path through jd_dly2_1. The capture clock passes two jd_dly2_1 and one sg13g2_buf_1. tests/test_hold_study.py computes the slack of the direct path from the Liberty tables on pin loads only, without OpenSTA, and holds OpenSTA's within 0.1 ps. At typ_1p20V_25C the capture clock arrives after 265.4 ps, and the slack is -41.8 ps in ``bare`` and 43.7 ps in ``fixed`` (commit 7f73573). The case's step is its own, not d, so its fix breaks the study's bounds and the test expects only those breaks.
 
-On the routed block, block/hand_path.py recomputes the worst direct path of each variant from the Liberty tables at the slews and loads that OpenSTA reports for each point (block/hand_path.tcl), with the wire delays as OpenSTA gives them. tests/test_hand_path.py holds the hand figure within 1 ps of OpenSTA on the SPEF at both CI corners. On the SPEF the hand figure lies 1.50 ps under OpenSTA in ``bare`` at typical and 1.40 ps at slow, over the 1 ps of the test, which lists both as strict misses (project:case:hand_path_effective_load), and within 0.14 ps of it in ``fixed``, because OpenSTA drives each phase net at its effective capacitance and the hand figure at the whole load (the run on the cell of commit d776ade). On pin loads the two agree within 0.001 ps.
+On the routed block, block/hand_path.py recomputes the worst direct path of each variant from the Liberty tables at the slews and loads that OpenSTA reports for each point (block/hand_path.tcl), with the wire delays as OpenSTA gives them. tests/test_hand_path.py holds the hand figure within 1 ps of OpenSTA on the SPEF at both CI corners. On the SPEF the hand figure lies 1.49 ps under OpenSTA in ``bare`` at typical and 1.39 ps at slow, over the 1 ps of the test, which lists both as strict misses (project:case:hand_path_effective_load), and within 0.14 ps of it in ``fixed``, because OpenSTA drives each phase net at its effective capacitance and the hand figure at the whole load (the run on the cell of commit 1c01919). On pin loads the two agree within 0.001 ps.
 
 5. Fault holdfix_halved
 =======================

@@ -147,52 +147,52 @@ jd_ph4gen_1 derives four overlapping phases from one clock, for latches that bor
 
 Each phase is specified for a load of 20 fF to 60 fF (42 fF reference), or may be left open. The overlap and duty figures hold only there, although the Liberty tables reach 0.3 pF.
 
-An input inverter (nmos 0.93 um, pmos 1.24 um) drives two splitters, the first at once through a driver of three fingers of sg13g2_inv_1's devices, the second through the chain of d and a driver like the first. The chain is a stack of three (nmos 0.45 um, pmos 0.89 um, l 0.195 um), two inverters (nmos 0.79 um and pmos 0.75 um, then nmos 0.53 um and pmos 1.07 um) and an inverter like the input one, so it has an even count and both drivers see the same edge. The stack carries most of d, because its delay slows less from typical to slow than that of a single device, but it passes the rising CLK edge through its pmos and the falling one through its nmos, which slow apart over process, supply and temperature. The two inverters after it are sized so that each edge also passes the other kind of device, which brings the rising and falling delays of the chain closer at every corner. Each splitter drives its phase through two inverters and the complement through an always-on jd_tgate (nmos 0.84 um, pmos 1.12 um) and one inverter, so both edges of a pair leave together. The phase stages of PH1 and PH2 have the devices of sg13g2_inv_4 and those of PH3 and PH4 nmos 3.72 um and pmos 4.96 um, because the jd_tgate gives their input a slower edge. The first inverter of each splitter (nmos 0.76 um and pmos 1.50 um in two fingers) is sized with the jd_tgate so that the rising and falling delays of every phase path move alike at the skewed corners and over temperature. Each always-on jd_tgate lies at one end of the cell, with its EN tied to VDD on the left and its EN_N to VSS on the right, so no track crosses the ties. Each tie leaves Metal2 through a Via1 just inside the rail band of section 2 and reaches its rail on Metal1. The cell is 57 sites wide (27.36 um, 103.42 um2).
+An input inverter (nmos 0.93 um, pmos 1.24 um) drives two splitters, the first at once through a driver of three fingers (nmos 0.74 um, pmos 0.87 um each), the second through the chain of d and a driver like the first. The chain is a stack of three (nmos 0.45 um, pmos 0.89 um, l 0.195 um), two inverters (nmos 0.79 um and pmos 0.75 um, then nmos 0.53 um and pmos 1.07 um) and an inverter like the input one, so it has an even count and both drivers see the same edge. The stack carries most of d, because its delay slows less from typical to slow than that of a single device, but it passes the rising CLK edge through its pmos and the falling one through its nmos, which slow apart over process, supply and temperature. The two inverters after it are sized so that each edge also passes the other kind of device, which brings the rising and falling delays of the chain closer at every corner. Each splitter drives its phase through two inverters and the complement through an always-on jd_tgate (nmos 0.84 um, pmos 1.24 um) and one inverter, so both edges of a pair leave together. The drivers' pmos is weaker than sg13g2_inv_1's, so PH1 and PH2 rise and PH3 and PH4 fall a little later, which centres the duty of both pairs over the CLK duty range, and the wide pmos of the jd_tgate keeps the fall edge of PH3 and PH4 within 10% of sg13g2_buf_4's with the weaker driver. The phase stages of PH1 and PH2 have the devices of sg13g2_inv_4 and those of PH3 and PH4 nmos 3.72 um and pmos 4.96 um, because the jd_tgate gives their input a slower edge. The first inverter of each splitter (nmos 0.76 um and pmos 1.50 um in two fingers) is sized with the jd_tgate so that the rising and falling delays of every phase path move alike at the skewed corners and over temperature. Each always-on jd_tgate lies at one end of the cell, with its EN tied to VDD on the left and its EN_N to VSS on the right, so no track crosses the ties. Each tie leaves Metal2 through a Via1 just inside the rail band of section 2 and reaches its rail on Metal1. The cell is 57 sites wide (27.36 um, 103.42 um2).
 
-The table below gives the phase timing at T = 1.2 ns from the ph4gen bench on the extracted netlist: an ideal CLK at 49% duty with 0.1 ns edges, 42 fF on each phase, measured on the third period at 50% of VDD. The overlap of PHk and PHk+1 is the fall of PHk less the first rise of PHk+1 after the rise of PHk, so a phase that is inverted or out of order reads negative. The figures are those of `signoff sim` on the cell of commit d776ade, at each corner's own temperature, and the worst over the temperature sweep and the mismatch samples.
+The table below gives the phase timing at T = 1.2 ns from the ph4gen bench on the extracted netlist: an ideal CLK at 49% duty with 0.1 ns edges, 42 fF on each phase, measured on the third period at 50% of VDD. The overlap of PHk and PHk+1 is the fall of PHk less the first rise of PHk+1 after the rise of PHk, so a phase that is inverted or out of order reads negative. The figures are those of `signoff sim` on the cell of commit 1c01919, at each corner's own temperature, and the worst over the temperature sweep and the mismatch samples.
 
 | Figure | Limit | typ_1p20V_25C at 25 C | slow_1p08V_125C at 125 C | Worst over -55 C to 150 C | Worst over the mismatch samples |
 |---|---|---|---|---|---|
-| d, PH2 rise less PH1 rise | | 246.1 ps | 381.6 ps | | |
-| Overlap of PH1 and PH2 | | 351.0 ps | 215.2 ps | | |
-| Overlap of PH2 and PH3 | | 245.8 ps | 401.8 ps | | |
-| Overlap of PH3 and PH4 | | 359.3 ps | 199.8 ps | | |
-| Overlap of PH4 and PH1 | | 238.7 ps | 366.7 ps | | |
-| Least overlap | at least 100 ps | 238.7 ps | 199.8 ps | 195.3 ps (slow, 150 C) | 231.5 ps (typical), 181.1 ps (slow, 125 C) |
-| Lowest duty cycle | at least 47% | 49.3% | 48.5% | 48.1% (slow, 150 C) | 48.4% (typical), 47.3% (slow, 125 C) |
-| Highest duty cycle | at most 53% | 50.5% | 50.8% | 51.1% (slow, 150 C) | 51.5% (typical), 52.0% (slow, 125 C) |
+| d, PH2 rise less PH1 rise | | 242.9 ps | 376.5 ps | | |
+| Overlap of PH1 and PH2 | | 341.7 ps | 200.6 ps | | |
+| Overlap of PH2 and PH3 | | 242.1 ps | 396.1 ps | | |
+| Overlap of PH3 and PH4 | | 373.1 ps | 220.8 ps | | |
+| Overlap of PH4 and PH1 | | 232.1 ps | 356.0 ps | | |
+| Least overlap | at least 100 ps | 232.1 ps | 200.6 ps | 199.1 ps (slow, 150 C) | 222.4 ps (typical), 183.1 ps (slow, 125 C) |
+| Lowest duty cycle | at least 47% | 48.2% | 48.1% | 47.9% (slow, 150 C) | 47.4% (typical), 47.4% (slow, 125 C) |
+| Highest duty cycle | at most 53% | 51.4% | 50.8% | 51.8% (typical, -55 C) | 52.0% (typical), 51.6% (slow, 125 C) |
 
-d in the bench, with CLK running at 1.2 ns, is shorter than in the Liberty, which takes each edge from rest (246.1 ps against 253.5 ps at typical, 381.6 ps against 393.3 ps at slow). The stack's inner nodes keep part of their charge from one edge to the next, so d grows with the period and is longest for the first edge after CLK has stopped. A timing tool thus sees the longest d, the one that is hardest on hold. Over the mismatch samples at typical the standard deviation of d is 5.1 ps, and at the slow corner and 125 C the phase duty cycles spread from 47.3% to 52.0%. No specification row samples the duty over mismatch (project:case:ph4_duty_mismatch_slow).
+d in the bench, with CLK running at 1.2 ns, is shorter than in the Liberty, which takes each edge from rest (242.9 ps against 250.2 ps at typical, 376.5 ps against 388.1 ps at slow). The stack's inner nodes keep part of their charge from one edge to the next, so d grows with the period and is longest for the first edge after CLK has stopped. A timing tool thus sees the longest d, the one that is hardest on hold. Over the mismatch samples at typical the standard deviation of d is 5.9 ps, and at the slow corner the phase duty cycles spread from 47.4% to 51.6% at 125 C but fall to 46.8% at -55 C. No specification row samples the duty over mismatch (project:case:ph4_duty_mismatch_slow).
 
-`make corners` runs the same bench at the other three corners (on the cell of commit d776ade). The least overlap is 156.3 ps at the fast corner (-55 C), 220.2 ps at sf and 229.0 ps at fs, and over 30 mismatch samples at each of them 153.9 ps, 224.0 ps and 235.2 ps. The duty cycle stays within 48.7% to 51.0% at the fast corner, 48.5% to 51.3% at sf and 48.4% to 50.6% at fs.
+`make corners` runs the same bench at the other three corners (on the cell of commit 1c01919). The least overlap is 151.8 ps at the fast corner (-55 C), 212.7 ps at sf and 224.9 ps at fs, and over 30 mismatch samples at each of them 148.0 ps, 214.6 ps and 226.9 ps. The duty cycle stays within 48.1% to 51.5% at the fast corner, 47.5% to 51.9% at sf and 48.3% to 51.4% at fs.
 
-With CLK high for 51% of T, the high end of its range, the duty cycle leaves 47% to 53% when hot: at slow_1p08V_125C PH4 falls to 46.0% and PH2 reaches 53.1% at 150 C, under 47% from 85 C up, and at fs_1p20V_25C PH4 falls to 46.4% at 150 C and PH3 under 47% at 25 C with 0.15 ns CLK edges. The ends of the load range reach 45.9% and 53.3% at slow and 150 C. At typical, fast and sf, and at slow up to 25 C, every phase stays within 47% to 53% at 51% without mismatch, but at typical and 125 C one mismatch sample of 30 drops PH4 to 46.8%. The four rows that hold the duty at 51% stand open in signoff/pending.
+With CLK high for 51% of T, the high end of its range, the ph4gen bench keeps every phase within 47.2% to 51.5% over the five corners and -55 C to 150 C, and the ph4gen_range cases within 47.0% to 51.8%, the least at fs and 150 C with 0.15 ns CLK edges (the rows with clk51 in signoff/jigdelay.toml, `signoff sim` and `make corners` on the cell of commit 1c01919). Over 30 mismatch samples at 51% the duty stays within 47.5% to 51.7% at typical but spreads from 46.3% to 52.8% at the slow corner and 125 C (project:case:ph4_duty_mismatch_slow).
 
-The ph4gen_range bench holds the cell to the same limits at the ends of its stated input range. Each of its three cases has its own instance and CLK at T = 1.2 ns and 49% duty in one transient: odd_light puts 20 fF on PH1 and PH3 and 60 fF on PH2 and PH4, even_light the reverse, and slow_edge drives CLK with 0.15 ns edges and puts 42 fF on every phase. The bench prints the least overlap and the extreme duty cycles over the cases, and each case's own. The table below gives them at the CI corners from `signoff sim` on the cell of commit d776ade, with the case that sets the least overlap.
+The ph4gen_range bench holds the cell to the same limits at the ends of its stated input range. Each of its three cases has its own instance and CLK at T = 1.2 ns and 49% duty in one transient: odd_light puts 20 fF on PH1 and PH3 and 60 fF on PH2 and PH4, even_light the reverse, and slow_edge drives CLK with 0.15 ns edges and puts 42 fF on every phase. The bench prints the least overlap and the extreme duty cycles over the cases, and each case's own. The table below gives them at the CI corners from `signoff sim` on the cell of commit 1c01919, with the case that sets the least overlap.
 
 | Corner | Temperature | Least overlap | Lowest duty cycle | Highest duty cycle |
 |---|---|---|---|---|
-| typ_1p20V_25C | -55 C | 201.0 ps (even_light, PH4 and PH1) | 48.9% | 51.0% |
-| typ_1p20V_25C | 25 C | 210.3 ps (even_light, PH4 and PH1) | 49.1% | 50.6% |
-| typ_1p20V_25C | 150 C | 218.6 ps (even_light, PH4 and PH1) | 49.1% | 50.3% |
-| slow_1p08V_125C | -55 C | 199.0 ps (odd_light, PH3 and PH4) | 49.7% | 50.4% |
-| slow_1p08V_125C | 25 C | 179.0 ps (odd_light, PH3 and PH4) | 49.5% | 50.6% |
-| slow_1p08V_125C | 150 C | 151.2 ps (odd_light, PH3 and PH4) | 48.0% | 51.2% |
+| typ_1p20V_25C | -55 C | 194.0 ps (even_light, PH4 and PH1) | 47.8% | 51.8% |
+| typ_1p20V_25C | 25 C | 203.5 ps (even_light, PH4 and PH1) | 48.0% | 51.4% |
+| typ_1p20V_25C | 150 C | 211.5 ps (even_light, PH4 and PH1) | 48.2% | 50.8% |
+| slow_1p08V_125C | -55 C | 184.7 ps (odd_light, PH1 and PH2) | 48.1% | 51.4% |
+| slow_1p08V_125C | 25 C | 170.1 ps (odd_light, PH1 and PH2) | 48.1% | 51.2% |
+| slow_1p08V_125C | 150 C | 155.3 ps (odd_light, PH1 and PH2) | 47.8% | 50.9% |
 
-A light phase ahead of a heavy one shortens the overlap of the pair, so the d side binds in even_light at typical and the T/2 - d side in odd_light at slow. At the other three corners, run by `make corners` on the cell of commit d776ade, the least overlap is 137.8 ps at the fast corner (-55 C), 194.3 ps at sf and 203.3 ps at fs, and the duty cycles stay within 48.0% to 51.5%. tests/test_ph4gen_range.py runs the bench deck at typical and a plain deck of even_light with a PWL clock, and their least overlaps must agree within 1 ps (210.35 ps against 210.35 ps on the cell of commit d776ade).
+A light phase ahead of a heavy one shortens the overlap of the pair, so the d side binds in even_light at typical and the T/2 - d side in odd_light at slow. At the other three corners, run by `make corners` on the cell of commit 1c01919, the least overlap is 133.3 ps at the fast corner (-55 C), 186.7 ps at sf and 197.1 ps at fs, and the duty cycles stay within 47.3% to 52.2%. tests/test_ph4gen_range.py runs the bench deck at typical and a plain deck of even_light with a PWL clock, and their least overlaps must agree within 1 ps (203.55 ps against 203.55 ps on the cell of commit 1c01919).
 
-The step d slows by 1.55 from typical to slow (393.3 ps against 253.5 ps in the Liberty at 0.1 ns and 42 fF), inside the 1.49 to 1.57 of the specification. At the fast corner it is 0.664 of typical in the Liberty of `make corners` (168.2 ps), under the 0.70 of the specification. The least overlap of the bench agrees with eight extracted sg13g2_dfrbpq_1 clock pins and 20 fF in place of 42 fF on each phase within 0.57 ps at typical and 0.58 ps at slow, and with the hand figure min(d, T/2 - d), each less its duty error and with d taken from the rise of PH3 to the rise of PH4 on the pairs after PH3, within 1.92 ps and 0.00 ps (benches/ph4gen_second.py on the cell of commit d776ade).
+The step d slows by 1.55 from typical to slow (388.1 ps against 250.2 ps in the Liberty at 0.1 ns and 42 fF), inside the 1.49 to 1.57 of the specification. At the fast corner it is 0.663 of typical in the Liberty of `make corners` (165.8 ps), under the 0.70 of the specification. The least overlap of the bench agrees with eight extracted sg13g2_dfrbpq_1 clock pins and 20 fF in place of 42 fF on each phase within 0.53 ps at typical and 0.55 ps at slow, and with the hand figure min(d, T/2 - d), each less its duty error and with d taken from the rise of PH3 to the rise of PH4 on the pairs after PH3, within 4.39 ps and 0.00 ps (benches/ph4gen_second.py on the cell of commit 1c01919).
 
-The table below compares the cell with the kit cells it replaces, one sg13g2_buf_4 and one sg13g2_inv_4 for each phase and a delay chain, from the typical Liberty of each library at 0.1 ns and 42 fF on each phase (lib/jigdelay_typ_1p20V_25C.lib at commit d776ade).
+The table below compares the cell with the kit cells it replaces, one sg13g2_buf_4 and one sg13g2_inv_4 for each phase and a delay chain, from the typical Liberty of each library at 0.1 ns and 42 fF on each phase (lib/jigdelay_typ_1p20V_25C.lib at commit 1c01919).
 
 | Figure | jd_ph4gen_1 | Four sg13g2_buf_4 and four sg13g2_inv_4 |
 |---|---|---|
 | Width | 57 sites, 103.42 um2 | 56 sites, 101.61 um2, and a delay chain |
 | CLK input capacitance | 3.6 fF | 3.7 fF for each sg13g2_buf_4 on CLK |
-| Phase edge rise / fall, PH1 and PH2 | 55.4 / 45.5 ps | 60.4 / 48.2 ps (sg13g2_buf_4) |
-| Phase edge rise / fall, PH3 and PH4 | 55.3 / 52.4 ps | 62.2 / 51.3 ps (sg13g2_inv_4) |
-| Internal energy per CLK cycle | 243.7 fJ | 190.8 fJ, and the delay chain's |
-| Leakage, mean of states | 1.87 nW | 2.36 nW |
+| Phase edge rise / fall, PH1 and PH2 | 56.0 / 45.5 ps | 60.4 / 48.2 ps (sg13g2_buf_4) |
+| Phase edge rise / fall, PH3 and PH4 | 55.3 / 52.9 ps | 62.2 / 51.3 ps (sg13g2_inv_4) |
+| Internal energy per CLK cycle | 239.8 fJ | 190.8 fJ, and the delay chain's |
+| Leakage, mean of states | 1.83 nW | 2.36 nW |
 
 Each phase pin of the Liberty carries the whole internal energy of one CLK cycle, less leakage and the C V2 of all four loads (168 fF, 241.9 fJ), as signoff's arcs check measures it, so a power report that sums the four phases counts that energy four times.
 
@@ -232,7 +232,7 @@ The Liberty keeps the kit's conventions: ns, pF, delay at 50%, slew from 20% to 
     make characterise CORNERS="fast_1p32V_m40C sf_1p20V_25C"
     make corners                # all five
 
-`make corners` writes the Liberty of all five corners to build/lib, runs the pdly2b, ph4gen and ph4gen_range benches at ff, sf and fs, the hold study of the routed block at fast_1p32V_m40C and the hold path bench at sf and fs, into build/corners. Every part runs, and a missed row or a failed run fails the target at the end. The hold study refuses a routed block older than the fast Liberty that it reads, so the block must be built with that Liberty in build/lib: on a fresh checkout `make corners` runs once, then `make block`, then `make corners` again. The clk51 duty rows miss at fs_1p20V_25C (section 3), so the target fails there.
+`make corners` writes the Liberty of all five corners to build/lib, runs the pdly2b, ph4gen and ph4gen_range benches at ff, sf and fs, the hold study of the routed block at fast_1p32V_m40C and the hold path bench at sf and fs, into build/corners. Every part runs, and a missed row or a failed run fails the target at the end. The hold study refuses a routed block older than the fast Liberty that it reads, so the block must be built with that Liberty in build/lib: on a fresh checkout `make corners` runs once, then `make block`, then `make corners` again.
 
 ## 5. Using the cells in a block
 
@@ -277,7 +277,7 @@ ph4bank is a bank of 32 sg13g2_dfrbpq_1 flip-flops in four groups of eight, plac
 
 The flow's own results lie under build/block/VARIANT/results/ihp-sg13g2/ph4bank/base, and its logs and reports beside them. `make block` builds each variant from scratch, writes the SHA-256 digests of its inputs to build/block/VARIANT/inputs.sha256 (block/digests.py), copies 6_final.odb, 6_final.gds, 6_final.v, 6_final.sdc and 6_final.spef (OpenRCX with the platform's rules) into build/block/VARIANT and writes their digests to outputs.sha256. The inputs are the RTL, block/config.mk and the block's Tcl and SDC, the include and its hooks, the jd CDL, LEF and Liberty (the fast corner of `make corners` where it exists), and the kit Liberty of the three Liberty corners. The layouts in build/gds, the platform's files and the tool versions are not listed. The hold study and tests/test_block.py refuse a variant whose inputs changed, appeared or went away since it was built, and the study one whose copied results changed since. `signoff run` takes the routed check from the `fixed` variant.
 
-The picture below shows the placed `fixed` variant (block/picture.py on the database built from the cell of commit d776ade). Each group's flip-flops and the routed wires of its phase net share a colour, phase_gen is black and the other jd cells grey.
+The picture below shows the placed `fixed` variant (block/picture.py on the database built from the cell of commit 1c01919). Each group's flip-flops and the routed wires of its phase net share a colour, phase_gen is black and the other jd cells grey.
 
 ![ph4bank, placed and routed](doc/ph4bank.png)
 
@@ -315,23 +315,23 @@ The settings below keep the resizer off the hold paths in both variants. tests/t
 | FASTROUTE_TCL | layer adjustment 0.3 |
 | IO_CONSTRAINTS | inputs on the left edge, outputs on the right |
 
-The hold study (doc/hold_study.rst) times both variants with OpenSTA on their SPEF and takes three standard deviations of the mismatch of d less the fix from 30 fixed-seed samples of its own. The table below gives the phase step at the flip-flops beside the cell's own d for each pair in its Liberty at 0.1 ns and 42 fF, from `make`, the study at the CI corners and the study at fast_1p32V_m40C with the Liberty of `make corners`, on the cell of commit d776ade. The step in the block is the late clock arrival at the capture flip-flop less the early one at the launching flip-flop.
+The hold study (doc/hold_study.rst) times both variants with OpenSTA on their SPEF and takes three standard deviations of the mismatch of d less the fix from 30 fixed-seed samples of its own. The table below gives the phase step at the flip-flops beside the cell's own d for each pair in its Liberty at 0.1 ns and 42 fF, from `make`, the study at the CI corners and the study at fast_1p32V_m40C with the Liberty of `make corners`, on the cell of commit 1c01919. The step in the block is the late clock arrival at the capture flip-flop less the early one at the launching flip-flop.
 
 | Corner | d of the cell, PH1 to PH2 / PH3 to PH4 | PH1 to PH2 in `bare` | PH1 to PH2 in `fixed` | PH3 to PH4 in `bare` | PH3 to PH4 in `fixed` |
 |---|---|---|---|---|---|
-| typ_1p20V_25C | 253.5 / 241.5 ps | 265.9 to 267.8 ps | 259.9 to 261.5 ps | 249.9 to 250.8 ps | 246.1 to 246.5 ps |
-| slow_1p08V_125C | 393.3 / 397.5 ps | 409.4 to 411.2 ps | 400.9 to 402.5 ps | 408.7 to 409.6 ps | 403.0 to 403.4 ps |
-| fast_1p32V_m40C | 168.2 / 158.3 ps | 177.7 to 179.7 ps | 173.1 to 174.9 ps | 165.3 to 166.2 ps | 162.6 to 163.1 ps |
+| typ_1p20V_25C | 250.2 / 237.4 ps | 262.8 to 264.7 ps | 256.7 to 258.3 ps | 245.9 to 246.8 ps | 242.1 to 242.6 ps |
+| slow_1p08V_125C | 388.1 / 391.4 ps | 404.3 to 406.1 ps | 395.8 to 397.4 ps | 402.7 to 403.6 ps | 397.0 to 397.4 ps |
+| fast_1p32V_m40C | 165.8 / 155.7 ps | 175.5 to 177.4 ps | 170.9 to 172.6 ps | 162.7 to 163.7 ps | 160.1 to 160.5 ps |
 
-The step from PH3 to PH4 is shorter than the step from PH1 to PH2 by about 14 ps at typical and 11 ps at fast in `fixed`, and about equal at slow, because the chain of d still passes the two edges of CLK at somewhat different speeds, as the cell's own Liberty shows (project:case:ph4_step_asymmetry). jd_holdfix_1 is sized for the PH1 to PH2 paths, which need the most fix, at the fast corner where every path binds. The table below gives the study's worst hold slack of each variant and the margin of three standard deviations.
+The step from PH3 to PH4 is shorter than the step from PH1 to PH2 by about 15 ps at typical and 12 ps at fast in `fixed`, and about equal at slow, because the chain of d still passes the two edges of CLK at somewhat different speeds, as the cell's own Liberty shows (project:case:ph4_step_asymmetry). jd_holdfix_1 is sized for the PH1 to PH2 paths, which need the most fix, at the fast corner where every path binds. The table below gives the study's worst hold slack of each variant and the margin of three standard deviations.
 
 | Variant | typ_1p20V_25C | slow_1p08V_125C | fast_1p32V_m40C |
 |---|---|---|---|
-| `bare` | -70.3 ps, 8 endpoints violate | -102.4 ps, 8 endpoints violate | -47.8 ps, 8 endpoints violate |
-| `fixed` | +29.4 ps | +50.6 ps | +17.2 ps |
-| three standard deviations | 18.3 ps | 32.1 ps | 12.0 ps |
+| `bare` | -67.0 ps, 8 endpoints violate | -96.9 ps, 8 endpoints violate | -45.5 ps, 8 endpoints violate |
+| `fixed` | +32.7 ps | +44.1 ps | +19.6 ps |
+| three standard deviations | 18.9 ps | 33.2 ps | 12.5 ps |
 
-Every fixed path holds by its margin at every corner. The PH1 to PH2 paths keep 29% to 34% of their fix at fast, where they bind, within the cap of 35%, and the PH3 to PH4 paths keep 48% to 53%, because their step is shorter. The PH3 to PH4 paths at both corners and the PH1 to PH2 paths at typical, where CI runs the study, stand as open bounds of the study (project:hold:ph4bank:cap rows in signoff/pending). The kit has no Liberty at sf and fs, so `make corners` runs a transistor-level bench of one direct path there (benches/hold_path.py, doc/hold_study.rst), whose fixed slack moves by -8.1 ps at sf and -11.1 ps at fs from typical, which the 29.4 ps at typical covers. Setup holds at every flip-flop at the block's period of 1.5 ns by 490 ps or more at every corner. The outputs dout[15:8], launched by group D on PH4 half a period late, fail setup against the 0.3 ns output delay of the SDC, by up to 179 ps at typical and 558 ps at slow in `fixed` (OpenSTA on the routed netlist and its SPEF, on the cell of commit d776ade).
+Every fixed path holds by its margin at every corner. The PH1 to PH2 paths keep 33% to 38% of their fix at fast, where they bind, so three of four pass the cap of 35%, and the PH3 to PH4 paths keep 53% to 57%, because their step is shorter. Both stand as open bounds of the study (project:hold:ph4bank:cap rows in signoff/pending). The kit has no Liberty at sf and fs, so `make corners` runs a transistor-level bench of one direct path there (benches/hold_path.py, doc/hold_study.rst), whose fixed slack moves by -7.6 ps at sf and -11.4 ps at fs from typical, which the 32.7 ps at typical covers. Setup holds at every flip-flop at the block's period of 1.5 ns by 487 ps or more at every corner. The outputs dout[15:8], launched by group D on PH4 half a period late, fail setup against the 0.3 ns output delay of the SDC, by up to 170 ps at typical and 545 ps at slow in `fixed` (OpenSTA on the routed netlist and its SPEF, on the cell of commit 1c01919).
 
 ## 7. Upkeep
 
