@@ -13,6 +13,9 @@ from .select import centre, land
 # Stage sizes, um
 # ------------------------------------------------------------------------------
 
+# The drivers' pmos is weaker than sg13g2_inv_1's, so that both pairs of
+# phases keep their duty cycle at either end of the CLK duty range, and the
+# always-on gates' wide pmos keeps the fall edge of PH3 and PH4 sharp.
 INPUT = {"stack": 1, "wn": 0.93, "wp": 1.24, "l": 0.13, "nf": 1}
 DRIVER = {"stack": 1, "wn": 0.74, "wp": 0.87, "l": 0.13, "nf": 3}
 SPLIT = {"stack": 1, "wn": 0.38, "wp": 0.75, "l": 0.13, "nf": 2}

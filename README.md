@@ -166,7 +166,7 @@ d in the bench, with CLK running at 1.2 ns, is shorter than in the Liberty, whic
 
 `make corners` runs the same bench at the other three corners (on the cell of commit 1c01919). The least overlap is 151.8 ps at the fast corner (-55 C), 212.7 ps at sf and 224.9 ps at fs, and over 30 mismatch samples at each of them 148.0 ps, 214.6 ps and 226.9 ps. The duty cycle stays within 48.1% to 51.5% at the fast corner, 47.5% to 51.9% at sf and 48.3% to 51.4% at fs.
 
-With CLK high for 51% of T, the high end of its range, the ph4gen bench keeps every phase within 47.2% to 51.5% over the five corners and -55 C to 150 C, and the ph4gen_range cases within 47.0% to 51.8%, the least at fs and 150 C with 0.15 ns CLK edges (the rows with clk51 in signoff/jigdelay.toml, `signoff sim` and `make corners` on the cell of commit 1c01919). Over 30 mismatch samples at 51% the duty stays within 47.5% to 51.7% at typical but spreads from 46.3% to 52.8% at the slow corner and 125 C (project:case:ph4_duty_mismatch_slow).
+With CLK high for 51% of T, the high end of its range, the ph4gen bench keeps every phase within 47.2% to 51.5% over the five corners and -55 C to 150 C, and the ph4gen_range cases within 47.0% to 51.8%, the least at fs and 150 C with 0.15 ns CLK edges (the rows with clk51 in signoff/jigdelay.toml, `signoff sim` and `make corners` on the cell of commit 1c01919). Over 30 mismatch samples at 51% the duty stays within 47.5% to 51.7% at typical but spreads from 46.3% to 52.8% at the slow corner and 125 C (project:case:ph4_duty_mismatch_slow). The benches drive CLK with equal straight ramps. With unequal edges inside 0.15 ns, such as a 0.15 ns rise and a 0.10 ns fall, or with CLK from a kit buffer and its wire, the duty of some phases leaves 47% to 53% at typical, slow and fs (PH2 46.6% at typical and 25 C in the first case, in a review's own decks), and at 51% a phase that carries 60 fF with 0.15 ns edges falls to 46.8% at fs and 150 C (project:case:ph4_clk_edge_shape).
 
 The ph4gen_range bench holds the cell to the same limits at the ends of its stated input range. Each of its three cases has its own instance and CLK at T = 1.2 ns and 49% duty in one transient: odd_light puts 20 fF on PH1 and PH3 and 60 fF on PH2 and PH4, even_light the reverse, and slow_edge drives CLK with 0.15 ns edges and puts 42 fF on every phase. The bench prints the least overlap and the extreme duty cycles over the cases, and each case's own. The table below gives them at the CI corners from `signoff sim` on the cell of commit 1c01919, with the case that sets the least overlap.
 
