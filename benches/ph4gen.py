@@ -9,17 +9,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from jigdelay.phases import PhaseError, edges, phases, printed, read_log  # noqa: E402
+from jigdelay.phases import PhaseError, edges, phases, printed, read_log, worst_figures  # noqa: E402
 
 CELL = "jd_ph4gen_1"
 
 
 def figures(result):
     """NAME = NUMBER lines, overlaps and the lowest duty rounded down, the highest up."""
-    lines = [f"overlap_min_ps = {printed(result.least[1], down=True)}",
-             f"duty_min_pct = {printed(result.duty_min[1], down=True)}",
-             f"duty_max_pct = {printed(result.duty_max[1], down=False)}",
-             f"d_ps = {result.d:.3f}"]
+    lines = worst_figures({CELL: result}) + [f"d_ps = {result.d:.3f}"]
     for (phase, following), overlap in result.overlaps.items():
         lines.append(f"overlap_{phase[-1]}{following[-1]}_ps = {printed(overlap, down=True)}")
     return lines

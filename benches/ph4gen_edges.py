@@ -7,10 +7,8 @@ import argparse
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -18,12 +16,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from jigdelay.characterise.deck import subckt_ports  # noqa: E402
-from jigdelay.phases import FAILED, PHASES, PhaseError, printed, read_cases, time, worst  # noqa: E402
+from jigdelay.command import CommandError, corner_inputs, run_folder, supply  # noqa: E402
+from jigdelay.phases import FAILED, PHASES, PhaseError, case_figures, read_cases, time, worst, worst_figures  # noqa: E402
 
 CELL            = "jd_ph4gen_1"
 BUFFER          = "sg13g2_buf_1"
 STDCELL         = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SPICEINIT       = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 CELL_PINS       = ("CLK", "PH1", "PH2", "PH3", "PH4", "VDD", "VSS")
 BUFFER_PINS     = ("X", "A", "VDD", "VSS")
 PROCESSES       = ("tt", "ss", "ff", "sf", "fs")
@@ -412,14 +410,9 @@ def measure(folder, header, netlist, stdcell, vdd, temperature):
 
 def figures(results, tuned, pins):
     """NAME = NUMBER lines: the worst over the cases, each case's own, then each buffered pin."""
-    least, lowest, highest = worst(results)
-    lines = [f"overlap_min_ps = {printed(least[2], down=True)}",
-             f"duty_min_pct = {printed(lowest[2], down=True)}",
-             f"duty_max_pct = {printed(highest[2], down=False)}"]
+    lines = worst_figures(results)
     for case, result in results.items():
-        lines += [f"{case}_overlap_min_ps = {printed(result.least[1], down=True)}",
-                  f"{case}_duty_min_pct = {printed(result.duty_min[1], down=True)}",
-                  f"{case}_duty_max_pct = {printed(result.duty_max[1], down=False)}"]
+        lines += case_figures(case, result)
     for case, pin in pins.items():
         drive, _ = tuned[case]
         lines += [f"{case}_wire_ff = {drive.wire:.3f}",
@@ -453,17 +446,12 @@ def arguments():
 
 def main():
     options = arguments()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = options.netlist or os.environ.get("SIGNOFF_NETLIST")
-    if not netlist or not Path(netlist).is_file():
-        fail(f"{CELL}: no netlist {netlist or ''} (give --netlist)")
-    if header and (options.process or options.temp is not None):
-        fail(f"{CELL}: $SIGNOFF_HEADER sets the corner, so --process and --temp cannot be given")
-    if header and not Path(header).is_file():
-        fail(f"{CELL}: no header {header}")
-    vdd = options.vdd if options.vdd is not None else float(os.environ.get("SIGNOFF_VDD") or 1.20)
-    if not vdd > 0:
-        fail(f"{CELL}: a supply of {vdd} V cannot be simulated")
+    own = "--process and --temp" if options.process or options.temp is not None else ""
+    try:
+        header, netlist, pdk_root = corner_inputs(CELL, options.netlist, own)
+        vdd = supply(CELL, options.vdd)
+    except CommandError as error:
+        fail(str(error))
     asked = os.environ.get("SIGNOFF_TEMP") if header else options.temp if options.temp is not None else 25.0
     try:
         temperature = float(asked)
@@ -471,24 +459,13 @@ def main():
         fail(f"{CELL}: $SIGNOFF_TEMP is {asked!r}, not a temperature")
     if not math.isfinite(temperature):
         fail(f"{CELL}: a temperature of {asked} C cannot be simulated")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        fail("PDK_ROOT is not set")
     stdcell = Path(pdk_root) / STDCELL
     if not stdcell.is_file():
         fail(f"no kit netlist {stdcell}")
-
-    folder = options.dir or os.environ.get("SIGNOFF_DIR")
-    if folder:
-        folder = Path(folder).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-    else:
-        (ROOT / "build/ph4gen_edges").mkdir(parents=True, exist_ok=True)
-        folder = Path(tempfile.mkdtemp(prefix=f"{CELL}.", dir=ROOT / "build/ph4gen_edges"))
     try:
-        shutil.copy(Path(pdk_root) / SPICEINIT, folder)
-    except OSError as error:
-        fail(f"cannot copy the kit's .spiceinit: {error}")
+        folder = run_folder(options.dir, "ph4gen_edges", CELL, pdk_root)
+    except CommandError as error:
+        fail(str(error))
     if not header:
         header = folder / "header.spice"
         header.write_text(f"* {options.process or 'tt'} {vdd:g} V {temperature:g} C\n"

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from jigdelay.phases import PhaseError, printed, read_cases, worst  # noqa: E402
+from jigdelay.phases import PhaseError, case_figures, read_cases, worst, worst_figures  # noqa: E402
 
 CELL = "jd_ph4gen_1"
 CASES = ("odd_light", "even_light", "slow_edge")
@@ -17,15 +17,9 @@ CASES = ("odd_light", "even_light", "slow_edge")
 
 def figures(results):
     """NAME = NUMBER lines, the worst over the cases first, then each case's own."""
-    least, lowest, highest = worst(results)
-    lines = [f"overlap_min_ps = {printed(least[2], down=True)}",
-             f"duty_min_pct = {printed(lowest[2], down=True)}",
-             f"duty_max_pct = {printed(highest[2], down=False)}"]
+    lines = worst_figures(results)
     for case, result in results.items():
-        lines += [f"{case}_overlap_min_ps = {printed(result.least[1], down=True)}",
-                  f"{case}_duty_min_pct = {printed(result.duty_min[1], down=True)}",
-                  f"{case}_duty_max_pct = {printed(result.duty_max[1], down=False)}",
-                  f"{case}_d_ps = {result.d:.3f}"]
+        lines += case_figures(case, result) + [f"{case}_d_ps = {result.d:.3f}"]
     return lines
 
 

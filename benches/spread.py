@@ -6,15 +6,14 @@
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from jigdelay.command import CommandError, corner_inputs, run_folder, supply  # noqa: E402
 from jigdelay.sweep import EDGES, SPREAD_TEMPERATURES, SpreadError, printed, spread  # noqa: E402
 
 PINS = ("A", "X", "VDD", "VSS")
@@ -211,29 +210,13 @@ def arguments():
 
 def main():
     options = arguments()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = options.netlist or os.environ.get("SIGNOFF_NETLIST")
-    if not netlist or not Path(netlist).is_file():
-        fail(f"{options.cell}: no netlist {netlist or ''} (give --netlist)")
-    if header and options.process:
-        fail(f"{options.cell}: $SIGNOFF_HEADER sets the corner, so --process cannot be given")
-    if header and not Path(header).is_file():
-        fail(f"{options.cell}: no header {header}")
-    vdd = options.vdd if options.vdd is not None else float(os.environ.get("SIGNOFF_VDD") or 1.20)
-    if not vdd > 0:
-        fail(f"{options.cell}: a supply of {vdd} V cannot be simulated")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        fail("PDK_ROOT is not set")
-
-    folder = options.dir or os.environ.get("SIGNOFF_DIR")
-    if folder:
-        folder = Path(folder).resolve()
-        folder.mkdir(parents=True, exist_ok=True)
-    else:
-        (ROOT / "build/spread").mkdir(parents=True, exist_ok=True)
-        folder = Path(tempfile.mkdtemp(prefix=f"{options.cell}.", dir=ROOT / "build/spread"))
-    shutil.copy(Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    try:
+        header, netlist, pdk_root = corner_inputs(options.cell, options.netlist,
+                                                  "--process" if options.process else "")
+        vdd = supply(options.cell, options.vdd)
+        folder = run_folder(options.dir, "spread", options.cell, pdk_root)
+    except CommandError as error:
+        fail(str(error))
     if not header:
         header = own_header(folder, options.process or "tt", vdd)
 

@@ -185,6 +185,21 @@ def read_cases(cell, text, cases):
     return {case: phases(label(cell, case), *edges(cell, found, failed, case)) for case in cases}
 
 
+def worst_figures(results):
+    """NAME = NUMBER lines of the least overlap and the extreme duty cycles over the cases."""
+    least, lowest, highest = worst(results)
+    return [f"overlap_min_ps = {printed(least[2], down=True)}",
+            f"duty_min_pct = {printed(lowest[2], down=True)}",
+            f"duty_max_pct = {printed(highest[2], down=False)}"]
+
+
+def case_figures(case, result):
+    """NAME = NUMBER lines of one case's least overlap and extreme duty cycles, each name led by the case."""
+    return [f"{case}_overlap_min_ps = {printed(result.least[1], down=True)}",
+            f"{case}_duty_min_pct = {printed(result.duty_min[1], down=True)}",
+            f"{case}_duty_max_pct = {printed(result.duty_max[1], down=False)}"]
+
+
 def worst(results):
     """Least overlap, lowest duty and highest duty over {case: Phases}, each as (case, pair or phase, value)."""
     if not results:

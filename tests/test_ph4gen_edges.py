@@ -13,6 +13,7 @@ from pathlib import Path
 
 import pytest
 
+from jigdelay.command import SPICEINIT
 from jigdelay.phases import PhaseError
 from test_ph4gen_bench import log
 from test_ph4gen_range import UNEQUAL, case_measures, wave
@@ -95,8 +96,8 @@ def fake_ngspice(buffer, waves=WAVES, broken=None):
 def netlist(tmp_path, monkeypatch):
     """The cell's netlist, beside a kit of the two files that the bench reads, in a clean environment."""
     root = tmp_path / "kit"
-    (root / bench.SPICEINIT).parent.mkdir(parents=True)
-    (root / bench.SPICEINIT).write_text("* kit start-up\n")
+    (root / SPICEINIT).parent.mkdir(parents=True)
+    (root / SPICEINIT).write_text("* kit start-up\n")
     (root / bench.STDCELL).parent.mkdir(parents=True)
     (root / bench.STDCELL).write_text(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n")
     netlist = tmp_path / "jd_ph4gen_1.spice"
@@ -537,7 +538,7 @@ def plain_deck(wire):
 
 def test_tuned_pin_agrees_with_a_plain_deck(tmp_path):
     assert NETLIST.is_file(), f"run make first: no extracted netlist {NETLIST.name}"
-    assert (PDK_ROOT / bench.SPICEINIT).is_file(), f"no ihp-sg13g2 kit under PDK_ROOT ({PDK_ROOT})"
+    assert (PDK_ROOT / SPICEINIT).is_file(), f"no ihp-sg13g2 kit under PDK_ROOT ({PDK_ROOT})"
     clean = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     done = subprocess.run([sys.executable, str(BENCH), "--netlist", str(NETLIST), "--dir", str(tmp_path / "bench")],
                           cwd=ROOT, capture_output=True, text=True, env=clean)
@@ -546,7 +547,7 @@ def test_tuned_pin_agrees_with_a_plain_deck(tmp_path):
 
     place = tmp_path / "plain"
     place.mkdir()
-    shutil.copy(PDK_ROOT / bench.SPICEINIT, place)
+    shutil.copy(PDK_ROOT / SPICEINIT, place)
     (place / "deck.sp").write_text(plain_deck(found["buf1_d49_wire_ff"]))
     plain = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=place, capture_output=True, text=True,
                            env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
