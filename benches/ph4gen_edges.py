@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from jigdelay.characterise.deck import subckt_ports  # noqa: E402
-from jigdelay.command import CommandError, corner_inputs, run_folder, supply  # noqa: E402
+from jigdelay.command import CommandError, corner_inputs, other_analysis, run_folder, supply  # noqa: E402
 from jigdelay.phases import FAILED, PHASES, PhaseError, case_figures, read_cases, time, worst, worst_figures  # noqa: E402
 
 CELL            = "jd_ph4gen_1"
@@ -301,7 +301,6 @@ def main_deck(drives, header, netlist, stdcell, vdd, orders):
 # ngspice logs
 # ------------------------------------------------------------------------------
 
-ANALYSIS = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I)
 PIN = re.compile(r"^\s*(\w+?)_pin_(rise|fall|high|period)\s*=\s*(\S+)", re.M)
 QUANTITIES = ("rise", "fall", "high", "period")
@@ -312,14 +311,9 @@ def check_log(text, temperature):
     errors = [line.strip() for line in text.splitlines() if ERROR.search(line) and not FAILED.match(line)]
     if errors:
         raise PhaseError(f"{CELL}: ngspice says {errors[0]}")
-    analyses = ANALYSIS.findall(text)
-    try:
-        shown = [float(seen) for seen in analyses]
-    except ValueError:
-        shown = None
-    if not shown or any(seen != temperature for seen in shown):
-        raise PhaseError(f"{CELL}: the log shows analysis at {', '.join(analyses) or 'no temperature'}, "
-                         f"not {temperature:g} C")
+    shown = other_analysis(text, temperature)
+    if shown is not None:
+        raise PhaseError(f"{CELL}: the log shows analysis at {shown}, not {temperature:g} C")
 
 
 def read_pins(text, cases):

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from jigdelay.command import CommandError, corner_inputs, run_folder, supply  # noqa: E402
+from jigdelay.command import CommandError, corner_inputs, other_analysis, run_folder, supply  # noqa: E402
 from jigdelay.sweep import EDGES, SPREAD_TEMPERATURES, SpreadError, printed, spread  # noqa: E402
 
 PINS = ("A", "X", "VDD", "VSS")
@@ -128,7 +128,6 @@ meas tran settled find v(x) at={end}n
 # ------------------------------------------------------------------------------
 
 MEASURED = re.compile(r"^\s*(rise|fall|before_rise|before_fall|settled)\s*=\s*(\S+)", re.M)
-ANALYSIS = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
 FAILED = re.compile(r"measure\s+(rise|fall|before_rise|before_fall|settled)\b")
 EDGE_OF = {"rise": "rise", "before_rise": "rise", "before_fall": "rise", "fall": "fall", "settled": "fall"}
 
@@ -156,13 +155,9 @@ def read_log(cell, temperature, log, vdd):
     if errors:
         raise SpreadError(f"{where}: ngspice says {errors[0]}")
 
-    analyses = ANALYSIS.findall(log)
-    try:
-        shown = [float(seen) for seen in analyses]
-    except ValueError:
-        shown = None
-    if not shown or any(seen != temperature for seen in shown):
-        raise SpreadError(f"{where}: the log shows analysis at {', '.join(analyses) or 'no temperature'}")
+    shown = other_analysis(log, temperature)
+    if shown is not None:
+        raise SpreadError(f"{where}: the log shows analysis at {shown}")
 
     found = dict(MEASURED.findall(log))
     level(cell, "rise", temperature, found.get("before_rise"), 0.0, vdd)

@@ -3,12 +3,14 @@
 # ==============================================================================
 
 import os
+import re
 import shutil
 import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICEINIT = "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
+ANALYSIS = re.compile(r"Doing analysis at TEMP\s*=\s*(\S+)")
 
 
 class CommandError(ValueError):
@@ -57,3 +59,15 @@ def run_folder(given, bench, cell, pdk_root):
     except OSError as error:
         raise CommandError(f"cannot copy the kit's .spiceinit: {error}") from None
     return folder
+
+
+def other_analysis(log, temperature):
+    """What an ngspice log shows of its analysis temperatures, or None when every one is temperature."""
+    analyses = ANALYSIS.findall(log)
+    try:
+        shown = [float(seen) for seen in analyses]
+    except ValueError:
+        shown = None
+    if not shown or any(seen != temperature for seen in shown):
+        return ", ".join(analyses) or "no temperature"
+    return None
