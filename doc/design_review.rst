@@ -929,3 +929,23 @@ Two statements of the README claimed more than holds.
      - low
      - Sections 3, 5 and 6 narrowed.
      - OpenSTA on the SPEF of both variants.
+
+15. Unequal CLK edges
+=====================
+
+The CLK port allows a rise and a fall of different length, which the ph4gen benches did not drive.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D3
+     - A rise and a fall of unequal length at CLK move every phase's duty, to 45.9% at slow and 150 C.
+     - medium
+     - None: faster input stages leave the chain's swing over corners, and paired stacks break d's slow ratio.
+     - The ph4_edges rows of signoff/jigdelay.toml.

@@ -166,7 +166,7 @@ d in the bench, with CLK running at 1.2 ns, is shorter than in the Liberty, whic
 
 `make corners` runs the same bench at the other three corners (on the cell of commit 1c01919). The least overlap is 151.8 ps at the fast corner (-55 C), 212.7 ps at sf and 224.9 ps at fs, and over 30 mismatch samples at each of them 148.0 ps, 214.6 ps and 226.9 ps. The duty cycle stays within 48.1% to 51.5% at the fast corner, 47.5% to 51.9% at sf and 48.3% to 51.4% at fs.
 
-With CLK high for 51% of T, the high end of its range, the ph4gen bench keeps every phase within 47.2% to 51.5% over the five corners and -55 C to 150 C, and the ph4gen_range cases within 47.0% to 51.8%, the least at fs and 150 C with 0.15 ns CLK edges (the rows with clk51 in signoff/jigdelay.toml, `signoff sim` and `make corners` on the cell of commit 1c01919). Over 30 mismatch samples at 51% the duty stays within 47.5% to 51.7% at typical but spreads from 46.3% to 52.8% at the slow corner and 125 C (project:case:ph4_duty_mismatch_slow). The benches drive CLK with equal straight ramps. With unequal edges inside 0.15 ns, such as a 0.15 ns rise and a 0.10 ns fall, or with CLK from a kit buffer and its wire, the duty of some phases leaves 47% to 53% at typical, slow and fs (PH2 46.6% at typical and 25 C in the first case, in a review's own decks), and at 51% a phase that carries 60 fF with 0.15 ns edges falls to 46.8% at fs and 150 C (project:case:ph4_clk_edge_shape).
+With CLK high for 51% of T, the high end of its range, the ph4gen bench keeps every phase within 47.2% to 51.5% over the five corners and -55 C to 150 C, and the ph4gen_range cases within 47.0% to 51.8%, the least at fs and 150 C with 0.15 ns CLK edges (the rows with clk51 in signoff/jigdelay.toml, `signoff sim` and `make corners` on the cell of commit 1c01919). Over 30 mismatch samples at 51% the duty stays within 47.5% to 51.7% at typical but spreads from 46.3% to 52.8% at the slow corner and 125 C (project:case:ph4_duty_mismatch_slow). At 51%, with 0.15 ns edges and 60 fF on PH4, PH4 falls to 46.8% at fs and 150 C, a combination that ph4gen_range does not run (project:case:ph4_clk_edge_shape).
 
 The ph4gen_range bench holds the cell to the same limits at the ends of its stated input range. Each of its three cases has its own instance and CLK at T = 1.2 ns and 49% duty in one transient: odd_light puts 20 fF on PH1 and PH3 and 60 fF on PH2 and PH4, even_light the reverse, and slow_edge drives CLK with 0.15 ns edges and puts 42 fF on every phase. The bench prints the least overlap and the extreme duty cycles over the cases, and each case's own. The table below gives them at the CI corners from `signoff sim` on the cell of commit 1c01919, with the case that sets the least overlap.
 
@@ -180,6 +180,18 @@ The ph4gen_range bench holds the cell to the same limits at the ends of its stat
 | slow_1p08V_125C | 150 C | 155.3 ps (odd_light, PH1 and PH2) | 47.8% | 50.9% |
 
 A light phase ahead of a heavy one shortens the overlap of the pair, so the d side binds in even_light at typical and the T/2 - d side in odd_light at slow. At the other three corners, run by `make corners` on the cell of commit 1c01919, the least overlap is 133.3 ps at the fast corner (-55 C), 186.7 ps at sf and 197.1 ps at fs, and the duty cycles stay within 47.3% to 52.2%. tests/test_ph4gen_range.py runs the bench deck at typical and a plain deck of even_light with a PWL clock, and their least overlaps must agree within 1 ps (203.55 ps against 203.55 ps on the cell of commit 1c01919).
+
+The CLK port does not promise equal rise and fall times, and a kit buffer with its wire gives unequal ones. The ph4gen_edges bench drives six instances in one transient at T = 1.2 ns with 42 fF on each phase: straight ramps of 150 ps and 110 ps (20% to 80%) in both orders at 49% and at 51%, and CLK from sg13g2_buf_1 through a wire capacitor at 49% and at 51% at the pin. At each corner and temperature the wire is searched so that the slower pin edge is 150 ps, and the buffer's input pulse so that the pin's duty is 49% or 51% within 0.05 point. The table below gives the extreme duty cycles and the least overlap over its cases and the seven temperatures of the duty rows, from `signoff sim` on the extracted netlist of the cell of commit 1c01919 (the other three corners through signoff/jigdelay-corners.toml, as `make corners` runs them). A case is named by its rise, fall and duty.
+
+| Corner | Lowest duty cycle | Highest duty cycle | Least overlap |
+|---|---|---|---|
+| typ_1p20V_25C | 46.514% (-55 C, r150_f110_d49) | 53.222% (-55 C, r150_f110_d49) | 219.3 ps |
+| slow_1p08V_125C | 45.900% (150 C, r110_f150_d51) | 53.352% (-55 C, buf1_d49) | 175.0 ps |
+| fast_1p32V_m40C | 47.073% (-55 C, r150_f110_d49) | 52.515% (-55 C, r150_f110_d49) | 151.1 ps |
+| sf_1p20V_25C | 46.156% (-55 C, r150_f110_d49) | 53.439% (-55 C, r150_f110_d49) | 211.3 ps |
+| fs_1p20V_25C | 46.074% (150 C, r110_f150_d51) | 52.997% (-55 C, buf1_d49) | 222.9 ps |
+
+The phases overlap in every case, but their duty leaves 47% to 53% at every corner except the fast one (jigdelay:spec:ph4_edges_duty_low and ph4_edges_duty_high in signoff/pending). The input stage's delay grows by about 0.4 ps at typical and 0.45 ps at slow for each ps of the CLK edge that it receives, so a rise 40 ps longer than the fall shortens PH1 and PH2 and lengthens PH3 and PH4 by about 1.4 to 1.5 points, and the reverse order does the opposite. This adds to the clock's own 1% when the longer edge is the one that widens the clock's error (the rise at 49%, the fall at 51%). Equal ramps of 100 ps and 150 ps give the same duty within 0.12 point, so the input's switching point is not the cause (both on the schematic, at typical and at the slow corner from -55 C to 150 C).
 
 The step d slows by 1.55 from typical to slow (388.1 ps against 250.2 ps in the Liberty at 0.1 ns and 42 fF), inside the 1.49 to 1.57 of the specification. At the fast corner it is 0.663 of typical in the Liberty of `make corners` (165.8 ps), under the 0.70 of the specification. The least overlap of the bench agrees with eight extracted sg13g2_dfrbpq_1 clock pins and 20 fF in place of 42 fF on each phase within 0.53 ps at typical and 0.55 ps at slow, and with the hand figure min(d, T/2 - d), each less its duty error and with d taken from the rise of PH3 to the rise of PH4 on the pairs after PH3, within 4.39 ps and 0.00 ps (benches/ph4gen_second.py on the cell of commit 1c01919).
 
@@ -232,7 +244,7 @@ The Liberty keeps the kit's conventions: ns, pF, delay at 50%, slew from 20% to 
     make characterise CORNERS="fast_1p32V_m40C sf_1p20V_25C"
     make corners                # all five
 
-`make corners` writes the Liberty of all five corners to build/lib, runs the pdly2b, ph4gen and ph4gen_range benches at ff, sf and fs, the hold study of the routed block at fast_1p32V_m40C and the hold path bench at sf and fs, into build/corners. Every part runs, and a missed row or a failed run fails the target at the end. The hold study refuses a routed block older than the fast Liberty that it reads, so the block must be built with that Liberty in build/lib: on a fresh checkout `make corners` runs once, then `make block`, then `make corners` again.
+`make corners` writes the Liberty of all five corners to build/lib, runs the pdly2b, ph4gen, ph4gen_range and ph4gen_edges benches at ff, sf and fs, the hold study of the routed block at fast_1p32V_m40C and the hold path bench at sf and fs, into build/corners. Every part runs, and a missed row or a failed run fails the target at the end. The hold study refuses a routed block older than the fast Liberty that it reads, so the block must be built with that Liberty in build/lib: on a fresh checkout `make corners` runs once, then `make block`, then `make corners` again.
 
 ## 5. Using the cells in a block
 
