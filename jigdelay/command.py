@@ -18,9 +18,9 @@ class CommandError(ValueError):
 
 
 def corner_inputs(cell, netlist, own_corner):
-    """(header or None, netlist, vdd, PDK_ROOT) of a bench that signoff runs or that is run by hand.
+    """(header or None, netlist, PDK_ROOT) of a bench that signoff runs or that runs from the command line.
 
-    own_corner names the options that set a corner by hand, such as
+    own_corner names the command-line options that set the corner, such as
     '--process', when any was given, and is empty otherwise.
     """
     header = os.environ.get("SIGNOFF_HEADER")
