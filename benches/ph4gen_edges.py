@@ -7,7 +7,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from jigdelay.characterise.deck import subckt_ports  # noqa: E402
-from jigdelay.command import CommandError, corner_inputs, other_analysis, run_folder, supply  # noqa: E402
+from jigdelay.command import CommandError, corner_inputs, ngspice, other_analysis, run_folder, supply  # noqa: E402
 from jigdelay.phases import FAILED, PHASES, PhaseError, case_figures, read_cases, time, worst, worst_figures  # noqa: E402
 
 CELL            = "jd_ph4gen_1"
@@ -342,16 +341,10 @@ def read_pins(text, cases):
 
 def run(folder, name, text, temperature):
     """Log of one deck, run in folder with one thread."""
-    (folder / f"{name}.sp").write_text(text)
     try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
-    except FileNotFoundError:
-        raise PhaseError("ngspice is not on the PATH") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise PhaseError(f"{CELL}: ngspice exited with {done.returncode}; see {folder / name}.log")
+        log = ngspice(folder, name, text, CELL)
+    except CommandError as error:
+        raise PhaseError(str(error)) from None
     try:
         check_log(log, temperature)
     except PhaseError as error:

@@ -4,16 +4,14 @@
 # ==============================================================================
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from jigdelay.command import CommandError, corner_inputs, other_analysis, run_folder, supply  # noqa: E402
+from jigdelay.command import CommandError, corner_inputs, ngspice, other_analysis, run_folder, supply  # noqa: E402
 from jigdelay.sweep import EDGES, SPREAD_TEMPERATURES, SpreadError, printed, spread  # noqa: E402
 
 PINS = ("A", "X", "VDD", "VSS")
@@ -169,17 +167,10 @@ def read_log(cell, temperature, log, vdd):
 def run(cell, folder, text, vdd, temperature):
     """{edge: delay text} of one deck, run in folder with one thread."""
     name = f"spread_{temperature}".replace("-", "m")
-    (folder / f"{name}.sp").write_text(text)
     try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                              env={**os.environ, "PDK": "ihp-sg13g2"})
-    except FileNotFoundError:
-        raise SpreadError(f"{cell}, {temperature} C: ngspice is not on the PATH") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise SpreadError(f"{cell}, {temperature} C: ngspice exited with {done.returncode}; "
-                          f"see {folder / name}.log")
+        log = ngspice(folder, name, text, f"{cell}, {temperature} C")
+    except CommandError as error:
+        raise SpreadError(str(error)) from None
     try:
         return read_log(cell, temperature, log, vdd)
     except SpreadError as error:

@@ -5,6 +5,7 @@
 import os
 import re
 import shutil
+import subprocess
 import tempfile
 from pathlib import Path
 
@@ -71,3 +72,18 @@ def other_analysis(log, temperature):
     if not shown or any(seen != temperature for seen in shown):
         return ", ".join(analyses) or "no temperature"
     return None
+
+
+def ngspice(folder, name, text, where):
+    """Log of the deck NAME.sp, run in folder with one thread and kept beside it as NAME.log."""
+    (folder / f"{name}.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+    except FileNotFoundError:
+        raise CommandError(f"{where}: ngspice is not on the PATH") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0:
+        raise CommandError(f"{where}: ngspice exited with {done.returncode}; see {folder / name}.log")
+    return log

@@ -4,7 +4,7 @@
 
 import pytest
 
-from jigdelay.command import SPICEINIT, CommandError, corner_inputs, other_analysis, run_folder, supply
+from jigdelay.command import SPICEINIT, CommandError, corner_inputs, ngspice, other_analysis, run_folder, supply
 
 
 @pytest.fixture
@@ -97,3 +97,34 @@ def test_one_analysis_at_another_temperature_fails_in_either_order(log):
                                         (ASKED + ASKED, None)])
 def test_missing_garbled_and_asked_analyses(log, shown):
     assert other_analysis(log, 25.0) == shown
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+def fake_ngspice(folder, script):
+    """An ngspice on a PATH of its own that runs script."""
+    tool = folder / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text(f"#!/bin/sh\n{script}\n")
+    tool.chmod(0o755)
+    return str(tool.parent)
+
+
+def test_log_is_kept_beside_the_deck(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "echo threads $OMP_NUM_THREADS"))
+    assert ngspice(tmp_path, "deck", "* deck\n.end\n", "cell") == "threads 1\n"
+    assert (tmp_path / "deck.log").read_text() == "threads 1\n" and (tmp_path / "deck.sp").is_file()
+
+
+def test_failed_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "echo broken; exit 1"))
+    with pytest.raises(CommandError, match=r"^cell, 25 C: ngspice exited with 1; see .*deck\.log$"):
+        ngspice(tmp_path, "deck", "* deck\n.end\n", "cell, 25 C")
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(CommandError, match="^cell: ngspice is not on the PATH$"):
+        ngspice(tmp_path, "deck", "* deck\n.end\n", "cell")
